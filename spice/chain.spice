@@ -1,0 +1,33 @@
+* chain: the whole analog IP with its switch drivers
+.subckt chain vdd vss rfin iref vbdet vthr en_in dis_in smp_in dout
+
+* bias
+XBIAS vdd vss iref vbp vbn vbdet bias_tree
+
+* RF gain chain
+XIN vdd vss rfin rf1 en enb vbp input_stage
+XG1 vdd vss rf1 rf2 en enb vbp gain_stage
+XG2 vdd vss rf2 rf3 en enb vbp gain_stage
+XG3 vdd vss rf3 rf4 en enb vbp gain_stage_out
+
+* detector, replica, preamp, latch
+XCORE vdd vss rf4 vbdet vthr vbn en enb dis smp q qb core
+
+* switch drivers
+* buf_4 and inv_4: each gate line fans out to about 20 switch gates and runs the length of the chain
+XDEN en en_in vdd vss sg13g2_buf_4
+XDENB enb en_in vdd vss sg13g2_inv_4
+XDDIS dis dis_in vdd vss sg13g2_buf_4
+XDSMP smp smp_in vdd vss sg13g2_buf_2
+XDOUT dout q vdd vss sg13g2_buf_1
+
+* wire loads
+Cw_en en vss 60f
+Cw_enb enb vss 60f
+Cw_dis dis vss 30f
+Cw_smp smp vss 10f
+Cw_rf1 rf1 vss 5f
+Cw_rf2 rf2 vss 5f
+Cw_rf3 rf3 vss 5f
+Cw_rf4 rf4 vss 10f
+.ends chain

@@ -1,0 +1,36 @@
+* input_stage: shunt-feedback inverter behind the RFIN DC block
+.subckt input_stage vdd vss in out en enb vbp
+Xcore vdd vss in gate out en enb vbp input_stage_core
+Xfeedback out gate vss input_stage_feedback
+.ends input_stage
+
+* everything but the feedback resistor, so that the stability bench can break the loop
+.subckt input_stage_core vdd vss in gate out en enb vbp
+
+* bias filter
+* 50 kohm against the header's 9 pF gate
+XRB vbp vbpf vss rppd w=0.5u l=12u b=7
+XCB vbpf vdd cap_cmim w=20u l=20u
+
+* header and switch
+* 150 uA: 150 unit headers
+XMH head vbpf vdd vdd sg13_lv_pmos w=600u l=1u ng=150
+* wide so that its drop stays near 10 mV at ss_cold
+XMS rail enb head vdd sg13_lv_pmos w=60u l=0.13u ng=12
+* 5 pF is 35 ohm at 915 MHz, well under the inverter's 1/gm
+XCR rail vss cap_cmim w=58u l=58u
+
+* dc block
+XCI in gate cap_cmim w=37u l=37u
+
+* inverter
+* wide for headroom at ss_cold, where both devices sit near weak inversion
+XMP out gate rail rail sg13_lv_pmos w=60u l=0.13u ng=12
+XMN out gate vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+Cw_out out vss 5f
+.ends input_stage_core
+
+.subckt input_stage_feedback out gate vss
+* sets the input resistance Rf/(1+A) that damps the input resonance
+XRF out gate vss rppd w=0.5u l=11u b=7
+.ends input_stage_feedback
