@@ -9,8 +9,8 @@ VREF vref 0 {vdd}
 IREF vref iref 1u
 VTH vthr vbdet 3m
 
-* RF: -60 dBm available (632 uV EMF behind 50 ohm), 915 MHz, carrier in the middle bit only
-Venv env 0 pwl(0 0 8.6u 0 8.61u 1 15.5u 1 15.51u 0)
+* RF: -60 dBm on a matched load (632 uV EMF behind 50 ohm), 915 MHz, carrier in the middle bit only
+Venv env 0 pwl(0 0 9.3u 0 9.31u 1 15.5u 1 15.51u 0)
 BRF emf 0 v = 632u*v(env)*sin(2*3.141592653589793*915e6*time)
 XSRC emf rfin rf_source
 
@@ -39,10 +39,14 @@ XDOUT dout_analog dout vdd 0 sg13g2_buf_1
 .model logic_high d_pullup
 .model logic_low d_pulldown
 
+* At the configuration's reltol of 1e-4 the carrier holds the step near 20 ps, twice the CPU budget.
+* 1e-3 still leaves about 25 points a carrier period.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 save bit_out_analog bit_valid_analog en_in
-tran 40p 24u 0 40p
+tran 100p 24u
 
 * windows open at 2.5, 9.5 and 16.5 us; each bit is read as bit_valid falls
 meas tran bit1 find v(bit_out_analog) when v(bit_valid_analog)=0.6 fall=1

@@ -1,15 +1,19 @@
 * bias_tree: always-on mirror tree fed by IREF
 .subckt bias_tree vdd vss iref vbp vbn vbdet
 
-* reference diode
+* reference diode and its cascode
 * unit nmos for every mirror: w=4u l=2u per 1 uA, weak inversion (VGS about 0.24 V at tt)
-XMN0 iref iref vss vss sg13_lv_nmos w=4u l=2u
-XRN iref vbn vss rppd w=0.5u l=20u
+XMC0 iref iref nref vss sg13_lv_nmos w=4u l=2u
+XMN0 nref nref vss vss sg13_lv_nmos w=4u l=2u
+XRN nref vbn vss rppd w=0.5u l=20u
 XCN vbn vss cap_cmim w=20u l=20u
 
 * pmos leg
+* The cascode holds the mirror's drain at the reference's level. Without it the leg ran 36% high,
+* because drain voltage and channel length both move the weak-inversion current here.
+XMC1 vbp iref nleg vss sg13_lv_nmos w=4u l=2u
+XMN1 nleg nref vss vss sg13_lv_nmos w=4u l=2u
 * unit pmos for every header: w=4u l=1u per 1 uA, weak inversion keeps the headers' drop near 0.1 V
-XMN1 vbp iref vss vss sg13_lv_nmos w=4u l=2u
 XMP1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u
 XCP vdd vbp cap_cmim w=20u l=20u
 

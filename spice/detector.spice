@@ -10,8 +10,9 @@ XRG vg gate vss rppd w=0.5u l=12u b=7
 * pair
 * rf transistor: 150 um2 for the offset budget, w/l 6 like the vbdet twin
 XMRF outn gate source vss sg13_lv_nmos w=30u l=5u
-* dc transistor: twice the area at the same w/l
-XMDC outp vref source vss sg13_lv_nmos w=42u l=7u
+* dc transistor: twice the area; w/l 4.5 rather than 6 because the kit's vth falls with l,
+* and this ratio splits the tail evenly at tt
+XMDC outp vref source vss sg13_lv_nmos w=36u l=8u
 * source hold: 2.4 pF is 70 ohm at 915 MHz against the pair's 20 kohm
 XCS source vss cap_cmim w=40u l=40u
 
@@ -25,9 +26,10 @@ XMT tail vbf vss vss sg13_lv_nmos w=8u l=2u ng=2
 XMTS source en tail vss sg13_lv_nmos w=2u l=0.13u
 
 * diode loads behind their switches
-* 200 um2 each for the offset budget, w/l 2 keeps vsg near 0.45 V
-XMLP outp outp loadp vdd sg13_lv_pmos w=20u l=10u
-XMLN outn outn loadn vdd sg13_lv_pmos w=20u l=10u
+* 200 um2 each for the offset budget; w/l 1.3 sets the outputs low for the preamp inputs
+* and still leaves the pair 0.12 V of vds at ss_cold
+XMLP outp outp loadp vdd sg13_lv_pmos w=16u l=12.5u
+XMLN outn outn loadn vdd sg13_lv_pmos w=16u l=12.5u
 XMSP loadp enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMSN loadn enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 

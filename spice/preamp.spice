@@ -6,13 +6,13 @@ XRB vbn vbf vss rppd w=0.5u l=12u b=7
 XCB vbf vss cap_cmim w=20u l=20u
 
 * detector pair
-* 400 um2 each for the offset budget
-XM1 outn dp sourcea vss sg13_lv_nmos w=20u l=20u
-XM2 outp dn sourcea vss sg13_lv_nmos w=20u l=20u
+* 400 um2 each for the offset budget, w/l 25 for weak inversion at 2.5 uA
+XM1 outn dp sourcea vss sg13_lv_nmos w=100u l=4u
+XM2 outp dn sourcea vss sg13_lv_nmos w=100u l=4u
 
 * replica pair
-XM3 outp rp sourceb vss sg13_lv_nmos w=20u l=20u
-XM4 outn rn sourceb vss sg13_lv_nmos w=20u l=20u
+XM3 outp rp sourceb vss sg13_lv_nmos w=100u l=4u
+XM4 outn rn sourceb vss sg13_lv_nmos w=100u l=4u
 
 * tails
 * 5 uA each
@@ -22,11 +22,17 @@ XMSA sourcea en taila vss sg13_lv_nmos w=2u l=0.13u
 XMSB sourceb en tailb vss sg13_lv_nmos w=2u l=0.13u
 
 * loads behind their switches
-* 105 kohm at 5 uA sets a gain near 6
-XRP outp loadp vss rppd w=0.5u l=20u b=9
-XRN outn loadn vss rppd w=0.5u l=20u b=9
+* 70 kohm: the largest drop that leaves the inputs 0.1 V of vds at ff_hot
+XRP outp loadp vss rppd w=0.5u l=13u b=9
+XRN outn loadn vss rppd w=0.5u l=13u b=9
 XMSP loadp enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMSN loadn enb vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* kickback hold
+* The latch's 1 pF input gates pull charge at its strobe. 2 pF here keeps that kick off
+* the preamp's inputs, which otherwise drop out of saturation and short its outputs.
+XCKP outp vss cap_cmim w=36u l=36u
+XCKN outn vss cap_cmim w=36u l=36u
 
 * discharge
 XMDP outp dis vss vss sg13_lv_nmos w=0.5u l=1u
