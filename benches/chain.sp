@@ -40,19 +40,19 @@ XDOUT dout_analog dout vdd 0 sg13g2_buf_1
 .model logic_low d_pulldown
 
 * At the configuration's reltol of 1e-4 the carrier holds the step near 20 ps, twice the CPU budget.
-* 1e-3 still leaves about 25 points a carrier period.
+* 1e-3 still leaves about 25 points a carrier period. Away from the carrier the step grows to 10 ns.
 .option reltol=1e-3
 
 .control
 set num_threads=1
 save bit_out_analog bit_valid_analog en_in
-tran 100p 24u
+tran 10n 24u
 
-* windows open at 2.5, 9.5 and 16.5 us; each bit is read as bit_valid falls
-meas tran bit1 find v(bit_out_analog) when v(bit_valid_analog)=0.6 fall=1
-meas tran bit2 find v(bit_out_analog) when v(bit_valid_analog)=0.6 fall=2
-meas tran bit3 find v(bit_out_analog) when v(bit_valid_analog)=0.6 fall=3
-let bits_correct = (bit1 lt 0.6) + (bit2 gt 0.6) + (bit3 lt 0.6)
-echo "bits_correct = $&bits_correct"
+* table for the post script: each bit is read as bit_valid falls
+let bit_out = v(bit_out_analog)
+let bit_valid = v(bit_valid_analog)
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt bit_out bit_valid
 .endc
 .end

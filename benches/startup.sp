@@ -26,58 +26,30 @@ set num_threads=1
 save xip.rf1 xip.rf2 xip.rf3 xip.rf4 xip.xin.xcore.rail xip.xg1.xcore.rail xip.xg2.xcore.rail xip.xg3.xcore.rail
 + xip.xcore.xdet.source xip.xcore.xrep.source xip.xcore.xdet.gate vbdet
 + xip.xcore.dp xip.xcore.dn xip.xcore.rp xip.xcore.rn xip.xcore.ap xip.xcore.an
-tran 10n 1013u 0 20n
+tran 10n 1013u 1000u 20n
 
-let t_on = 1001u
-let last = length(time) - 1
-let after = time ge t_on
-
-* gated nodes to 2% of their final values
-let slowest = 0
-foreach node xip.rf1 xip.rf2 xip.rf3 xip.rf4 xip.xin.xcore.rail xip.xg1.xcore.rail xip.xg2.xcore.rail xip.xg3.xcore.rail xip.xcore.xdet.source xip.xcore.xrep.source xip.xcore.ap xip.xcore.an
-  let final = v($node)[last]
-  let outside = abs(v($node) - final) gt 0.02*abs(final)
-  let late = vecmax((time - t_on)*outside*after)
-  if late gt slowest
-    let slowest = late
-  end
-  echo "settle of $node: $&late"
-end
-let gated_us = slowest*1e6
-
-* RF gate against VBDET to 0.3 mV
-let outside = abs(v(xip.xcore.xdet.gate) - v(vbdet)) gt 0.3m
-let gate_us = 1e6*vecmax((time - t_on)*outside*after)
-let final = v(vbdet)[last]
-let outside = abs(v(vbdet) - final) gt 0.3m
-let vbdet_us = 1e6*vecmax((time - t_on)*outside*after)
-
-* detector and replica outputs to 1 mV
-let slowest = 0
-foreach node xip.xcore.dp xip.xcore.dn xip.xcore.rp xip.xcore.rn
-  let final = v($node)[last]
-  let outside = abs(v($node) - final) gt 1m
-  let late = vecmax((time - t_on)*outside*after)
-  if late gt slowest
-    let slowest = late
-  end
-end
-let output_us = slowest*1e6
-
-let settle_us = gated_us
-if gate_us gt settle_us
-  let settle_us = gate_us
-end
-if vbdet_us gt settle_us
-  let settle_us = vbdet_us
-end
-if output_us gt settle_us
-  let settle_us = output_us
-end
-echo "gated_us = $&gated_us"
-echo "gate_us = $&gate_us"
-echo "vbdet_us = $&vbdet_us"
-echo "output_us = $&output_us"
-echo "settle_us = $&settle_us"
+* table for the post script, from 1 us before the gate rise
+let rf1 = v(xip.rf1)
+let rf2 = v(xip.rf2)
+let rf3 = v(xip.rf3)
+let rf4 = v(xip.rf4)
+let rail_input = v(xip.xin.xcore.rail)
+let rail_stage1 = v(xip.xg1.xcore.rail)
+let rail_stage2 = v(xip.xg2.xcore.rail)
+let rail_out = v(xip.xg3.xcore.rail)
+let source_detector = v(xip.xcore.xdet.source)
+let source_replica = v(xip.xcore.xrep.source)
+let gate = v(xip.xcore.xdet.gate)
+let vbdet = v(vbdet)
+let detector_p = v(xip.xcore.dp)
+let detector_n = v(xip.xcore.dn)
+let replica_p = v(xip.xcore.rp)
+let replica_n = v(xip.xcore.rn)
+let preamp_p = v(xip.xcore.ap)
+let preamp_n = v(xip.xcore.an)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt rf1 rf2 rf3 rf4 rail_input rail_stage1 rail_stage2 rail_out
++ source_detector source_replica gate vbdet detector_p detector_n replica_p replica_n preamp_p preamp_n
 .endc
 .end

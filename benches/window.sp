@@ -1,12 +1,14 @@
 window: gate rise to a latched decision, core behind the last gain stage
 .include spice/core.spice
 
-* fullsleep=1 starts the window after 994 us asleep
+* fullsleep=1 starts the window after 994 us asleep; the carrier's step then comes from
+* the truncation error control alone
 .param fullsleep=0
-.param tsleep={fullsleep ? 994u : 0.5u}
-.param tstrobe=5.5u carrier=1 awake=0 drive=30m
+.param tsleep={fullsleep ? 994u : 0.2u}
+.param carrier=1 awake=0 drive=30m multistrobe=1
 .param period={1/915meg}
-.param tstep={carrier ? period/28 : 2n}
+.param tstep={carrier ? period/25 : 2n}
+.param tmax={fullsleep ? 1u : tstep}
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -14,13 +16,23 @@ Iref vdd iref 1u
 Xbias vdd 0 iref vbp vbn vbdet bias_tree
 Vthreshold vthr vbdet 3m
 
-* gate, discharge and strobe drives
+* gate and discharge drives
 * awake=1 holds the window state from t=0 for the drive level's .ac
 Vgate gatectl 0 pulse({awake*vdd} {vdd} {tsleep} 2n 2n 1 2)
 Xenbuf en gatectl vdd 0 sg13g2_buf_1
 Xenbinv enb en vdd 0 sg13g2_inv_1
 Xdisinv dis en vdd 0 sg13g2_inv_1
-Vstrobe strobectl 0 pulse(0 {vdd} {tsleep+tstrobe} 2n 2n 1 2)
+
+* strobes at 1.5, 2.5, 3.5, 4.5, 5.0 and 5.5 us after gate rise, 0.2 us each
+* multistrobe=0 keeps only the last one
+.param high={multistrobe*vdd}
+Vstrobe strobectl 0 pwl(0 0
++ {tsleep+1.5u} 0 {tsleep+1.502u} {high} {tsleep+1.7u} {high} {tsleep+1.702u} 0
++ {tsleep+2.5u} 0 {tsleep+2.502u} {high} {tsleep+2.7u} {high} {tsleep+2.702u} 0
++ {tsleep+3.5u} 0 {tsleep+3.502u} {high} {tsleep+3.7u} {high} {tsleep+3.702u} 0
++ {tsleep+4.5u} 0 {tsleep+4.502u} {high} {tsleep+4.7u} {high} {tsleep+4.702u} 0
++ {tsleep+5.0u} 0 {tsleep+5.002u} {high} {tsleep+5.2u} {high} {tsleep+5.202u} 0
++ {tsleep+5.5u} 0 {tsleep+5.502u} {vdd})
 Xsmpbuf smp strobectl vdd 0 sg13g2_buf_1
 
 * last gain stage: 500 ohm at 0.55 V
@@ -31,11 +43,12 @@ Rsource source rf 500
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb core
 
-.tran {tstep} {tsleep+tstrobe+0.4u}
+.tran {tstep} {tsleep+5.7u} 0 {tmax}
 
 .control
 set num_threads=1
-save v(q) v(qb) v(vdd) v(en) v(xcore.xdet.gate)
+option noinit
+save v(q) v(qb) v(vdd) v(en) v(xcore.xdet.gate) v(xcore.ap) v(xcore.an)
 
 * drive level from the window's operating point
 alterparam awake=1
@@ -43,66 +56,91 @@ reset
 ac lin 1 915meg 915meg
 let drive = 31.6m/mag(v(xcore.xdet.gate))
 set drivevalue = "$&drive"
-destroy all
 alterparam awake=0
 alterparam drive=$drivevalue
 
-* one run per strobe and carrier state, latest strobe first
-set window = none
-set unbroken = 1
-foreach strobe 5.5u 5.0u 4.5u 3.5u 2.5u 1.5u
-  foreach state 1 0
-    alterparam tstrobe=$strobe
-    alterparam carrier=$state
-    reset
-    run
-    let last = length(v(q))-1
-    let decision = -1
-    if v(q)[last] > 0.9*v(vdd)[last] & v(qb)[last] < 0.1*v(vdd)[last]
-      let decision = 1
-    end
-    if v(q)[last] < 0.1*v(vdd)[last] & v(qb)[last] > 0.9*v(vdd)[last]
-      let decision = 0
-    end
-    if $state = 1
-      set carrierdecision = "$&decision"
-    else
-      set quietdecision = "$&decision"
-    end
+* tran1: carrier, tran2: no carrier, both strobed six times
+* tran3: no carrier, last strobe only, to show what the earlier strobes leave behind
+foreach run 1 2 3
+  if $run = 1
+    alterparam carrier=1
+    alterparam multistrobe=1
+  end
+  if $run = 2
+    alterparam carrier=0
+  end
+  if $run = 3
+    alterparam multistrobe=0
+  end
+  reset
+  run
 
-    * gate amplitude over 50 ns ahead of the last strobe
-    if $state = 1 & $strobe = 5.5u
-      let gaterise = 0
-      meas tran gaterise when v(en)=0.5*v(vdd) rise=1
-      let from = gaterise+5.0u
-      let to = gaterise+5.05u
-      let gatemax = 0
-      let gatemin = 0
-      meas tran gatemax max v(xcore.xdet.gate) from=$&from to=$&to
-      meas tran gatemin min v(xcore.xdet.gate) from=$&from to=$&to
-      if gaterise > 0 & gatemax > gatemin
-        let gatemv = 500*(gatemax-gatemin)
-        echo "gate_mv = $&gatemv"
-      end
+  let gaterise = -1
+  meas tran gaterise when v(en)=0.6 rise=1
+  let decisions = vector(6)*0-1
+  let preamp = vector(6)*0
+  let k = 0
+  foreach strobe 1.5u 2.5u 3.5u 4.5u 5.0u 5.5u
+    let strobetime = $strobe
+    let before = gaterise+strobetime-5n
+    let after = gaterise+strobetime+0.15u
+    let qlevel = -1
+    let qblevel = -1
+    let apbefore = 0
+    let anbefore = 0
+    meas tran qlevel find v(q) at=$&after
+    meas tran qblevel find v(qb) at=$&after
+    meas tran apbefore find v(xcore.ap) at=$&before
+    meas tran anbefore find v(xcore.an) at=$&before
+    if qlevel > 0.9*v(vdd)[0] & qblevel >= 0 & qblevel < 0.1*v(vdd)[0]
+      let decisions[k] = 1
     end
-    destroy all
+    if qlevel >= 0 & qlevel < 0.1*v(vdd)[0] & qblevel > 0.9*v(vdd)[0]
+      let decisions[k] = 0
+    end
+    let preamp[k] = apbefore-anbefore
+    let k = k+1
+  end
+  if gaterise < 0
+    let decisions = vector(6)*0-1
   end
 
-  if $strobe = 5.5u
-    echo "dec_carrier_5p5 = $carrierdecision"
-    echo "dec_quiet_5p5 = $quietdecision"
-  end
-  if $carrierdecision = 1 & $quietdecision = 0 & $unbroken = 1
-    set window = $strobe
-  else
-    set unbroken = 0
+  * gate amplitude over 50 ns between the last two strobes
+  if $run = 1
+    let from = gaterise+5.3u
+    let to = gaterise+5.35u
+    let gatemax = 0
+    let gatemin = 0
+    meas tran gatemax max v(xcore.xdet.gate) from=$&from to=$&to
+    meas tran gatemin min v(xcore.xdet.gate) from=$&from to=$&to
+    if gaterise > 0 & gatemax > gatemin
+      let gatemv = 500*(gatemax-gatemin)
+      echo "gate_mv = $&gatemv"
+    end
   end
 end
 
-* no figure unless the 5.5 us decisions are right
-if $window ne none
-  let windowus = $window*1e6
-  echo "window_us = $&windowus"
+* earliest strobe from which every later one decides right, latest first
+let disturbance = 1e3*vecmax(abs(tran2.preamp-tran3.preamp))
+echo "strobe_disturb_mv = $&disturbance"
+let carrierlast = tran1.decisions[5]
+let quietlast = tran2.decisions[5]
+echo "dec_carrier_5p5 = $&carrierlast"
+echo "dec_quiet_5p5 = $&quietlast"
+compose strobes values 1.5 2.5 3.5 4.5 5.0 5.5
+let window = -1
+let unbroken = 1
+let k = 5
+while k >= 0
+  if tran1.decisions[k] = 1 & tran2.decisions[k] = 0 & unbroken = 1
+    let window = strobes[k]
+  else
+    let unbroken = 0
+  end
+  let k = k-1
+end
+if window > 0
+  echo "window_us = $&window"
 end
 .endc
 .end
