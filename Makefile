@@ -7,7 +7,7 @@ NGSPICE  := ngspice -b
 SEQ_RTL           := rtl/wake_seq.sv
 SEQ_COSIM_CHECKS  := smp_delay en_width smp_fall dis_complement bit_out
 
-.PHONY: rtl test-seq
+.PHONY: rtl test-seq test-unit test signoff demo headroom
 
 rtl: $(BUILD)/wake_seq_cosim.vvp
 
@@ -29,3 +29,22 @@ test-seq: $(BUILD)/seq/tb_wake_seq.vvp $(BUILD)/wake_seq_cosim.vvp
 	@for check in $(SEQ_COSIM_CHECKS); do \
 		grep -q "^PASS $$check\$$" $(BUILD)/seq/cosim.log || { echo "missing PASS $$check"; exit 1; }; \
 	done
+
+# Measurement code
+test-unit:
+	python3 -m pytest -q tests
+
+# Sign-off of every configuration; the pending list is printed first so that
+# the verdict stays the last line
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: test-seq test-unit signoff
+
+# Whole chain at typical, printing the decoded bits
+demo: rtl
+	signoff sim signoff/wake.toml chain --corner tt

@@ -24,8 +24,8 @@ Ahigh high logic_high
 Alow low logic_low
 Ain [clk_analog rst_analog dout_analog] [clk rst_n dout] logic_in
 Aseq [clk rst_n low dout low high high low low low low low low low low low low high]
-+ [en dis smp bit_out bit_valid wake] wake_seq_model
-Aout [en dis smp bit_out bit_valid] [en_in dis_in smp_in bit_out_analog bit_valid_analog] logic_out
++ [en dis smp bit bit_flag wake] wake_seq_model
+Aout [en dis smp bit bit_flag] [en_in dis_in smp_in bit_out_analog bit_valid_analog] logic_out
 
 * the IP
 XIP vdd 0 rfin iref vbdet vthr en_in dis_in smp_in dout chain
