@@ -20,12 +20,13 @@ XCLK clk_analog clk_source vdd 0 sg13g2_buf_1
 Vrst rst_analog 0 pwl(0 0 2.2u 0 2.202u {vdd})
 
 * sequencer: window_len 6, sleep_len 1
+* Digital nets carry a _logic suffix: a digital net named like an analog one (dout) breaks the analog net.
 Ahigh high logic_high
 Alow low logic_low
-Ain [clk_analog rst_analog dout_analog] [clk rst_n dout] logic_in
-Aseq [clk rst_n low dout low high high low low low low low low low low low low high]
-+ [en dis smp bit bit_flag wake] wake_seq_model
-Aout [en dis smp bit bit_flag] [en_in dis_in smp_in bit_out_analog bit_valid_analog] logic_out
+Ain [clk_analog rst_analog dout_analog] [clk rst_n dout_logic] logic_in
+Aseq [clk rst_n low dout_logic low high high low low low low low low low low low low high]
++ [en_logic dis_logic smp_logic bit_logic valid_logic wake_logic] wake_seq_model
+Aout [en_logic dis_logic smp_logic bit_logic valid_logic] [en_in dis_in smp_in bit_out_analog bit_valid_analog] logic_out
 
 * the IP
 XIP vdd 0 rfin iref vbdet vthr en_in dis_in smp_in dout chain
