@@ -24,21 +24,21 @@ The bond pad and ESD capacitance at RFIN are not modelled. They add to the 0.34 
 
 Commands: `signoff sim signoff/wake.toml rfgain --corner X` and `signoff sim signoff/wake.toml stability --corner X`. The gain is the amplitude at the detector's RF gate (`xcore.xdet.gate`, the real detector inside the core, with outputs loaded by the preamplifier and latch) over 316.2 uV, with a 632.5 uV EMF. The return loss is taken at the generator's terminal, looking into the coil and the chip.
 
-| Corner | gain_min_db | s11_max_db | pm_min_deg | Stage currents (uA) |
+| Corner | gain_min_db | s11_max_db | pm_min_deg | Chain supply current (uA) |
 |---|---|---|---|---|
-| tt | 50.4 | -13.0 | 72.9 | 198, 132, 132, 391 |
-| ss_hot | 46.0 | -14.4 | 69.1 | 148, 103, 103, 254 |
-| ss_cold | 42.1 | -12.5 | 65.7 | 98, 70, 70, 158 |
-| ff_hot | 49.5 | -9.6 | 74.8 | 225, 150, 150, 448 |
+| tt | 46.1 | -11.0 | 74.3 | 688 |
+| ss_hot | 44.0 | -13.4 | 71.1 | 568 |
+| ss_cold | 41.3 | -12.2 | 66.6 | 397 |
+| ff_hot | 43.7 | -7.7 | 76.5 | 783 |
 
-Stage gains at 902 MHz (dB, the 928 MHz values are within 0.3 dB):
+The supply current is that of the whole chain in its window state (`i_supply_ua`, printed by rfgain). Stage gains at 902 MHz (dB, the 928 MHz values are within 0.3 dB):
 
 | Corner | network | input | stage1 | stage2 | out |
 |---|---|---|---|---|---|
-| tt | 14.2 | 11.6 | 10.3 | 5.6 | 9.2 |
-| ss_hot | 14.4 | 10.8 | 9.0 | 6.1 | 6.4 |
-| ss_cold | 14.4 | 10.0 | 8.1 | 5.7 | 4.6 |
-| ff_hot | 14.1 | 11.3 | 10.2 | 5.1 | 9.2 |
+| tt | 14.2 | 10.8 | 9.0 | 5.0 | 7.7 |
+| ss_hot | 14.5 | 10.4 | 8.4 | 5.5 | 5.9 |
+| ss_cold | 14.5 | 9.8 | 7.8 | 5.4 | 4.4 |
+| ff_hot | 14.0 | 10.2 | 8.5 | 4.3 | 7.2 |
 
 Each run takes about 2.5 s (rfgain) and 4.5 s (stability) of CPU.
 
@@ -69,12 +69,11 @@ Off leakage per stage at ff_hot, from the operating point with en low:
 | gain_stage (each) | 72 |
 | gain_stage_out | 150, plus 209 in the keeper |
 
-These figures come from a transient of the whole chain with en rising at 1 us after a sleep operating point. They are not yet a testbench.
+These figures come from a scratch transient of the whole chain with en rising at 1 us after a sleep operating point, made with the first bias tree (before its cascode, so with 36% more stage current). They are not a testbench and were not repeated.
 
 ## Open points
 
-- The bias tree's unit PMOS carries 1.36 uA instead of 1 uA at tt (the NMOS that feeds it sits at 0.78 V of drain against the diode's 0.24 V), so every header runs 36% high. The chain draws about 850 uA at tt against the planned 650 uA. The headers follow the 1 uA unit rule, so the current falls to plan once the tree is corrected.
-- At ss_cold the pair's VGS plus VSG needs more than the 1.08 V supply at the planned current, so the headers fall into triode and each stage runs at about half its current. The gain is still 42.1 dB there. Wider devices raise the current but load the previous stage, and no width gave more gain at ss_cold.
-- At turn-on the detector's gate is still 2.2 mV (tt) to 4.1 mV (ss_hot) from VBDET at 4.5 us, against the 0.3 mV goal. VBDET itself moves by 25 to 40 mV after gate rise. The same run with the detector's rf input held by a fixed source gives 2.6 mV at 4.5 us (tt), so the detector's own turn-on, not the output stage's step, dominates this error.
-- vbp drops by about 6 mV at gate rise and recovers slowly through the bias tree, because the headers' gate charge changes as they leave triode. The output stage is 1.6% (tt) and 2.5% (ff_hot) from its final level 2 us after gate rise, so the 2% startup criterion is marginal at ff_hot.
-- The return loss at ff_hot is -9.6 dB, just outside the -10 dB stretch figure.
+- At ss_cold the pair's Vgs plus Vsg needs more than the 1.08 V supply at the planned current, so the headers fall into triode and each stage runs at about 60% of its current (see the headroom note). The gain is still 41.3 dB there. Wider devices raise the current but load the previous stage, and no width gave more gain at ss_cold.
+- vbp drops by about 6 mV at gate rise and recovers slowly through the bias tree, because the headers' gate charge changes as they leave triode.
+- The return loss at ff_hot is -7.7 dB, outside the -10 dB stretch figure.
+- The bond pad and ESD capacitance at RFIN are not modelled yet.
