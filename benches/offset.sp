@@ -1,6 +1,10 @@
 offset: untrimmed core offset against the -60 dBm detector step
 .include spice/core.spice
 
+* A 1 Tohm shunt on every node: without it two of the 40 samples stopped with
+* 'timestep too small' where the ramp brings the latch to its metastable point.
+.option rshunt=1e12
+
 .param carrier=0 drive=30m strobes=1 ramp=1
 .param period={1/915meg}
 .param tstep={carrier ? period/25 : 2n}

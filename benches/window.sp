@@ -127,6 +127,10 @@ let carrierlast = tran1.decisions[5]
 let quietlast = tran2.decisions[5]
 echo "dec_carrier_5p5 = $&carrierlast"
 echo "dec_quiet_5p5 = $&quietlast"
+
+* carrier step at the preamp output just before the 5.5 us strobe
+let preampstep = 1e3*(tran1.preamp[5]-tran2.preamp[5])
+echo "preamp_step_mv = $&preampstep"
 compose strobes values 1.5 2.5 3.5 4.5 5.0 5.5
 let window = -1
 let unbroken = 1

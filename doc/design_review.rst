@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was designed, and again later for two cases at the window row and the extracted core. The table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it with its present result. Results name the run that made them. "CI" means the ``signoff run`` of ``signoff/wake.toml`` that ``make test`` starts, and ``signoff sim`` lines are single runs made while designing, on the schematic.
+The architecture ("essa-wake architecture") was reviewed against the specification before any circuit was designed, and again later for two cases at the window row and the extracted core. The table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it with its present result. Results name the run that made them. "CI" means the ``signoff run`` of ``signoff/wake.toml`` that ``make test`` starts, and ``signoff sim`` lines are single runs made while designing, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed against the specification before any circuit was designed,
      - A trip search with the carrier would cost about 200 CPU minutes for the 40 offset samples, and CI about 320.
      - serious
      - Each sample searches the trip point without the carrier, by a slow ramp of the threshold under repeated strobes, and takes the step from one carrier transient read at the preamp's differential input, scaled by the replica's gain from a DC sweep.
-     - One offset sample at ss_hot (``signoff sim signoff/wake.toml offset --corner ss_hot --samples 0``) took 164 s of CPU, against the planned 60 s. One chain run at ss_hot: CHAIN_SS_HOT. The whole CI run's time is given with the CI results.
+     - One offset sample at ss_hot (``signoff sim signoff/wake.toml offset --corner ss_hot --samples 0``) took 164 s of CPU, against the planned 60 s. One chain run at ss_hot took about 11 minutes of CPU (``signoff sim signoff/wake.toml chain``, the four corners in parallel: 12.2 minutes of wall time, 45 CPU minutes), against the planned 10. The whole CI run (``make test`` on a clean clone) took 28 minutes of wall time and 213 CPU minutes on 8 cores.
    * - 4
      - The coupling-cap kick at gate rise disturbs the RF gate and VBDET, the threshold's reference, by more than the threshold allows.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed against the specification before any circuit was designed,
      - The 31.6 mV drive was defined at different nodes in different benches; a 31.6 mV EMF behind the stage's output impedance leaves 9 to 20 mV at the gate.
      - serious
      - Every gain figure and every 31.6 mV drive is the amplitude at the RF transistor's gate. The core benches set their source from an .ac of the network and print the amplitude reached from the transient.
-     - ``window`` and ``offset`` print gate_mv. At ss_hot: 31.62 mV (window), 31.60 mV (offset), both within 2%. After a full sleep the window run reached 30.90 mV, 2.2% low, because its .ac is taken at the operating point of a short sleep. Step at ss_hot: 4.41 mV, below the plan's 5.7 mV.
+     - ``window`` and ``offset`` print gate_mv, and the offset bench prints the step (step_mv) while the window bench prints the step at the preamp output (preamp_step_mv). At ss_hot: 31.62 mV (window), 31.60 mV (offset), both within 2%. After a full sleep the window run reached 30.90 mV, 2.2% low, because its .ac is taken at the operating point of a short sleep. Step at ss_hot: 4.41 mV, below the 5.7 mV of the architecture's offset budget.
    * - 6
      - A preamp gain of 20 does not fit a passive load (2·A·n·UT of drop, 1.5 V at 70 C).
      - moderate

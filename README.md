@@ -21,7 +21,25 @@ essa-wake is the analog front end of a bit-level duty-cycled on-off-keyed wake-u
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run (`make test` on a clean clone, which runs `signoff run signoff/wake.toml`), worst over the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). Every figure is from the schematic: no block is drawn yet, and the model is not built.
+
+| Row | Limit | Worst | At | Source | Status |
+|---|---|---|---|---|---|
+| RF voltage gain to the detector input, 902 to 928 MHz | at least 40 dB | 41.3 dB | ss_cold | schematic | met |
+| Return loss (stretch) | at most -10 dB | -7.7 dB | ff_hot | schematic | missed, gates nothing |
+| Loop phase margin, worst stage | at least 45 deg | 66.6 deg | ss_cold | schematic | met |
+| Start-up after a full sleep | at most 2 us | 11.5 us | ss_hot | schematic | missed, pending |
+| 0,1,0 at -60 dBm decoded, typical | 3 bits | 3 | tt | schematic | met |
+| 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all | schematic | met |
+| Window, gate rise to a correct decision | at most 6 us | 2.5 us | tt, ss_hot, ff_hot | schematic | met on the schematic; the extracted core is not drawn yet |
+| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | OFFSET_SIGMA | ss_hot | schematic | OFFSET_STATUS |
+| Sleep current, reference excluded | at most 6 uA | 2.67 uA | ff_hot | schematic | met |
+| Average power, 6 us per 1 ms | at most 12 uW | 8.04 uW | tt | schematic | met |
+| Model against the core | within 15% | | | model | not built, pending |
+| Sensitivity (stretch) | -66 dBm or better | | | model | not built |
+| Sequencer bench, reset test, OpenROAD flow | | | | | not built, pending |
+
+The start-up row is missed because the detector pairs' channel charge lifts VBDET by about 0.2 V at gate rise (see "VBDET moves by 0.2 V at gate rise" among the failure notes in `doc/failures/`). The move is common to the detector and its replica, so the decisions hold at every corner. `signoff/pending` lists every row, block and planted fault that is not met or not built yet, with its reason.
 
 ## Use
 

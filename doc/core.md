@@ -90,7 +90,7 @@ Offset at ss_hot, `signoff sim signoff/wake.toml offset --corner ss_hot --sample
 
 The nominal offset is the ramp's quantization and lag (one strobe is 0.125 mV). A sample takes about 165 s of CPU, about 45 s for the ramp and the rest for the 2.2 us carrier run. The step settles slowly because the preamp's 400 um² inputs load the detector outputs, and the average at 2.0 us (`step_2p0_mv`) is within 1% of the one at 2.4 us.
 
-The measured step at ss_hot is 4.4 mV, not the 5.7 mV of the plan, so one sixth of it is 0.73 mV. Both samples above are near or above that, so the 40-sample row is at risk with the present budget of 0.8 mV. The step is the weak-inversion rectification of the RF transistor, and n is higher than 1.43 here (the pair's source sits at 0.4 V above the substrate).
+The measured step at ss_hot is 4.4 mV, not the 5.7 mV of the offset budget in "essa-wake architecture" (Budgets), so one sixth of it is 0.73 mV. Both samples above are near or above that, so the 40-sample row is at risk with the present budget of 0.8 mV. The step is the weak-inversion rectification of the RF transistor, and n is higher than 1.43 here (the pair's source sits at 0.4 V above the substrate).
 
 From the rf port at 915 MHz the core looks like 0.37 pF at tt and 0.38 pF at ss_hot (an .ac at the window operating point), which is the 3 pF coupling cap in series with about 0.42 pF at the gate. The gate sees 0.88 of the rf port's voltage.
 
