@@ -26,7 +26,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - A trip search with the carrier would cost about 200 CPU minutes for the 40 offset samples, and CI about 320.
      - serious
      - Each sample searches the trip point without the carrier, by a slow ramp of the threshold under repeated strobes, and takes the step from one carrier transient read at the preamp's differential input, scaled by the replica's gain from a DC sweep.
-     - One offset sample at ss_hot (``signoff sim signoff/wake.toml offset --corner ss_hot --samples 0``) took 164 s of CPU, against the planned 60 s. One chain run at ss_hot took about 11 minutes of CPU (``signoff sim signoff/wake.toml chain``, the four corners in parallel: 12.2 minutes of wall time, 45 CPU minutes), against the planned 10. The whole CI run (``make test`` on a clean clone) took 28 minutes of wall time and 213 CPU minutes on 8 cores.
+     - One offset sample at ss_hot (``signoff sim signoff/wake.toml offset --corner ss_hot --samples 0``) took 164 s of CPU, against the planned 60 s. One chain run at ss_hot took about 11 minutes of CPU (``signoff sim signoff/wake.toml chain``, the four corners in parallel: 12.2 minutes of wall time, 45 CPU minutes), against the planned 10. The whole CI run (``make test`` on a clean clone) took 29 minutes of wall time and 223 CPU minutes on 8 cores.
    * - 4
      - The coupling-cap kick at gate rise disturbs the RF gate and VBDET, the threshold's reference, by more than the threshold allows.
      - serious
@@ -41,7 +41,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - A preamp gain of 20 does not fit a passive load (2·A·n·UT of drop, 1.5 V at 70 C).
      - moderate
      - Preamp gain target of 5 with rppd loads, a 64 um² StrongARM input pair, and the latch's pairs counted in the offset budget.
-     - The offset bench prints preamp_gain: 4.18 at ss_hot, short of 5 (4.63 at tt, 4.99 at ss_cold, 2.53 at ff_hot). The room for the load drop is set by the detector's output level against VBDET. The 40-sample offset row runs in CI.
+     - The offset bench prints preamp_gain: 4.18 at ss_hot, short of 5 (4.63 at tt, 4.99 at ss_cold, 2.53 at ff_hot). The room for the load drop is set by the detector's output level against VBDET. The 40-sample offset row in CI: sigma of offset_per_step 0.143 against 0.1666, met on the schematic.
    * - 7
      - The strobe at 5.0 us halves the timing margin, and a core with a 5.6 us window figure would pass its row yet decide too early in the chain.
      - moderate

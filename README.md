@@ -32,7 +32,7 @@ Figures from the CI run (`make test` on a clean clone, which runs `signoff run s
 | 0,1,0 at -60 dBm decoded, typical | 3 bits | 3 | tt | schematic | met |
 | 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all | schematic | met |
 | Window, gate rise to a correct decision | at most 6 us | 2.5 us | tt, ss_hot, ff_hot | schematic | met on the schematic; the extracted core is not drawn yet |
-| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | OFFSET_SIGMA | ss_hot | schematic | OFFSET_STATUS |
+| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.143 | ss_hot | schematic | met on the schematic; the extracted core is not drawn yet |
 | Sleep current, reference excluded | at most 6 uA | 2.67 uA | ff_hot | schematic | met |
 | Average power, 6 us per 1 ms | at most 12 uW | 8.04 uW | tt | schematic | met |
 | Model against the core | within 15% | | | model | not built, pending |
