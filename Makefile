@@ -45,6 +45,10 @@ signoff: rtl
 
 test: test-seq test-unit signoff
 
+# Branch headroom table of the design notes, at the slow cold corner
+headroom:
+	signoff sim signoff/wake.toml headroom --corner ss_cold
+
 # Whole chain at typical, printing the decoded bits
 demo: rtl
 	signoff sim signoff/wake.toml chain --corner tt

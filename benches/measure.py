@@ -68,8 +68,9 @@ def settle_time(time, values, start, tolerance, target=None):
 def startup(table, start, relative_nodes, gate_pairs, absolute_nodes):
     """Settling figures of the startup bench, in us.
 
-    relative_nodes settle to 2% of their final values; gate_pairs (gate, reference)
-    to 0.3 mV of each other; absolute_nodes (detector outputs) to 1 mV.
+    relative_nodes settle to 2% of their final values; in gate_pairs (gate, reference)
+    the gate settles to 0.3 mV of the reference and the reference to 0.3 mV of its own
+    final value; absolute_nodes (detector outputs) settle to 1 mV.
     """
     time = column(table, "time")
     figures = {}

@@ -94,14 +94,17 @@ def test_startup_command_prints_figures(tmp_path, capsys):
 def bits_table(tmp_path, levels, supply=1.2):
     time, out, valid = [], [], []
     step = 0.1e-6
+    previous = 0.0
     for index, level in enumerate(levels):
         start = 7e-6 * (index + 1)
+        high = level * supply
         for moment, out_level, valid_level in [
-                (start - 2 * step, None, 0.0), (start, level, 0.0), (start + step, level, supply),
-                (start + 10 * step, level, supply), (start + 11 * step, level, 0.0)]:
+                (start - 2 * step, previous, 0.0), (start, high, 0.0), (start + step, high, supply),
+                (start + 10 * step, high, supply), (start + 11 * step, high, 0.0)]:
             time.append(moment)
-            out.append(out[-1] if out_level is None and out else (out_level or 0.0) * supply)
+            out.append(out_level)
             valid.append(valid_level)
+        previous = high
     return write_table(tmp_path / "chain.txt", {"time": time, "bit_out": out, "bit_valid": valid})
 
 

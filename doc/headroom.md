@@ -2,7 +2,7 @@
 
 The headroom of every branch was checked once at ss_cold (ss, 1.08 V, 0 C) with the chain in its window state, from the operating point of `benches/headroom.sp`:
 
-    signoff sim signoff/wake.toml headroom --corner ss_cold
+    make headroom     (signoff sim signoff/wake.toml headroom --corner ss_cold)
 
 The margin is |Vds| less the saturation voltage that the PSP model reports (vdss). Switches are meant to sit in triode, so only their drop matters.
 
