@@ -3,17 +3,24 @@
 BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
 NGSPICE  := ngspice -b
+PYTHON_EXE ?= python3
 
 SEQ_RTL           := rtl/wake_seq.sv
 SEQ_COSIM_CHECKS  := smp_delay en_width smp_fall dis_complement bit_out
 
-.PHONY: rtl test-seq test-unit test signoff demo headroom
+.PHONY: rtl layout test-seq test-unit test signoff demo headroom offset-inuse offset-ffhot crossings
 
 rtl: $(BUILD)/wake_seq_cosim.vvp
 
 $(BUILD)/wake_seq_cosim.vvp: $(SEQ_RTL) rtl/wake_seq_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s wake_seq_cosim -o $@ $^
+
+# Drawn core and its picture
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py
 
 # Sequencer tests
 $(BUILD)/seq/tb_wake_seq.vvp: $(SEQ_RTL) tests/seq/tb_wake_seq.sv
@@ -38,7 +45,7 @@ test-unit:
 # the verdict stays the last line
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl
+signoff: rtl layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -52,3 +59,17 @@ headroom:
 # Whole chain at typical, printing the decoded bits
 demo: rtl
 	signoff sim signoff/wake.toml chain --corner tt
+
+# Offset through a gate rise after a full sleep, beside the steady offset bench on the same seeds
+offset-inuse:
+	signoff sim signoff/wake.toml offset_inuse offset --corner ss_hot --samples 5 -j 3 --out build/signoff/offset_inuse
+
+# Offset at the corner of lowest preamp gain
+offset-ffhot:
+	signoff sim signoff/wake.toml offset --corner ff_hot --samples 10 -j 4 --out build/signoff/offset_ffhot
+
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ff_hot_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs
+
+crossings:
+	signoff sim signoff/crossings/crossings.toml rfgain stability window sleep --corner $(CROSSINGS) -j 4 --out build/signoff/crossings

@@ -14,7 +14,7 @@ offset: untrimmed core offset against the -60 dBm detector step
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
-Xbias vdd 0 iref vbp vbn vbdet bias_tree
+Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas bias_tree
 
 * threshold ramp: 5 mV to -5 mV over 80 strobes, one every 0.5 us
 Vthreshold vthr vbdet dc 3m pwl(0 {ramp ? 5m : 3m} 2u {ramp ? 5m : 3m} 42u {ramp ? -5m : 3m})
@@ -32,7 +32,7 @@ Vcarrier source level dc 0 ac 1 sin(0 {drive*carrier} 915meg 0.2u 0)
 Vlevel level 0 0.55
 Rsource source rf 500
 
-Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb core
+Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 
 .tran {tstep} {tstop} 0 {tmax}
 
@@ -48,7 +48,9 @@ let output = v(xcore.ap)-v(xcore.an)
 let replicagain = (comparison[1]-comparison[0])/(-1m)
 let preampgain = (output[1]-output[0])/(comparison[1]-comparison[0])
 set replicagainvalue = "$&replicagain"
+echo "replica_gain = $&replicagain"
 echo "preamp_gain = $&preampgain"
+set preampgainvalue = "$&preampgain"
 
 * drive level for 31.6 mV at the RF gate
 ac lin 1 915meg 915meg
@@ -100,6 +102,8 @@ if tripped > 2.5u & gatemax > gatemin & replicagain > 0
   echo "step_2p0_mv = $&earlymv"
   echo "offset_mv = $&offsetmv"
   echo "offset_per_step = $&ratio"
+  let latchmv = stepmv*replicagain*$preampgainvalue
+  echo "latch_step_mv = $&latchmv"
 end
 .endc
 .end

@@ -16,12 +16,12 @@ Vemf emf 0 dc 0 ac 632.5u
 Xsource emf rfin rf_source
 
 * chain as the IP wires it
-Xbias vdd 0 iref vbp vbn vbdet bias_tree
+Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas bias_tree
 Xin vdd 0 rfin rf1 en enb vbp input_stage
-Xg1 vdd 0 rf1 rf2 en enb vbp gain_stage
-Xg2 vdd 0 rf2 rf3 en enb vbp gain_stage
-Xg3 vdd 0 rf3 rf4 en enb vbp gain_stage_out
-Xcore vdd 0 rf4 vbdet vthr vbn en enb dis smp q qb core
+Xg1 vdd 0 rf1 rf2 en enb vbgain gain_stage
+Xg2 vdd 0 rf2 rf3 en enb vbgain gain_stage
+Xg3 vdd 0 rf3 rf4 en enb vbgain dis gain_stage_out
+Xcore vdd 0 rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core
 Cw_rf1 rf1 0 5f
 Cw_rf2 rf2 0 5f
 Cw_rf3 rf3 0 5f
@@ -29,7 +29,7 @@ Cw_rf4 rf4 0 10f
 
 .control
 set num_threads=1
-save emf xsource.port rfin rf1 rf2 rf3 rf4 xcore.xdet.gate i(vdd)
+save emf xsource.port rfin rf1 rf2 rf3 rf4 xg1.drain1 xg2.drain1 xg3.drain1 xcore.xdet.gate i(vdd)
 
 op
 let i_supply_ua = -i(vdd)*1e6
@@ -58,7 +58,13 @@ let g_input_db = db(rf1/rfin)
 let g_stage1_db = db(rf2/rf1)
 let g_stage2_db = db(rf3/rf2)
 let g_out_db = db(xcore.xdet.gate/rf3)
-foreach stage network input stage1 stage2 out
+let g_stage1_lower_db = db(xg1.drain1/rf1)
+let g_stage1_upper_db = db(rf2/xg1.drain1)
+let g_stage2_lower_db = db(xg2.drain1/rf2)
+let g_stage2_upper_db = db(rf3/xg2.drain1)
+let g_out_lower_db = db(xg3.drain1/rf3)
+let g_out_upper_db = db(xcore.xdet.gate/xg3.drain1)
+foreach stage network input stage1 stage1_lower stage1_upper stage2 stage2_lower stage2_upper out out_lower out_upper
   let low = g_{$stage}_db[0]
   let high = g_{$stage}_db[26]
   echo "g_{$stage}_902_db = $&low"

@@ -23,7 +23,7 @@ CDOUT dout 0 5f
 
 .control
 set num_threads=1
-save xip.rf1 xip.rf2 xip.rf3 xip.rf4 xip.xin.xcore.rail xip.xg1.xcore.rail xip.xg2.xcore.rail xip.xg3.xcore.rail
+save xip.rf1 xip.rf2 xip.rf3 xip.rf4 xip.xin.xcore.rail xip.xg1.rail xip.xg2.rail xip.xg3.rail
 + xip.xcore.xdet.source xip.xcore.xrep.source xip.xcore.xdet.gate vbdet
 + xip.xcore.dp xip.xcore.dn xip.xcore.rp xip.xcore.rn xip.xcore.ap xip.xcore.an
 tran 10n 1013u 1000u 20n
@@ -34,9 +34,9 @@ let rf2 = v(xip.rf2)
 let rf3 = v(xip.rf3)
 let rf4 = v(xip.rf4)
 let rail_input = v(xip.xin.xcore.rail)
-let rail_stage1 = v(xip.xg1.xcore.rail)
-let rail_stage2 = v(xip.xg2.xcore.rail)
-let rail_out = v(xip.xg3.xcore.rail)
+let rail_stage1 = v(xip.xg1.rail)
+let rail_stage2 = v(xip.xg2.rail)
+let rail_out = v(xip.xg3.rail)
 let source_detector = v(xip.xcore.xdet.source)
 let source_replica = v(xip.xcore.xrep.source)
 let gate = v(xip.xcore.xdet.gate)

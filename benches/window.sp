@@ -13,7 +13,7 @@ window: gate rise to a latched decision, core behind the last gain stage
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
-Xbias vdd 0 iref vbp vbn vbdet bias_tree
+Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas bias_tree
 Vthreshold vthr vbdet 3m
 
 * gate and discharge drives
@@ -41,7 +41,7 @@ Vlevel level 0 pwl(0 {0.55-0.45*(1-awake)} {tsleep} {0.55-0.45*(1-awake)} {tslee
 Vcarrier source level dc 0 ac 1 sin(0 {drive*carrier} 915meg {tsleep} 0)
 Rsource source rf 500
 
-Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb core
+Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 
 .tran {tstep} {tsleep+5.7u} 0 {tmax}
 
@@ -92,10 +92,10 @@ foreach run 1 2 3
     meas tran qblevel find v(qb) at=$&after
     meas tran apbefore find v(xcore.ap) at=$&before
     meas tran anbefore find v(xcore.an) at=$&before
-    if qlevel > 0.9*v(vdd)[0] & qblevel >= 0 & qblevel < 0.1*v(vdd)[0]
+    if qlevel > 0.9*v(vdd)[0] & abs(qblevel) < 0.1*v(vdd)[0]
       let decisions[k] = 1
     end
-    if qlevel >= 0 & qlevel < 0.1*v(vdd)[0] & qblevel > 0.9*v(vdd)[0]
+    if abs(qlevel) < 0.1*v(vdd)[0] & qblevel > 0.9*v(vdd)[0]
       let decisions[k] = 0
     end
     let preamp[k] = apbefore-anbefore

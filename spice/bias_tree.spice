@@ -1,5 +1,5 @@
 * bias_tree: always-on mirror tree fed by IREF
-.subckt bias_tree vdd vss iref vbp vbn vbdet
+.subckt bias_tree vdd vss iref vbp vbn vbdet vbgain vpark vcas
 
 * reference diode and its cascode
 * unit nmos for every mirror: w=4u l=2u per 1 uA, weak inversion (VGS about 0.24 V at tt)
@@ -20,14 +20,36 @@ XMP1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u
 XCP vdd vbp cap_cmim w=20u l=20u
 
 * detector gate bias
-* twin of the detector pair at its 1 uA per device (w/l = 6) over a long-l diode that stands for
-* the tail's headroom, so the pair's source sits near 0.35 V
+* The twin is two RF transistors at 1 uA, so half the pair's current density, and its source
+* sits about UT*ln 2 above the pair's. The diode below stands for the tail's headroom and puts
+* the pair's source near 0.22 V at tt.
 XMP2 vbd vbp vdd vdd sg13_lv_pmos w=4u l=1u
-XMN3 vbd vbd vs3 vss sg13_lv_nmos w=30u l=5u
-XMN4 vs3 vs3 vss vss sg13_lv_nmos w=1u l=3u
+XMN3 vbd vbd vs3 vss sg13_lv_nmos w=30u l=5u m=2
+XMN4 vs3 vs3 vss vss sg13_lv_nmos w=4u l=2u
 * 2 kohm isolates the twin from the decoupling
 XRD vbd vbdet vss rppd w=0.5u l=4u
 * 7.5 pF in two plates holds VBDET, the threshold's reference, against the pairs' gate charge
 XCD1 vbdet vss cap_cmim w=50u l=50u
 XCD2 vbdet vss cap_cmim w=50u l=50u
+
+* gain stage leg
+* One unit finger of the gain stages' mirror devices (0.15 um, l=0.13u) at 1 uA. The wide
+* long device above it is a self-cascode that holds the finger's drain near 0.3 V, the
+* stages' lower drain level, because at this length the current moves about 8% per 0.1 V.
+XMP5 vbgain vbp vdd vdd sg13_lv_pmos w=4u l=1u
+XMN5 vbgain vbgain gleg vss sg13_lv_nmos w=10u l=1u
+XMN6 gleg vbgain vss vss sg13_lv_nmos w=0.15u l=0.13u
+XCG vbgain vss cap_cmim w=20u l=20u
+
+* detector park and cascode leg
+* A copy of the vbdet leg's diode under 40 kohm, so vpark sits about 50 mV above the pair's
+* window source and the sleeping pair holds about its window channel charge. The leg is kept
+* apart from the vbdet leg because the outputs dump about 10 pC into vpark at every turn-off.
+XMP3 vcas vbp vdd vdd sg13_lv_pmos w=4u l=1u
+XMK0 vcas vcas vcs vss sg13_lv_nmos w=10u l=1u
+* 150 kohm: the pair's drains 0.15 V above vpark in the window
+XRC1 vcs vpark vss rppd w=0.5u l=30u b=8
+XRC2 vpark vs7 vss rppd w=0.5u l=70u
+XMN7 vs7 vs7 vss vss sg13_lv_nmos w=4u l=2u
+XCK vcas vss cap_cmim w=50u l=50u
 .ends bias_tree

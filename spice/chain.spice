@@ -2,16 +2,16 @@
 .subckt chain vdd vss rfin iref vbdet vthr en_in dis_in smp_in dout
 
 * bias
-XBIAS vdd vss iref vbp vbn vbdet bias_tree
+XBIAS vdd vss iref vbp vbn vbdet vbgain vpark vcas bias_tree
 
 * RF gain chain
 XIN vdd vss rfin rf1 en enb vbp input_stage
-XG1 vdd vss rf1 rf2 en enb vbp gain_stage
-XG2 vdd vss rf2 rf3 en enb vbp gain_stage
-XG3 vdd vss rf3 rf4 en enb vbp gain_stage_out
+XG1 vdd vss rf1 rf2 en enb vbgain gain_stage
+XG2 vdd vss rf2 rf3 en enb vbgain gain_stage
+XG3 vdd vss rf3 rf4 en enb vbgain dis gain_stage_out
 
 * detector, replica, preamp, latch
-XCORE vdd vss rf4 vbdet vthr vbn en enb dis smp q qb core
+XCORE vdd vss rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core
 
 * switch drivers
 * buf_4 and inv_4: each gate line fans out to about 20 switch gates and runs the length of the chain

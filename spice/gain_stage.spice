@@ -1,37 +1,40 @@
-* gain_stage: current-reused complementary stage with rppd feedback
-.subckt gain_stage vdd vss in out en enb vbp
-Xcore vdd vss in gate out en enb vbp gain_stage_core
-Xfeedback out gate vss gain_stage_feedback
-.ends gain_stage
+* gain_stage: current-reused stage, two common-source sections on one branch current
+.subckt gain_stage vdd vss in out en enb vbgain
 
-* everything but the feedback resistor, so that the stability bench can break the loop
-.subckt gain_stage_core vdd vss in gate out en enb vbp
-
-* bias filter
-* 50 kohm against the header's 6 pF gate and 0.6 pF to vdd
-XRB vbp vbpf vss rppd w=0.5u l=12u b=7
-XCB vbpf vdd cap_cmim w=20u l=20u
-
-* header and switch
-* 100 uA: 100 unit headers at the unit's 4 um per finger
-XMH head vbpf vdd vdd sg13_lv_pmos w=400u l=1u ng=100
-* 40 um: about 10 mV at 100 uA, 70 nA of leakage at ff_hot
-XMS rail enb head vdd sg13_lv_pmos w=40u l=0.13u ng=8
-* 4 pF is 43 ohm at 915 MHz
-XCR rail vss cap_cmim w=52u l=52u
+* bias filter and tee
+* The input coupling cap hands its sleep-to-window step to this filter at gate rise.
+XRB vbgain vbf vss rppd w=0.5u l=10u b=3
+XCB vbf vss cap_cmim w=20u l=20u
+XRT vbf gate1 vss rppd w=0.5u l=25u b=3
 
 * coupling
-* 1.5 pF, several times the pair's input capacitance
-XCI in gate cap_cmim w=32u l=32u
+* 1.5 pF, about 10 times the lower gate's capacitance with the RF model
+XCI in gate1 cap_cmim w=32u l=32u
 
-* complementary pair
-* small so that the next stage's input loads the previous one lightly
-XMP out gate rail rail sg13_lv_pmos w=45u l=0.13u ng=9
-XMN out gate vss vss sg13_lv_nmos w=30u l=0.13u ng=6
+* lower section
+* mirror device: 96 fingers of the tree leg's 0.15 um finger, 1 uA each
+XM1 drain1 gate1 vss vss sg13_lv_nmos w=14.4u l=0.13u ng=96 rfmode=1
+* 2.4 kohm: 0.23 V at 96 uA
+XRL mid drain1 vss rppd w=1u l=9u
+* 9.6 pF is 18 ohm at 915 MHz, well under the upper device's 1/gm
+XCM mid vss cap_cmim w=80u l=80u
+
+* upper gate bias
+* Two diodes of the upper device's length hold its gate near two vgs, so the mid node
+* and the lower drain follow the threshold rather than the supply.
+XCC drain1 gate2 cap_cmim w=32u l=32u
+XRD rail gate2 vss rppd w=0.5u l=30u b=3
+XMD1 gate2 gate2 diode vss sg13_lv_nmos w=0.3u l=0.13u
+XMD2 diode diode vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* upper section
+XM2 out gate2 mid vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
+* 3.3 kohm: 0.32 V at 96 uA
+XRU rail out vss rppd w=1u l=12.5u
 Cw_out out vss 5f
-.ends gain_stage_core
 
-.subckt gain_stage_feedback out gate vss
-* 20 kohm: light against the next stage's input at 915 MHz, and a bias that settles in tens of ns
-XRF out gate vss rppd w=0.5u l=38u
-.ends gain_stage_feedback
+* switch and rail
+* 40 um: about 10 mV at 100 uA
+XMS rail enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XCR rail vss cap_cmim w=52u l=52u
+.ends gain_stage

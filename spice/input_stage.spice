@@ -30,8 +30,8 @@ XCS in vss cap_cmim w=15u l=15u
 
 * inverter
 * 5 um fingers; wider buys headroom at ss_cold but loses more gain to its own capacitance
-XMP out gate rail rail sg13_lv_pmos w=60u l=0.13u ng=12
-XMN out gate vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+XMP out gate rail rail sg13_lv_pmos w=60u l=0.13u ng=12 rfmode=1
+XMN out gate vss vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 Cw_out out vss 5f
 .ends input_stage_core
 
