@@ -60,9 +60,9 @@ headroom:
 demo: rtl
 	signoff sim signoff/wake.toml chain --corner tt
 
-# Offset through a gate rise after a full sleep, beside the steady offset bench on the same seeds
+# Offset in use beside the trip point of the steady window, on the same seeds
 offset-inuse:
-	signoff sim signoff/wake.toml offset_inuse offset --corner ss_hot --samples 5 -j 3 --out build/signoff/offset_inuse
+	signoff sim signoff/wake.toml offset offset_steady --corner ss_hot --samples 5 -j 3 --out build/signoff/offset_inuse
 
 # Offset at the corner of lowest preamp gain
 offset-ffhot:

@@ -4,7 +4,7 @@ core_startup: detector, replica and tree through one gate rise after 100 us asle
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
-Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas bias_tree
+Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
 Vthreshold vthr vbdet 3m
 
 * a window from 1 to 7 us, asleep until 107 us, then a long window

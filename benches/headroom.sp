@@ -19,18 +19,19 @@ CDOUT dout 0 5f
 set num_threads=1
 op
 echo "device  vds_mV  vdsat_mV  margin_mV  ids_uA"
-foreach device xin.xcore.xmh.nsg13_lv_pmos xin.xcore.xms.nsg13_lv_pmos xin.xcore.xmp.nsg13_lv_pmos xin.xcore.xmn.nsg13_lv_nmos
-+ xg1.xms.nsg13_lv_pmos xg1.xm2.nsg13_lv_nmos xg1.xm1.nsg13_lv_nmos xg1.xmd1.nsg13_lv_nmos
+foreach device xin.xcore.xmh.nsg13_lv_pmos xin.xcore.xms.nsg13_lv_pmos xin.xcore.xmp.nsg13_lv_pmos xin.xcore.xmn.nsg13_lv_nmos xin.xcore.xmf.nsg13_lv_nmos
++ xg1.xms.nsg13_lv_pmos xg1.xm2.nsg13_lv_nmos xg1.xm1.nsg13_lv_nmos xg1.xmk.nsg13_lv_nmos xg1.xmd1.nsg13_lv_nmos
 + xg2.xms.nsg13_lv_pmos xg2.xm2.nsg13_lv_nmos xg2.xm1.nsg13_lv_nmos
 + xg3.xms.nsg13_lv_pmos xg3.xm2.nsg13_lv_nmos xg3.xm1.nsg13_lv_nmos xg3.xmd1.nsg13_lv_nmos
-+ xg3.xm2h.nsg13_lv_nmos xg3.xm1h.nsg13_lv_nmos
 + xcore.xdet.xmt.nsg13_lv_nmos xcore.xdet.xmts.nsg13_lv_nmos xcore.xdet.xmrf.nsg13_lv_nmos xcore.xdet.xmdc.nsg13_lv_nmos
-+ xcore.xdet.xmlp.nsg13_lv_pmos xcore.xdet.xmsp.nsg13_lv_pmos
++ xcore.xdet.xmkn.nsg13_lv_nmos xcore.xdet.xmkp.nsg13_lv_nmos
++ xcore.xdet.xmlp.nsg13_lv_pmos xcore.xdet.xmln.nsg13_lv_pmos xcore.xdet.xmsp.nsg13_lv_pmos
 + xcore.xrep.xmt.nsg13_lv_nmos xcore.xrep.xmrf.nsg13_lv_nmos xcore.xrep.xmdc.nsg13_lv_nmos
++ xcore.xrep.xmkn.nsg13_lv_nmos xcore.xrep.xmkp.nsg13_lv_nmos
 + xcore.xpre.xmta.nsg13_lv_nmos xcore.xpre.xmsa.nsg13_lv_nmos xcore.xpre.xm1.nsg13_lv_nmos xcore.xpre.xm2.nsg13_lv_nmos
 + xcore.xpre.xm3.nsg13_lv_nmos xcore.xpre.xm4.nsg13_lv_nmos xcore.xpre.xmsp.nsg13_lv_pmos
 + xbias.xmc1.nsg13_lv_nmos xbias.xmn1.nsg13_lv_nmos xbias.xmp2.nsg13_lv_pmos xbias.xmn3.nsg13_lv_nmos
-+ xbias.xmp5.nsg13_lv_pmos xbias.xmn5.nsg13_lv_nmos xbias.xmn6.nsg13_lv_nmos
++ xbias.xmp5.nsg13_lv_pmos xbias.xmn5.nsg13_lv_nmos xbias.xmn6.nsg13_lv_nmos xbias.xmn8.nsg13_lv_nmos xbias.xmp9.nsg13_lv_pmos
   let vds = 1e3*abs(@n.xip.{$device}[vds])
   let vdsat = 1e3*abs(@n.xip.{$device}[vdss])
   let margin = vds - vdsat

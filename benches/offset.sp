@@ -1,30 +1,25 @@
-offset: untrimmed core offset against the -60 dBm detector step
+offset: untrimmed core offset in use, against the -60 dBm detector step
 .include spice/core.spice
 
-* A 1 Tohm shunt on every node: without it two of the 40 samples stopped with
-* 'timestep too small' where the ramp brings the latch to its metastable point.
-.option rshunt=1e12
-
-.param carrier=0 drive=30m strobes=1 ramp=1
-.param period={1/915meg}
-.param tstep={carrier ? period/25 : 2n}
-.param tmax={carrier ? tstep : 4n}
-.param tstop={carrier ? 2.4u : 42.5u}
+* awake=1 holds the window state from t=0 (gains, drive level and the carrier run);
+* awake=0 starts the window after a full sleep, as the sequencer does
+.param awake=1 carrier=0 drive=30m threshold=3m
+.param tsleep=994u
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
-Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas bias_tree
+Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
+Vthreshold vthr vbdet dc {threshold}
 
-* threshold ramp: 5 mV to -5 mV over 80 strobes, one every 0.5 us
-Vthreshold vthr vbdet dc 3m pwl(0 {ramp ? 5m : 3m} 2u {ramp ? 5m : 3m} 42u {ramp ? -5m : 3m})
-
-* drives: the core stays in its window state from t=0
-Vgate gatectl 0 {vdd}
+* gate and discharge drives
+Vgate gatectl 0 pulse({awake*vdd} {vdd} {tsleep} 2n 2n 1 2)
 Xenbuf en gatectl vdd 0 sg13g2_buf_1
 Xenbinv enb en vdd 0 sg13g2_inv_1
 Xdisinv dis en vdd 0 sg13g2_inv_1
-Vstrobe strobectl 0 pulse(0 {strobes*vdd} 2u 2n 2n 0.2u 0.5u)
+
+* one strobe, 5.5 us after gate rise
+Vstrobe strobectl 0 pwl(0 0 {tsleep+5.5u} 0 {tsleep+5.502u} {vdd*(1-awake)})
 Xsmpbuf smp strobectl vdd 0 sg13g2_buf_1
 
 * last gain stage: 500 ohm at 0.55 V, carrier from 0.2 us
@@ -34,12 +29,11 @@ Rsource source rf 500
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 
-.tran {tstep} {tstop} 0 {tmax}
-
 .control
 set num_threads=1
 option noinit
-save v(q) v(vthr) v(vbdet) v(xcore.xdet.gate) v(xcore.dp) v(xcore.dn) v(xcore.rp) v(xcore.rn) v(xcore.ap) v(xcore.an)
+save v(q) v(qb) v(vdd) v(en) v(xcore.xdet.gate) v(xcore.dp) v(xcore.dn) v(xcore.rp) v(xcore.rn)
++ v(xcore.ap) v(xcore.an)
 
 * replica gain and preamp gain around the 3 mV threshold
 dc Vthreshold 2.5m 3.5m 1m
@@ -48,34 +42,21 @@ let output = v(xcore.ap)-v(xcore.an)
 let replicagain = (comparison[1]-comparison[0])/(-1m)
 let preampgain = (output[1]-output[0])/(comparison[1]-comparison[0])
 set replicagainvalue = "$&replicagain"
+set preampgainvalue = "$&preampgain"
 echo "replica_gain = $&replicagain"
 echo "preamp_gain = $&preampgain"
-set preampgainvalue = "$&preampgain"
 
 * drive level for 31.6 mV at the RF gate
 ac lin 1 915meg 915meg
 let drive = 31.6m/mag(v(xcore.xdet.gate))
 set drivevalue = "$&drive"
-alterparam drive=$drivevalue
-
-* trip point: the threshold halfway between the last strobe that decides 0 and the first that decides 1
-run
-let tripped = -1
-meas tran tripped when v(q)=0.6 rise=1 td=2.5u
-let strobetime = floor((tripped-2u)/0.5u)*0.5u+2u
-let midpoint = strobetime-0.25u
-let threshold = v(vthr)-v(vbdet)
-let trip = -1
-meas tran trip find threshold at=$&midpoint
-set trippedvalue = "$&tripped"
-set tripvalue = "$&trip"
 
 * step: the carrier's shift of the comparison, settled, over the replica gain
+alterparam drive=$drivevalue
 alterparam carrier=1
-alterparam strobes=0
-alterparam ramp=0
 reset
-run
+let tstep = 1/(25*915e6)
+tran $&tstep 2.4u 0 $&tstep
 let comparison = v(xcore.dp)-v(xcore.dn)-v(xcore.rp)+v(xcore.rn)
 let quiet = 0
 let loud = 0
@@ -87,23 +68,70 @@ meas tran loud avg comparison from=2.3u to=2.4u
 meas tran early avg comparison from=1.9u to=2.0u
 meas tran gatemax max v(xcore.xdet.gate) from=2.3u to=2.35u
 meas tran gatemin min v(xcore.xdet.gate) from=2.3u to=2.35u
-
-let tripped = $trippedvalue
-let trip = $tripvalue
 let replicagain = $replicagainvalue
-if tripped > 2.5u & gatemax > gatemin & replicagain > 0
-  let gatemv = 500*(gatemax-gatemin)
-  let stepmv = 1e3*(loud-quiet)/replicagain
-  let earlymv = 1e3*(early-quiet)/replicagain
-  let offsetmv = 1e3*trip
+let stepmv = 1e3*(loud-quiet)/replicagain
+let earlymv = 1e3*(early-quiet)/replicagain
+let gatemv = 500*(gatemax-gatemin)
+set stepvalue = "$&stepmv"
+set earlyvalue = "$&earlymv"
+set gatevalue = "$&gatemv"
+destroy all
+
+* trip point in use: bisection of the threshold between +5 and -5 mV, each try a gate
+* rise after a full sleep with the strobe at 5.5 us; a 1 is a decision for the carrier.
+* The bounds are kept in shell variables, because each run opens a new plot.
+alterparam carrier=0
+alterparam awake=0
+set lowvalue = -5m
+set highvalue = 5m
+repeat 9
+  let low = $lowvalue
+  let high = $highvalue
+  let middle = (low+high)/2
+  set middlevalue = "$&middle"
+  alterparam threshold=$middlevalue
+  reset
+  tran 2n 999.7u 0 1u
+  let gaterise = -1
+  meas tran gaterise when v(en)=0.6 rise=1
+  let readout = gaterise+5.65u
+  let qlevel = -1
+  let qblevel = -1
+  meas tran qlevel find v(q) at=$&readout
+  meas tran qblevel find v(qb) at=$&readout
+  let decided = 0
+  if gaterise > 0 & qlevel > 0.9*v(vdd)[0] & abs(qblevel) < 0.1*v(vdd)[0]
+    set lowvalue = $middlevalue
+    let decided = 1
+  end
+  if gaterise > 0 & abs(qlevel) < 0.1*v(vdd)[0] & qblevel > 0.9*v(vdd)[0]
+    set highvalue = $middlevalue
+    let decided = 1
+  end
+  if decided = 0
+    echo "error: no settled decision at threshold $middlevalue"
+    quit 1
+  end
+  destroy all
+end
+
+* figures, referred to the detector input
+let low = $lowvalue
+let high = $highvalue
+let offsetmv = 500*(low+high)
+let stepmv = $stepvalue
+let earlymv = $earlyvalue
+let gatemv = $gatevalue
+let replicagain = $replicagainvalue
+if low > -5m & high < 5m & gatemv > 0 & replicagain > 0
   let ratio = offsetmv/stepmv
+  let latchmv = stepmv*replicagain*$preampgainvalue
   echo "gate_mv = $&gatemv"
   echo "step_mv = $&stepmv"
   echo "step_2p0_mv = $&earlymv"
+  echo "latch_step_mv = $&latchmv"
   echo "offset_mv = $&offsetmv"
   echo "offset_per_step = $&ratio"
-  let latchmv = stepmv*replicagain*$preampgainvalue
-  echo "latch_step_mv = $&latchmv"
 end
 .endc
 .end

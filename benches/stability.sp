@@ -18,13 +18,13 @@ Vthr vthr vbdet 3m
 * the rest of the chain behind it.
 Vemf emf 0 0
 Xsource emf rfin rf_source
-Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas bias_tree
-Xin vdd 0 rfin x_input rf1 en enb vbp input_stage_core
+Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
+Xin vdd 0 rfin x_input rf1 en enb vbp dis vhold1 input_stage_core
 Xin_feedback rf1 y_input 0 input_stage_feedback
 Vprobe_input x_input y_input dc 0 ac 0
 Iprobe_input 0 x_input dc 0 ac 0
-Xg1 vdd 0 rf1 rf2 en enb vbgain gain_stage
-Xg2 vdd 0 rf2 rf3 en enb vbgain gain_stage
+Xg1 vdd 0 rf1 rf2 en enb vbgain dis vhold gain_stage
+Xg2 vdd 0 rf2 rf3 en enb vbgain dis vhold gain_stage
 Xg3 vdd 0 rf3 rf4 en enb vbgain dis gain_stage_out
 Xcore vdd 0 rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core
 Cw_rf1 rf1 0 5f

@@ -13,7 +13,7 @@ window: gate rise to a latched decision, core behind the last gain stage
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
-Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas bias_tree
+Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
 Vthreshold vthr vbdet 3m
 
 * gate and discharge drives

@@ -1,5 +1,5 @@
 * bias_tree: always-on mirror tree fed by IREF
-.subckt bias_tree vdd vss iref vbp vbn vbdet vbgain vpark vcas
+.subckt bias_tree vdd vss iref vbp vbn vbdet vbgain vpark vcas vhold vhold1
 
 * reference diode and its cascode
 * unit nmos for every mirror: w=4u l=2u per 1 uA, weak inversion (VGS about 0.24 V at tt)
@@ -38,8 +38,27 @@ XCD2 vbdet vss cap_cmim w=50u l=50u
 * stages' lower drain level, because at this length the current moves about 8% per 0.1 V.
 XMP5 vbgain vbp vdd vdd sg13_lv_pmos w=4u l=1u
 XMN5 vbgain vbgain gleg vss sg13_lv_nmos w=10u l=1u
-XMN6 gleg vbgain vss vss sg13_lv_nmos w=0.15u l=0.13u
-XCG vbgain vss cap_cmim w=20u l=20u
+XMN6 gleg vbgain sleg vss sg13_lv_nmos w=0.15u l=0.13u
+* 100 kohm: 0.1 V of degeneration, which cuts the finger's 28 mV threshold sigma from
+* about 25% of current to about 10%; every stage copies it with a resistor ratioed to it
+XRS6 sleg vss vss rppd w=0.5u l=23.66u b=7
+* 3 pF: the line's own recovery is slow (about 150 kohm), so it is kept stiff
+XCG vbgain vss cap_cmim w=45u l=45u
+
+* gain stage output hold line
+* vdd less 0.35 V from an IREF copy through a replica resistor, the window level of the
+* gain_stage outputs; it holds them in sleep through their dis switches
+XMN8 vhold vbn vss vss sg13_lv_nmos w=1u l=2u
+XRH vdd vhold vss rppd w=0.5u l=83.6u b=31
+XCH vhold vss cap_cmim w=20u l=20u
+
+* input stage output hold line
+* A 0.15 um finger at the input NMOS's current density gives its gate level, and 62 kohm
+* adds the 35 mV that the split-gate divider puts across the feedback resistor.
+XMP9 vhold1 vbp vdd vdd sg13_lv_pmos w=2.25u l=1u
+XRH1 vhold1 hdiode vss rppd w=0.5u l=14.45u b=7
+XMN9 hdiode hdiode vss vss sg13_lv_nmos w=0.15u l=0.13u
+XCH1 vhold1 vss cap_cmim w=20u l=20u
 
 * detector park and cascode leg
 * A copy of the vbdet leg's diode under 40 kohm, so vpark sits about 50 mV above the pair's
@@ -47,8 +66,9 @@ XCG vbgain vss cap_cmim w=20u l=20u
 * apart from the vbdet leg because the outputs dump about 10 pC into vpark at every turn-off.
 XMP3 vcas vbp vdd vdd sg13_lv_pmos w=4u l=1u
 XMK0 vcas vcas vcs vss sg13_lv_nmos w=10u l=1u
-* 150 kohm: the pair's drains 0.15 V above vpark in the window
-XRC1 vcs vpark vss rppd w=0.5u l=30u b=8
+* 95 kohm: the pair's drains 0.1 V above vpark in the window, which leaves the
+* cascodes saturated at ss_cold
+XRC1 vcs vpark vss rppd w=0.5u l=19u b=8
 XRC2 vpark vs7 vss rppd w=0.5u l=70u
 XMN7 vs7 vs7 vss vss sg13_lv_nmos w=4u l=2u
 XCK vcas vss cap_cmim w=50u l=50u

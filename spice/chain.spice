@@ -2,12 +2,12 @@
 .subckt chain vdd vss rfin iref vbdet vthr en_in dis_in smp_in dout
 
 * bias
-XBIAS vdd vss iref vbp vbn vbdet vbgain vpark vcas bias_tree
+XBIAS vdd vss iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
 
 * RF gain chain
-XIN vdd vss rfin rf1 en enb vbp input_stage
-XG1 vdd vss rf1 rf2 en enb vbgain gain_stage
-XG2 vdd vss rf2 rf3 en enb vbgain gain_stage
+XIN vdd vss rfin rf1 en enb vbp dis vhold1 input_stage
+XG1 vdd vss rf1 rf2 en enb vbgain dis vhold gain_stage
+XG2 vdd vss rf2 rf3 en enb vbgain dis vhold gain_stage
 XG3 vdd vss rf3 rf4 en enb vbgain dis gain_stage_out
 
 * detector, replica, preamp, latch

@@ -17,7 +17,7 @@ XMDC drainp vref source vss sg13_lv_nmos w=36u l=8u
 XCS source vss cap_cmim w=40u l=40u
 
 * cascodes
-* They hold the pair's drains about 0.16 V above the source at every corner. Without them
+* They hold the pair's drains about 0.15 V above the source at every corner. Without them
 * the drains swing with the outputs (0.3 to 0.8 V at gate rise) and their overlap charge
 * kicks VBDET by 2 to 6 mV.
 XMKN outn vcas drainn vss sg13_lv_nmos w=10u l=1u

@@ -6,13 +6,14 @@ XRB vbn vbf vss rppd w=0.5u l=12u b=7
 XCB vbf vss cap_cmim w=20u l=20u
 
 * detector pair
-* 400 um2 each for the offset budget, w/l 25 for weak inversion at 2.5 uA
-XM1 outn dp sourcea vss sg13_lv_nmos w=100u l=4u
-XM2 outp dn sourcea vss sg13_lv_nmos w=100u l=4u
+* 400 um2 each for the offset budget. w/l 4 raises vgs about 75 mV over a w/l of 25,
+* which keeps these inputs saturated at ff_hot, where the detector outputs sit highest.
+XM1 outn dp sourcea vss sg13_lv_nmos w=40u l=10u
+XM2 outp dn sourcea vss sg13_lv_nmos w=40u l=10u
 
 * replica pair
-XM3 outp rp sourceb vss sg13_lv_nmos w=100u l=4u
-XM4 outn rn sourceb vss sg13_lv_nmos w=100u l=4u
+XM3 outp rp sourceb vss sg13_lv_nmos w=40u l=10u
+XM4 outn rn sourceb vss sg13_lv_nmos w=40u l=10u
 
 * tails
 * 5 uA each

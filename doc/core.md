@@ -21,7 +21,7 @@ VBDET is the threshold's reference and the RF gate's bias, and it recovers from 
 
 In sleep the tails and the load switches are open and DIS pulls the four detector outputs to `vpark` instead of vss. With no current anywhere, the cascodes, the pair's drains and its source all settle at vpark, and the pair sits at zero Vds with VBDET on its gates. The tree's park leg puts vpark about 50 mV above the pair's window source (53 mV at ss_cold and tt). A channel at zero Vds that is 50 mV above its window source holds about the same inversion charge as the saturated channel in the window, so the gates' charge hardly moves at gate rise. The first build discharged the outputs to vss, which inverted the channels fully and returned about 3 pC (failure note "VBDET moves by 0.2 V at gate rise").
 
-The cascodes keep the pair's drains about 0.15 V above vpark in the window at every corner. Without them the drains follow the outputs from vpark up to 0.55 V (ss_cold) or 0.91 V (ff_hot), and the pair's gate-drain overlap returns up to 50 fC (failure note "Drain overlap kicks VBDET after the park fix"). The cascodes' own charge lands on `vcas`, which has 2.1 pF of its own and needs no 0.3 mV accuracy.
+The cascodes keep the pair's drains about 0.1 V above vpark in the window at every corner (0.15 V before the cascodes needed room at ss_cold). Without them the drains follow the outputs from vpark up to 0.55 V (ss_cold) or 0.91 V (ff_hot), and the pair's gate-drain overlap returns up to 50 fC (failure note "Drain overlap kicks VBDET after the park fix"). The cascodes' own charge lands on `vcas`, which has 2.1 pF of its own and needs no 0.3 mV accuracy.
 
 The park leg is apart from the vbdet leg because at every turn-off the outputs dump about 10 pC into vpark, and because the load switches' leakage (about 5 nA each at ff_hot) flows into it through the whole sleep. On the vbdet leg these shifted VBDET by 0.6 mV between sleep and window at ff_hot. There is no path from vdd to vpark in sleep except leakage.
 
@@ -77,7 +77,7 @@ The tree's part for the core:
 | vbdet | isolation and decoupling | rppd 2 kohm, MIM 2 × 3.75 pF | |
 | park | PMOS mirror | 4u/1u | 1 uA |
 | park | cascode diode | 10u/1u | sets vcas one cascode Vgs above the drains' target |
-| park | resistors | rppd 0.5u × 30u, 8 bends (about 150 kohm), and 0.5u × 70u (about 40 kohm) | 0.15 V from vpark to the drains' target, and vpark about 50 mV above the pair's source |
+| park | resistors | rppd 0.5u × 19u, 8 bends (about 95 kohm), and 0.5u × 70u (about 40 kohm) | 0.1 V from vpark to the drains' target, so the cascodes stay saturated at ss_cold, and vpark about 50 mV above the pair's source |
 | park | diode | 4u/2u | copy of the vbdet leg's diode |
 | park | vcas decoupling | MIM 50u × 50u, 2.1 pF | holds vcas against the cascodes' kick |
 
