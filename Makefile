@@ -52,9 +52,10 @@ signoff: rtl layout
 
 test: test-seq test-unit signoff
 
-# Branch headroom table of the design notes, at the slow cold corner
+# Branch headroom table of the design notes, at the slow cold corner, on the schematic core
+# because the extracted core renumbers its devices
 headroom:
-	signoff sim signoff/wake.toml headroom --corner ss_cold
+	signoff sim signoff/wake.toml headroom --corner ss_cold --schematic
 
 # Whole chain at typical, printing the decoded bits
 demo: rtl

@@ -22,8 +22,8 @@ Xdisinv dis en vdd 0 sg13g2_inv_1
 Vstrobe strobectl 0 pwl(0 0 {tsleep+5.5u} 0 {tsleep+5.502u} {vdd*(1-awake)})
 Xsmpbuf smp strobectl vdd 0 sg13g2_buf_1
 
-* last gain stage: 500 ohm at 0.55 V, carrier from 0.2 us
-Vcarrier source level dc 0 ac 1 sin(0 {drive*carrier} 915meg 0.2u 0)
+* last gain stage: 500 ohm at 0.55 V, carrier from t=0
+Vcarrier source level dc 0 ac 1 sin(0 {drive*carrier} 915meg 0 0)
 Vlevel level 0 0.55
 Rsource source rf 500
 
@@ -40,6 +40,8 @@ dc Vthreshold 2.5m 3.5m 1m
 let comparison = v(xcore.dp)-v(xcore.dn)-v(xcore.rp)+v(xcore.rn)
 let output = v(xcore.ap)-v(xcore.an)
 let replicagain = (comparison[1]-comparison[0])/(-1m)
+let quietvalue = (comparison[0]+comparison[1])/2
+set quietvalue = "$&quietvalue"
 let preampgain = (output[1]-output[0])/(comparison[1]-comparison[0])
 set replicagainvalue = "$&replicagain"
 set preampgainvalue = "$&preampgain"
@@ -52,22 +54,22 @@ let drive = 31.6m/mag(v(xcore.xdet.gate))
 set drivevalue = "$&drive"
 
 * step: the carrier's shift of the comparison, settled, over the replica gain
+* The quiet level is the DC sweep's point at the 3 mV threshold, the carrier run's start.
 alterparam drive=$drivevalue
 alterparam carrier=1
 reset
 let tstep = 1/(25*915e6)
-tran $&tstep 2.4u 0 $&tstep
+tran $&tstep 2.2u 0 $&tstep
 let comparison = v(xcore.dp)-v(xcore.dn)-v(xcore.rp)+v(xcore.rn)
-let quiet = 0
+let quiet = $quietvalue
 let loud = 0
 let early = 0
 let gatemax = 0
 let gatemin = 0
-meas tran quiet avg comparison from=0.1u to=0.2u
-meas tran loud avg comparison from=2.3u to=2.4u
-meas tran early avg comparison from=1.9u to=2.0u
-meas tran gatemax max v(xcore.xdet.gate) from=2.3u to=2.35u
-meas tran gatemin min v(xcore.xdet.gate) from=2.3u to=2.35u
+meas tran loud avg comparison from=2.1u to=2.2u
+meas tran early avg comparison from=1.7u to=1.8u
+meas tran gatemax max v(xcore.xdet.gate) from=2.1u to=2.15u
+meas tran gatemin min v(xcore.xdet.gate) from=2.1u to=2.15u
 let replicagain = $replicagainvalue
 let stepmv = 1e3*(loud-quiet)/replicagain
 let earlymv = 1e3*(early-quiet)/replicagain
@@ -84,7 +86,7 @@ alterparam carrier=0
 alterparam awake=0
 set lowvalue = -5m
 set highvalue = 5m
-repeat 9
+repeat 8
   let low = $lowvalue
   let high = $highvalue
   let middle = (low+high)/2
@@ -128,7 +130,7 @@ if low > -5m & high < 5m & gatemv > 0 & replicagain > 0
   let latchmv = stepmv*replicagain*$preampgainvalue
   echo "gate_mv = $&gatemv"
   echo "step_mv = $&stepmv"
-  echo "step_2p0_mv = $&earlymv"
+  echo "step_1p8_mv = $&earlymv"
   echo "latch_step_mv = $&latchmv"
   echo "offset_mv = $&offsetmv"
   echo "offset_per_step = $&ratio"

@@ -20,7 +20,7 @@ Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
 Xin vdd 0 rfin rf1 en enb vbp dis vhold1 input_stage
 Xg1 vdd 0 rf1 rf2 en enb vbgain dis vhold gain_stage
 Xg2 vdd 0 rf2 rf3 en enb vbgain dis vhold gain_stage
-Xg3 vdd 0 rf3 rf4 en enb vbgain dis gain_stage_out
+Xg3 vdd 0 rf3 rf4 en enb vbgain dis vhold gain_stage_out
 Xcore vdd 0 rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core
 Cw_rf1 rf1 0 5f
 Cw_rf2 rf2 0 5f

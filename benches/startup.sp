@@ -24,7 +24,7 @@ CDOUT dout 0 5f
 .control
 set num_threads=1
 save xip.rf1 xip.rf2 xip.rf3 xip.xg3.drain2 xip.xin.xcore.rail xip.xg1.rail xip.xg2.rail xip.xg3.rail
-+ xip.xcore.xdet.source xip.xcore.xrep.source xip.xcore.xdet.gate vbdet
++ xip.xcore.xdet_source xip.xcore.xrep_source xip.xcore.xdet_gate vbdet
 + xip.xcore.dp xip.xcore.dn xip.xcore.rp xip.xcore.rn xip.xcore.ap xip.xcore.an
 tran 10n 1013u 1000u 20n
 
@@ -38,9 +38,10 @@ let rail_input = v(xip.xin.xcore.rail)
 let rail_stage1 = v(xip.xg1.rail)
 let rail_stage2 = v(xip.xg2.rail)
 let rail_out = v(xip.xg3.rail)
-let source_detector = v(xip.xcore.xdet.source)
-let source_replica = v(xip.xcore.xrep.source)
-let gate = v(xip.xcore.xdet.gate)
+* The core is drawn, and its extracted netlist is flat: x1/n becomes x1_n.
+let source_detector = v(xip.xcore.xdet_source)
+let source_replica = v(xip.xcore.xrep_source)
+let gate = v(xip.xcore.xdet_gate)
 let vbdet = v(vbdet)
 let detector_p = v(xip.xcore.dp)
 let detector_n = v(xip.xcore.dn)

@@ -223,6 +223,13 @@ def cap_row(cell, caps):
     return pins, base + max(c[0][1] for c in caps) + 1.5
 
 
+# differential nets, routed side by side
+PAIRS = [("sa_outp", "sa_outn"), ("sa_outpb", "sa_outnb"), ("sa_x", "sa_y"), ("sa_set", "sa_reset"),
+         ("sa_stackq", "sa_stackqb"), ("q", "qb"), ("ap", "an"), ("dp", "dn"), ("rp", "rn"),
+         ("pre_loadp", "pre_loadn")]
+PARTNERS = dict(PAIRS + [(b, a) for a, b in PAIRS])
+
+
 # Circuit: nets are flat, with a prefix per block
 def detector(p, rf, vg, vref, outp, outn):
     return {
@@ -355,8 +362,19 @@ def assemble():
         pins, height = draw(cell, items)
         drawn.append((cell, pins, height))
 
+    # The two halves of a differential net sit on neighbouring tracks, so that whatever
+    # runs beside one runs beside the other. The strobe takes the last track of its zone.
     def ordered(pins):
-        return list(dict.fromkeys(net for _, _, net, _ in sorted(pins)))
+        nets = list(dict.fromkeys(net for _, _, net, _ in sorted(pins)))
+        paired = []
+        for net in nets:
+            if net in paired or net == "smp":
+                continue
+            paired.append(net)
+            partner = PARTNERS.get(net)
+            if partner in nets and partner not in paired:
+                paired.append(partner)
+        return paired + (["smp"] if "smp" in nets else [])
 
     tracks = {}          # (channel, net, zone) -> y
     y = 0.0

@@ -1,36 +1,40 @@
 * bias_tree: always-on mirror tree fed by IREF
 .subckt bias_tree vdd vss iref vbp vbn vbdet vbgain vpark vcas vhold vhold1
 
-* reference diode and its cascode
+* reference: IREF through the detector gate bias twin and the unit diode
+* The twin is two RF transistors at 1 uA, so half the pair's current density, and its source
+* sits about UT*ln 2 above the pair's. The unit diode below stands for the tail's headroom and
+* puts the pair's source near 0.22 V at tt. Only IREF sets this stack: with VBDET on a mirrored
+* leg, the headers' and tails' kicks on vbp and vbn moved VBDET by 4 to 7 mV at gate rise.
+XMN3 iref iref nref vss sg13_lv_nmos w=30u l=5u m=2
 * unit nmos for every mirror: w=4u l=2u per 1 uA, weak inversion (VGS about 0.24 V at tt)
-XMC0 iref iref nref vss sg13_lv_nmos w=4u l=2u
 XMN0 nref nref vss vss sg13_lv_nmos w=4u l=2u
-* 10 kohm and 0.6 pF keep the tails' switching kicks off the reference
-XRN nref vbn vss rppd w=0.5u l=20u
-XCN vbn vss cap_cmim w=20u l=20u
+* 2 kohm isolates the twin from the decoupling
+XRD iref vbdet vss rppd w=0.5u l=4u
+* 0.6 pF on the reference node: without it one gate rise at ff_hot stopped with 'timestep too small'
+XCI iref vss cap_cmim w=20u l=20u
+* 3.75 pF holds VBDET, the threshold's reference, against the pairs' gate charge. A second plate
+* halved the kick but doubled the time that VBDET takes to come back within 0.3 mV.
+XCD1 vbdet vss cap_cmim w=50u l=50u
 
 * pmos leg
-* The cascode holds the mirror's drain at the reference's level. Without it the leg ran 36% high,
-* because drain voltage and channel length both move the weak-inversion current here.
-XMC1 vbp iref nleg vss sg13_lv_nmos w=4u l=2u
+* The cascode holds the mirror's drain near the reference's level. Without it the leg ran 36% high,
+* because drain voltage and channel length both move the weak-inversion current here. Its gate
+* sits on the twin, below two unit diodes, so it is 8 units wide to lift the drain back up.
+XMC1 vbp iref nleg vss sg13_lv_nmos w=32u l=2u ng=4
 XMN1 nleg nref vss vss sg13_lv_nmos w=4u l=2u
 * unit pmos for every header: w=4u l=1u per 1 uA, weak inversion keeps the headers' drop near 0.1 V
 XMP1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u
 * 0.6 pF to vdd, so vbp follows supply steps
 XCP vdd vbp cap_cmim w=20u l=20u
 
-* detector gate bias
-* The twin is two RF transistors at 1 uA, so half the pair's current density, and its source
-* sits about UT*ln 2 above the pair's. The diode below stands for the tail's headroom and puts
-* the pair's source near 0.22 V at tt.
-XMP2 vbd vbp vdd vdd sg13_lv_pmos w=4u l=1u
-XMN3 vbd vbd vs3 vss sg13_lv_nmos w=30u l=5u m=2
-XMN4 vs3 vs3 vss vss sg13_lv_nmos w=4u l=2u
-* 2 kohm isolates the twin from the decoupling
-XRD vbd vbdet vss rppd w=0.5u l=4u
-* 7.5 pF in two plates holds VBDET, the threshold's reference, against the pairs' gate charge
-XCD1 vbdet vss cap_cmim w=50u l=50u
-XCD2 vbdet vss cap_cmim w=50u l=50u
+* nmos line for the gated tails
+* a unit copy of the reference, kept apart from it because the tails kick it at every gate rise
+XMP2 nbias vbp vdd vdd sg13_lv_pmos w=4u l=1u
+XMN2 nbias nbias vss vss sg13_lv_nmos w=4u l=2u
+* 10 kohm and 0.6 pF
+XRN nbias vbn vss rppd w=0.5u l=20u
+XCN vbn vss cap_cmim w=20u l=20u
 
 * gain stage leg
 * One unit finger of the gain stages' mirror devices (0.15 um, l=0.13u) at 1 uA. The wide
@@ -69,7 +73,7 @@ XMK0 vcas vcas vcs vss sg13_lv_nmos w=10u l=1u
 * 95 kohm: the pair's drains 0.1 V above vpark in the window, which leaves the
 * cascodes saturated at ss_cold
 XRC1 vcs vpark vss rppd w=0.5u l=19u b=8
-XRC2 vpark vs7 vss rppd w=0.5u l=70u
+XRC2 vpark vs7 vss rppd w=0.5u l=26u
 XMN7 vs7 vs7 vss vss sg13_lv_nmos w=4u l=2u
 XCK vcas vss cap_cmim w=50u l=50u
 .ends bias_tree

@@ -8,7 +8,7 @@ XBIAS vdd vss iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
 XIN vdd vss rfin rf1 en enb vbp dis vhold1 input_stage
 XG1 vdd vss rf1 rf2 en enb vbgain dis vhold gain_stage
 XG2 vdd vss rf2 rf3 en enb vbgain dis vhold gain_stage
-XG3 vdd vss rf3 rf4 en enb vbgain dis gain_stage_out
+XG3 vdd vss rf3 rf4 en enb vbgain dis vhold gain_stage_out
 
 * detector, replica, preamp, latch
 XCORE vdd vss rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core

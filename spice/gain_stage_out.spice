@@ -1,5 +1,5 @@
 * gain_stage_out: last current-reused stage, sized for the detector's gate
-.subckt gain_stage_out vdd vss in out en enb vbgain dis
+.subckt gain_stage_out vdd vss in out en enb vbgain dis vhold
 
 * bias filter and tee
 XRB vbgain vbf vss rppd w=0.5u l=10u b=3
@@ -14,9 +14,11 @@ XCI in gate1 cap_cmim w=52u l=52u
 * mirror device: 280 fingers of the tree leg's 0.15 um finger, 1 uA each
 XM1 drain1 gate1 source1 vss sg13_lv_nmos w=42u l=0.13u ng=280 rfmode=1
 * 356 ohm, 1/280 of the leg's degeneration
-XRS source1 vss vss rppd w=4u l=5.22u
+XRS source1 foot vss rppd w=4u l=5.22u
 XCS1 source1 vss cap_cmim w=80u l=80u
 XCS2 source1 vss cap_cmim w=80u l=80u
+* footer, as in gain_stage: in sleep no leakage path pulls the held output down
+XMK foot en vss vss sg13_lv_nmos w=120u l=0.13u ng=24
 * 0.74 kohm: 0.21 V at 290 uA
 XRL mid drain1 vss rppd w=1u l=2.6u
 XCM mid vss cap_cmim w=80u l=80u
@@ -42,6 +44,12 @@ Cw_out drain2 vss 10f
 XMS rail enb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24
 XCR1 rail vss cap_cmim w=58u l=58u
 XCR2 rail vss cap_cmim w=58u l=58u
+
+* sleep hold
+* drain2 sits at the gain stages' window level, so vhold holds it in sleep and the
+* output coupling below sees a step of a few mV at gate rise instead of about 0.4 V
+XMHN drain2 dis vhold vss sg13_lv_nmos w=0.3u l=0.13u
+XMHP drain2 en vhold vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * output coupling
 * The output plate rests at vss through 12.6 kohm in sleep and in the window, so the

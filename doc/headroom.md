@@ -8,16 +8,16 @@ The margin is |Vds| less the saturation voltage that the PSP model reports (vdss
 
 | Branch | Device | Vds (mV) | Vdsat (mV) | Margin (mV) | Current (uA) |
 |---|---|---|---|---|---|
-| input_stage | header | 39 | 117 | -78 | 92 |
-| | switch | 4 | | | |
-| | PMOS, NMOS | 531, 505 | 126, 114 | 405, 391 | |
-| gain_stage (each) | lower device (mirror) | 258 | 128 | 129 | 90 |
-| | upper device | 259 | 117 | 141 | 90 |
+| input_stage | header (mirror) | 187 | 117 | 70 | 143 |
+| | switch | 10 | | | |
+| | PMOS, NMOS | 314, 566 | 136, 119 | 178, 447 | |
+| | NMOS footer | 3 | | | |
+| gain_stage (each) | lower device (mirror) | 196 | 130 | 66 | 90 |
+| | upper device | 228 | 118 | 110 | 90 |
+| | switch, footer | 6, 2 | | | |
+| gain_stage_out | lower device (mirror) | 168 | 131 | 38 | 260 |
+| | upper device | 242 | 123 | 119 | 260 |
 | | switch | 6 | | | |
-| gain_stage_out | lower device (mirror) | 241 | 128 | 113 | 258 |
-| | upper device | 274 | 122 | 152 | 258 |
-| | switch | 6 | | | |
-| | holder, lower and upper | 183, 394 | 128, 124 | 55, 270 | 0.86 |
 | detector | tail mirror | 393 | 109 | 284 | 2.14 |
 | | tail switch | 6 | | | |
 | | RF transistor | 155 | 102 | 53 | 0.98 |
@@ -31,8 +31,11 @@ The margin is |Vds| less the saturation voltage that the PSP model reports (vdss
 | | load switch | 4 | | | |
 | bias_tree | vbp leg cascode, mirror | 322, 297 | 109, 109 | 213, 187 | 1.00 |
 | | vbdet leg PMOS, twin | 454, 225 | 117, 102 | 337, 123 | 1.00 |
-| | gain leg PMOS, cascode, finger | 481, 281, 318 | 117, 101, 128 | 364, 180, 190 | 1.00 |
+| | gain leg PMOS, cascode, finger | 361, 291, 321 | 117, 101, 128 | 244, 190, 193 | 0.99 |
+| | vhold sink, vhold1 PMOS | 770, 479 | 105, 117 | 664, 362 | 0.21, 0.58 |
 
-Every branch of the core, the tree and the three gain stages keeps its devices in saturation. The gain stages' rows come from the run of the current-reused stages (`signoff sim signoff/wake.toml headroom --corner ss_cold --out build/signoff/gain_headroom_ss_cold`). They run at 90% of their tt current at ss_cold, because their lower drains sit about 60 mV below the tree leg's finger. The other rows are from the first build.
+Every branch keeps its devices in saturation. The rows of the RF chain and the gain leg come from the run of the degenerated stages and the split-gate input stage (`signoff sim signoff/wake.toml headroom --corner ss_cold --out build/signoff/gain2_headroom_ss_cold`). The gain stages' lower devices sit on 0.1 V of degeneration, which comes out of their margin, and the output stage's lower device keeps the least (38 mV). In the five mismatch samples of `gain_stage` at ss_cold the lower device's margin ranged from 25 to 136 mV (doc/rf_chain.md). The gain stages run at 91% of their tt current at ss_cold, because their lower drains sit about 0.12 V below the tree leg's finger.
 
-The input stage still does not. At 1.08 V and 0 C its self-biased pair needs about 1.04 V of Vgs plus Vsg at its planned current, so its header is pushed into triode (-78 mV) and the stage runs at 92 of its 150 uA. The same happens at ss_hot (-53 mV). This is recorded as an open design point and not a failed row.
+The input stage's PMOS gate is biased at 0.6 of the NMOS gate, so the pair no longer needs Vgs plus Vsg and the header keeps 70 mV at ss_cold (108 mV at ss_hot). The stage now runs at 143 of its 150 uA at ss_cold.
+
+The bench currently fails at the core. Since the core is simulated from its extraction, its devices carry flattened names (`xdet_xmt` rather than `xdet.xmt`), and ngspice reports them as missing after printing the RF chain and the tree. The core's rows above are therefore from the earlier schematic runs.

@@ -1,111 +1,144 @@
 # RF gain chain
 
-The chain between RFIN and the detector's RF gate is the input stage (a shunt-feedback inverter, unchanged apart from the RF model on its pair), two `gain_stage` cells and one `gain_stage_out`. The three gain stages are current-reused stages: one branch current flows from the switched rail through an upper rppd load, an upper NMOS, a mid node bypassed by a MIM cap, a lower rppd load and a lower NMOS to vss. The mid node is an AC ground, so the branch current serves two common-source sections in series. The lower drain is AC-coupled into the upper gate, and the output is the upper drain.
+The chain between RFIN and the detector's RF gate is the input stage (a shunt-feedback inverter), two `gain_stage` cells and one `gain_stage_out`. The three gain stages are current-reused stages: one branch current flows from the switched rail through an upper rppd load, an upper NMOS, a mid node bypassed by a MIM cap, a lower rppd load, the lower NMOS and its degeneration resistor to vss. The mid node is an AC ground, so the branch current serves two common-source sections in series. The lower drain is AC-coupled into the upper gate, and the output is the upper drain.
 
 ```
 rail --R_up--+-- out                  in --C_in--+-- gate1 --R_tee-- vbf --R_f-- vbgain
              |                                   |
            M2 (gate2) <--C_cc-- drain1         M1 (mirror, 1 uA per finger)
              |                    |              |
-            mid ----- R_low ------+             vss
-            (MIM)
+            mid ----- R_low ------+           source1 --R_s--(footer)-- vss
+            (MIM)                                |
+                                               C_s (MIM to vss)
 ```
 
-The lower device M1 is itself the mirror that sets the stage current. Its gate is biased through an rppd tee from the stage's own filtered copy of `vbgain`. `vbgain` comes from a new always-on leg of `bias_tree`: a 1 uA `vbp` unit into one NMOS finger of exactly M1's finger (0.15 um by 0.13 um), with a wide long self-cascode above it that holds the finger's drain near 0.3 V, the stages' lower drain level. At 0.13 um the current moves by about 8% per 0.1 V of drain voltage, so the level matters. The finger width matters even more, because this kit's current per um changes by a factor of two between 1 um and 10 um fingers (`build/gain/fw.sp`). The stages therefore set their currents by finger count: 96 fingers for `gain_stage`, 280 for `gain_stage_out`.
+## Bias
 
-The upper gate is fed from the switched rail through a 64 kohm rppd into two diode-connected NMOS of the upper device's length. Its bias is then about two Vgs rather than a fraction of the supply. A plain rail divider put the mid node at 0.45 V at ss_cold and 0.76 V at ff_hot, which left the upper device in triode at ff_hot and moved the lower drain, and with it the mirror current, by 0.36 V over the corners. With the diodes the mid node sits between 0.48 and 0.57 V at every corner (0.49 V at ss_cold).
+M1 is itself the mirror that sets the stage current. Its gate is biased through an rppd tee from the stage's own filtered copy of `vbgain`. `vbgain` comes from an always-on leg of `bias_tree`: a 1 uA `vbp` unit into one NMOS finger of exactly M1's finger (0.15 um by 0.13 um), with a wide long self-cascode above it that holds the finger's drain near 0.3 V. The stages set their currents by finger count, 96 fingers for `gain_stage` and 280 for `gain_stage_out`, because this kit's current per um changes strongly with finger width.
 
-The series switch is a PMOS on enb between vdd and the rail and is only a switch (6 mV at ss_cold).
+A single 0.15 by 0.13 um finger has a threshold sigma of about 28 mV, which is about 25% of current at 1 uA. Every stage copies the same finger, so we degenerate it: the leg finger sits on 100 kohm (0.1 V), and each M1 sits on a resistor ratioed to it (1.0 kohm for 96 fingers, 356 ohm for 280), bypassed by 9.6 pF (19 pF in the output stage). This cuts the current sigma to about 10% and also reduces the current's dependence on drain voltage. The price is 0.1 V of headroom, taken from the lower load.
+
+The upper gate is fed from the switched rail through 64 kohm into two diode-connected 0.15 um NMOS of the upper device's length, so its bias is about two Vgs rather than a fraction of the supply. At ss_cold the diodes pull it to within 10 mV of the rail, and the mid node then sits one Vgs below.
+
+The input stage's PMOS gate is split from the NMOS gate by a 3 pF MIM cap and biased at 0.6 of the NMOS gate through a 600 kohm divider. With one gate node the pair needed Vgs plus Vsg, about 1.04 V at ss_cold, and its PMOS mirror header fell into triode. Now the pair needs about 0.3 V less, and the header stays saturated.
 
 ## Ports
 
 | Cell | Ports |
 |---|---|
-| gain_stage | vdd vss in out en enb vbgain |
+| input_stage | vdd vss in out en enb vbp dis vhold1 |
+| gain_stage | vdd vss in out en enb vbgain dis vhold |
 | gain_stage_out | vdd vss in out en enb vbgain dis |
-| bias_tree | ... vbdet vbgain (then the detector's lines) |
+| bias_tree | vdd vss iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 |
 
 ## Sizes
 
 | Device | gain_stage | gain_stage_out | Reason |
 |---|---|---|---|
 | M1 (lower, mirror) | 14.4/0.13 um, 96 fingers | 42/0.13 um, 280 fingers | 1 uA per tree-leg finger |
-| M2 (upper) | 40/0.13 um, 8 fingers | 80/0.13 um, 16 fingers | wide fingers; gm into the next load |
-| R_low | 2.4 kohm | 0.8 kohm | about 0.23 V |
-| R_up | 3.3 kohm | 1.1 kohm | about 0.32 V |
-| C_in (input coupling) | 1.5 pF | 3 pF | against M1's gate with the RF model |
+| R_s (degeneration) | 1.0 kohm | 356 ohm | 0.1 V, ratioed to the leg's 100 kohm |
+| C_s (source bypass) | 9.6 pF | 19 pF | |
+| M2 (upper) | 40/0.13 um, 8 fingers | 80/0.13 um, 16 fingers | wider costs the lower section's load |
+| R_low | 2.0 kohm | 0.74 kohm | about 0.2 V |
+| R_up | 3.6 kohm | 1.25 kohm | about 0.35 V |
+| C_in (input coupling) | 2 pF | 4 pF | against M1's gate with the RF model |
 | C_cc (lower drain to upper gate) | 1.5 pF | 3 pF | |
 | mid bypass | 9.6 pF | 9.6 pF | 18 ohm at 915 MHz |
-| rail bypass | 4 pF | 10 pF | |
-| switch | PMOS 40 um | PMOS 120 um | about 6 mV |
-| filter R_f, C_f, tee | 21 kohm, 0.6 pF, 52 kohm | same | |
+| output coupling C_x, R_x | none | 7.8 pF, 12.6 kohm to vss | see below |
+| rail switch | PMOS 40 um | PMOS 120 um | about 6 mV |
+| footer under R_s | NMOS 40 um | none | opens the branch in sleep |
 
-The RF model has a large effect on these sizes. With `rfmode=1` the kit adds 0.48 um to every finger's width in the charge model (`dwq`), so M1's 96 narrow fingers have the capacitance of a 60 um device. That load sits on the previous stage's output, and it is why stage 2's upper section (loaded by the output stage's 280 fingers) has a gain below 0 dB. The same chain with the quasi-static model gives about 16 dB more (see doc/failures/rf-model-finger-capacitance.md).
-
-## Figures
-
-Command: `signoff sim signoff/wake.toml rfgain --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/gain_rfgain`, and the same with `stability` and `--out build/signoff/gain_stability`. These runs used the detector and core as they stood in the working tree at the time (with the detector's cascodes and `vpark`/`vcas` lines).
-
-| Corner | gain_min_db | s11_max_db | pm_min_deg | Chain supply current (uA) |
-|---|---|---|---|---|
-| tt | 49.1 | -8.9 | 86.1 | 709 |
-| ss_hot | 45.6 | -10.3 | 86.3 | 603 |
-| ss_cold | 48.8 | -9.8 | 81.6 | 555 |
-| ff_hot | 47.2 | -7.1 | 88.7 | 843 |
-
-Stage and section gains at 902 MHz (dB; 928 MHz is within 0.2 dB):
-
-| Corner | network | input | stage 1 (lower, upper) | stage 2 (lower, upper) | out (lower, upper) |
-|---|---|---|---|---|---|
-| tt | 12.7 | 11.8 | 9.7 (5.1, 4.6) | 4.6 (5.9, -1.3) | 11.0 (6.0, 5.0) |
-| ss_hot | 13.1 | 11.3 | 8.7 (4.5, 4.2) | 3.5 (5.3, -1.8) | 9.9 (5.4, 4.5) |
-| ss_cold | 13.4 | 10.3 | 9.9 (5.0, 4.9) | 4.7 (5.9, -1.2) | 11.4 (5.9, 5.5) |
-| ff_hot | 12.6 | 11.2 | 9.4 (4.8, 4.6) | 4.4 (5.6, -1.2) | 10.4 (5.8, 4.5) |
-
-Before the detector's last change the same stages gave 47.2, 43.4, 46.5 and 45.6 dB; the new detector loads the output stage less. The supply current at tt is 709 uA, about 20 uA above the 690 uA that the power budget assumes. The stage currents at tt are 101 and 289 uA (headroom bench). The network gain fell from 14.2 to 12.7 dB and the return loss at tt from -11 to -8.9 dB, because the input stage now drives a different load and carries the RF model; the L match was not retuned.
-
-Only the input stage keeps a feedback loop, so the stability bench opens that loop alone, with the source network in front and the whole chain behind it. Its unity-gain frequency is 14 to 17 MHz.
-
-## Mismatch
-
-`gain_stage` alone at ss_cold, driven through 300 ohm and loaded by a second stage, with `mos_ss_mismatch` and seeds 1 to 5 (`build/gain/mc/d1.sp` to `d5.sp`, run with `ngspice -b`; seed 0 is the nominal `mos_ss`):
-
-| Seed | Branch current (uA) | M1 Vds - Vdsat (mV) | M2 Vds - Vdsat (mV) | mid (V) | lower, upper, stage gain (dB) |
-|---|---|---|---|---|---|
-| nominal | 90 | 129 | 141 | 0.49 | 5.3, 5.6, 10.4 |
-| 1 | 100 | 88 | 120 | 0.48 | 5.5, 6.0, 11.1 |
-| 2 | 75 | 188 | 187 | 0.51 | 4.8, 4.8, 9.0 |
-| 3 | 102 | 89 | 98 | 0.49 | 5.6, 6.2, 11.3 |
-| 4 | 48 | 284 | 270 | 0.52 | 3.0, 2.6, 5.2 |
-| 5 | 109 | 61 | 80 | 0.48 | 5.8, 6.4, 11.7 |
-
-Both devices stay saturated and the mid node stays in range, but the current spread is far too wide. The tree's single 0.15 um finger has a threshold sigma of about 28 mV, and every stage copies it, so one bad leg lowers all three stages together (seed 4 would cost the chain about 13 dB). See doc/failures/gain-leg-mismatch.md.
+With `rfmode=1` the kit adds 0.48 um to every finger's width in the charge model, so M1's narrow fingers load the previous stage like a much wider device. This is why stage 2's upper section has a gain below 0 dB (see doc/failures/rf-model-finger-capacitance.md).
 
 ## Sleep and gate rise
 
-In sleep the switch opens and each stage's lower device, still biased, discharges its lower drain and the mid node to vss. `gain_stage_out` also opens its upper-gate divider with a PMOS on dis and pulls the upper gate to vss, so that its stack draws nothing from the output. An always-on copy of its output section at 1/280 of the current (`hold`, about 0.9 uA plus 0.3 uA in its diodes) is tied to the output through a transmission gate on dis and en.
+Each coupling plate must either keep its window level through sleep or come back from its turn-on kick well inside the 2 us start-up budget. The gain leg with its degeneration recovers from a charge kick with a time constant of about 2 us, so the plates that feed the stages' tees are held, and the detector's plate is decoupled.
 
-A scratch run of the chain with the committed detector (`build/gain/gaterise.sp`, EN low from 2 to 102 us, then high) shows that this does not work yet:
+- The input stage's output (stage 1's coupling plate) is tied in sleep to `vhold1`, a 0.56 uA line in which one 0.15 um finger runs at the input NMOS's current density. A footer switch under the input NMOS keeps the stage from drawing on the held output, and the divider's lower end opens in sleep.
+- The two `gain_stage` outputs are tied in sleep to `vhold`, vdd less 0.25 uA through 1.39 Mohm, which is the window level of the stage outputs. Each stage also opens its upper-gate divider and pulls the upper gate to vss, and a footer under R_s opens the branch, so that the upper device's leakage cannot drag the line down (at ff_hot it leaks about 50 nA).
+- `gain_stage_out` drives its output plate through 7.8 pF, and the plate rests at vss through 12.6 kohm in sleep and in the window. The detector's coupling cap therefore sees no DC step, and the stage's own settling reaches the detector only as a derivative with a 100 ns time constant. The stage's internal output `drain2` is the one that the start-up bench follows. This costs 0.3 dB of gain.
 
-| Figure | tt | ss_cold |
+The mid nodes still discharge in sleep, and the upper gates recharge through 64 kohm at gate rise, which makes the output stage's current the slowest part of the chain (table below).
+
+## Figures
+
+Gain, return loss and supply current in the window, with the extracted core as the chain configuration now simulates it:
+
+    signoff sim signoff/wake.toml rfgain --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/gain2_rfgain
+    signoff sim signoff/wake.toml stability --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/gain2_stability
+
+| Corner | gain_min_db | s11_max_db | pm_min_deg | f_unity (MHz) | Chain supply current (uA) |
+|---|---|---|---|---|---|
+| tt | 44.3 | -12.1 | 90.2 | 14.7 | 684 |
+| ss_hot | 42.1 | -11.1 | 90.6 | 12.7 | 623 |
+| ss_cold | 46.2 | -10.0 | 88.1 | 14.4 | 608 |
+| ff_hot | 41.6 | -11.2 | 91.3 | 15.4 | 790 |
+
+Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB):
+
+| Corner | network | input | stage 1 (lower, upper) | stage 2 (lower, upper) | out (lower, upper) |
+|---|---|---|---|---|---|
+| tt | 13.4 | 11.0 | 8.8 (4.2, 4.6) | 3.5 (4.9, -1.5) | 8.7 (5.3, 3.5) |
+| ss_hot | 13.4 | 11.0 | 8.1 (3.7, 4.4) | 2.8 (4.4, -1.6) | 7.9 (4.7, 3.2) |
+| ss_cold | 13.1 | 11.6 | 9.3 (4.2, 5.1) | 4.0 (5.1, -1.1) | 9.4 (5.2, 4.2) |
+| ff_hot | 13.6 | 10.3 | 8.1 (3.6, 4.4) | 2.8 (4.3, -1.6) | 7.7 (4.8, 2.8) |
+
+The specification's 40 dB is met at every corner, but the design target of 43 dB is missed at ss_hot and ff_hot. The same cells with the schematic core gave 45.7, 43.5, 47.6 and 42.9 dB (scratch copies of the bench in `build/gain2`). The extracted detector loads the output stage more, and its upper section lost about 1 dB. Only the input stage has a feedback loop, so the stability bench opens that loop alone.
+
+## Mismatch
+
+`gain_stage` alone at ss_cold, driven through 300 ohm and loaded by a second stage, with `mos_ss_mismatch` and seeds 1 to 5 (`build/gain2/mc/run.sh final`, decks in `build/gain2/mc/final_s*`; seed 0 is the nominal `mos_ss`):
+
+| Seed | Branch current (uA) | M1 Vds - Vdsat (mV) | M2 Vds - Vdsat (mV) | mid (V) | lower, upper, stage gain (dB) |
+|---|---|---|---|---|---|
+| nominal | 90.6 | 66 | 110 | 0.49 | 4.4, 5.8, 9.8 |
+| 1 | 95.7 | 42 | 95 | 0.49 | 4.5, 6.0, 10.1 |
+| 2 | 85.7 | 81 | 135 | 0.49 | 4.3, 5.5, 9.4 |
+| 3 | 94.8 | 51 | 91 | 0.49 | 4.5, 6.0, 10.1 |
+| 4 | 73.9 | 136 | 172 | 0.50 | 3.9, 4.8, 8.4 |
+| 5 | 100.5 | 25 | 73 | 0.49 | 4.5, 6.3, 10.4 |
+
+The spread is about 10% sigma (the same seeds gave 100, 75, 102, 48 and 109 uA before the degeneration). Every device stays saturated. Resistor mismatch was not included, because the stock corner libraries carry none.
+
+## Start-up
+
+The signoff startup bench cannot run at the moment: since the core is simulated from its extraction, the bench's probes of the detector's source and gate (`xip.xcore.xdet.source`) no longer exist, and ngspice stops before the table is written. We ran the deck that signoff generated (`build/signoff/gain2_startup_CORNER/spec/startup/CORNER/run.sp`) as a copy in `build/gain2/su_CORNER` with those three names changed to the extracted ones (`xdet_source`, `xrep_source`, `xdet_gate`), and passed its table to `benches/measure.py` with the bench's own arguments. Per node, `build/gain2/pernode.py`:
+
+| Figure (us after gate rise) | tt | ss_cold |
 |---|---|---|
-| output in sleep (V) | 0.907 | 0.786 |
-| output 4 us after gate rise (V) | 0.767 | 0.668 |
-| charge through the detector's coupling cap at 2 us (fC) | -940 | -780 |
-| VBDET peak after gate rise (V, from sleep level) | 0.696 (0.518) | 0.778 (0.626) |
-| vbgain peak, at 1 us, at 4 us (V, from sleep level) | 0.776, 0.541, 0.513 (0.503) | 0.822, 0.626, 0.608 (0.599) |
+| slowest RF node to 2% | 1.84 (output stage's drain2) | 1.55 (input rail) |
+| rf1, rf2, rf3 to 2% | 1.16, 0.52, 0.98 | 1.11, 1.31, 0.91 |
+| stage rails to 2% | 1.42, 0, 0, 0 | 1.55, 0, 0, 0 |
+| detector and replica sources to 2% | 2.82 | 2.21 |
+| RF gate to 0.3 mV of VBDET | 3.78 | 3.83 |
+| VBDET to 0.3 mV (7.5 and 6.1 mV high at 2 us) | 6.26 | 6.17 |
+| detector outputs to 1 mV | 2.82 | 2.93 |
+| settle_us | 6.26 | 6.17 |
 
-The mid bypass (9.6 pF) recharges from 0 V through the upper device for more than 3 us, the input coupling caps hand the previous stages' output steps to the bias lines (each stage's filtered line reaches 0.9 V), and the holder sits about 0.14 V above the output's level at 4 us. Neither the 2%-in-1-us rule for the lines nor the 7 mV rule for the output is met. See doc/failures/gain-stage-gate-rise.md.
+The RF chain's own nodes settle within 2 us at both corners. The row is still missed, by the core's own gate-rise kick into VBDET: with the detector's RF input tied to vss through 10 kohm instead of the chain, a scratch gate rise (`build/gain2/gr_core.sp`, 100 us of sleep, schematic core, tt) gave VBDET 4.0 mV high at 2 us, against 4.8 mV with the chain.
+
+`gain_stage_out` at ss_cold through a gate rise after 100 us of sleep (`build/gain2/run.sh gr.sp ss_cold`, schematic core; the branch current is the stage's supply current):
+
+| Time after gate rise (us) | 0.1 | 0.2 | 0.5 | 1 | 2 | 3 | 5.9 |
+|---|---|---|---|---|---|---|---|
+| branch current (uA) | 20 | 121 | 160 | 232 | 250 | 252 | 256 |
+| vbgain (V) | 0.787 | 0.726 | 0.709 | 0.709 | 0.713 | 0.714 | 0.716 |
+| upper gate (V) | 0.37 | 0.63 | 0.90 | 1.02 | 1.07 | 1.07 | 1.07 |
+
+In the window before sleep the branch drew 260 uA with `vbgain` at 0.719 V. `vbgain` peaks 71 mV high at 0.1 us, is within 10 mV from 0.2 us, and is still 3 mV low at 3 us. The current reaches 2% of its 5.9 us value after 2.3 us, because the upper gate recharges through 64 kohm and 3 pF. Halving that resistor did not help in a scratch run and cost 5 uA of window current.
 
 ## Sleep current
 
-`signoff sim signoff/wake.toml sleep --corner ff_hot,tt -j 2 --out build/signoff/gain_sleep`: 5.44 uA at ff_hot and 4.41 uA at tt with this change alone, and 6.48 uA at ff_hot and 5.44 uA at tt after the detector's new bias legs were added. The new leg costs 1 uA and the holder about 1.2 uA.
+    signoff sim signoff/wake.toml sleep --corner ff_hot --out build/signoff/gain2_sleep_ff_hot
+    signoff sim signoff/wake.toml sleep --corner tt --out build/signoff/gain2_sleep_tt
+
+The chain sleeps at 5.39 uA at ff_hot and 4.95 uA at tt. The RF chain's share is the gain leg (1 uA), `vhold` (about 0.25 uA), `vhold1` (0.58 uA) and about 0.3 uA of switch leakage at ff_hot. The holder in `gain_stage_out` (1.2 uA) is gone.
 
 ## Open points
 
-- The bias lines and the output are far off their window state at gate rise (above).
-- The tree leg's mismatch makes the stage currents spread by about 30% sigma.
-- Sleep current at ff_hot is above 6 uA with the detector's new legs.
-- The window current at tt is 709 uA.
-- The return loss at tt and ff_hot is outside -10 dB, and the bond pad and ESD capacitance at RFIN are not modelled.
-- The input stage's header is in triode at ss_cold and ss_hot (doc/headroom.md).
+- Gain with the extracted core is 41.6 dB at ff_hot and 42.1 dB at ss_hot, below the 43 dB target.
+- The startup bench's detector probes must follow the extracted core's names.
+- The held plates sit within 7 mV of their window levels at tt but up to 50 mV off at ss_cold (`build/gain2/run.sh gr.sp CORNER`). The input stage's hold line uses a narrow finger whose threshold differs from the 5 um fingers' by up to 30 mV, and mismatch of the stage currents moves the outputs' window level by about 30 mV per sigma.
+- The mid nodes discharge in sleep, and the output stage's current takes 2.3 us to settle to 2% at ss_cold.
+- The sleep current at ff_hot is 0.4 uA above the 5 uA that the budget aims at.
+- The return loss at ss_cold is at the -10 dB edge, and the bond pad and ESD capacitance at RFIN are not modelled.

@@ -10,4 +10,4 @@ Fix, first cut:
 - The two `gain_stage` outputs are held in sleep at `vhold`, an always-on replica line (0.25 uA through 1.39 Mohm from vdd), and the input stage's output at `vhold1` (0.56 uA into one 0.15 um finger at the input NMOS's density). The input stage has a footer switch so that its NMOS draws nothing from the held output.
 - A footer switch under each `gain_stage` mirror's degeneration resistor opens the branch in sleep (see "A weak holder loses to the upper device's leakage").
 
-A scratch chain transient (`build/gain2/gr.sp`, 100 us of sleep, `build/gain2/run.sh gr.sp CORNER`) now shows the stage outputs within 9 mV of their 6 us values 2 us after gate rise at tt, ss_hot, ss_cold and ff_hot, and `vbgain` within 5 mV. The mid nodes still discharge in sleep. A keeper switch between the lower load and the lower drain held them, but its capacitance on the lower drain cost 3 dB of chain gain at ff_hot, so it was taken out. The replica lines are accurate to about 20 to 50 mV across the corners, not to the 7 mV that a directly coupled detector plate would need.
+A scratch chain transient (`build/gain2/gr.sp`, 100 us of sleep, `build/gain2/run.sh gr.sp CORNER`) now shows the stage outputs within 9 mV of their 6 us values 2 us after gate rise at tt, ss_hot, ss_cold and ff_hot, and `vbgain` within 5 mV. The mid nodes still discharge in sleep. A keeper switch between the lower load and the lower drain held them, but its capacitance on the lower drain cost 3 dB of chain gain at ff_hot, so it was taken out. The held plates sit within 7 mV of their window levels at tt and within 50 mV at the other corners, which is far from the 7 mV that a directly coupled detector plate would need, hence the output stage's decoupled plate.
