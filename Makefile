@@ -42,13 +42,21 @@ test-unit:
 	python3 -m pytest -q tests
 
 # Sign-off of every configuration; the pending list is printed first so that
-# the verdict stays the last line
+# the verdict stays the last line. The configurations run side by side, because the
+# core's four window runs alone leave half the cores idle, and their logs are
+# printed whole, one after the other, once both have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD)/logs
+	@pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: test-seq test-unit signoff
 

@@ -29,6 +29,10 @@ Rsource source rf 500
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 
+* The set-reset latch starts decided. From its metastable operating point one try of
+* one sample stopped with 'timestep too small' at 6 ns.
+.nodeset v(q)=0 v(qb)={vdd}
+
 .control
 set num_threads=1
 option noinit

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture ("essa-wake architecture") was reviewed against the specification before any circuit was designed, and again later for two cases at the window row and the extracted core. The table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it with its present result. Results name the run that made them. "CI" means the ``signoff run`` of ``signoff/wake.toml`` that ``make test`` starts, and ``signoff sim`` lines are single runs made while designing, on the schematic.
+The architecture ("essa-wake architecture") was reviewed against the specification before any circuit was designed. After the first build it was reviewed again, revised, and the revision was tried on one more reviewer. Rows 1 to 17 follow the findings of "Design review of the architecture" in its numbering. Rows 18 and 19 are two cases found later at the window row and the extracted core. Each row keeps the failing case, its severity, what was done about it, and the test or run that covers it with its present result. Results name the run that made them. "CI" means the ``signoff run`` of ``signoff/wake.toml`` or ``signoff/core.toml`` that ``make test`` starts, on a clean clone. ``signoff sim`` lines are single runs made while designing, and they simulate the extracted core unless they say ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -15,50 +15,135 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
    * - 1
      - The RF transistor's 0.6 pF is 290 ohm at 915 MHz; a 100 uA current-reused last stage cannot give +4 dB into it, so the slow corners would fall near 41 dB.
      - serious
-     - The third stage is its own cell, ``gain_stage_out``, with 300 unit headers and a 3 pF coupling capacitor.
-     - ``rfgain`` prints each stage's gain at 902 and 928 MHz at every corner in CI. ``signoff sim signoff/wake.toml rfgain --corner C``: gain_min_db 46.1 (tt), 44.0 (ss_hot), 41.3 (ss_cold), 43.7 (ff_hot), all above 40 dB. ss_cold stays below the 46 dB aim because the headers leave saturation there (see the headroom note). ``power`` at tt: 8.04 uW.
+     - The third stage is its own cell, ``gain_stage_out``, at about 280 uA, with 280 mirror fingers and an 80 um upper device.
+     - ``rfgain`` in CI at every corner, printing each stage's and section's gain: «RF_GAIN». ``power`` at tt in CI: «POWER».
    * - 2
      - With the series switch in the tail alone, the diode loads stay on VDD and the discharge switches draw current through them for the whole sleep, about 0.4 mA at ff_hot.
      - serious
-     - PMOS switches on enb sit in series with the detector's diode loads and the preamp's loads, and the discharge switches pull to vss with no path from VDD.
-     - ``sleep`` at every corner in CI. ``signoff sim ... sleep``: 2.12 uA (tt), 2.04 (ss_hot), 2.02 (ss_cold), 2.67 (ff_hot), against 6 uA. ``window`` at ss_hot after a full 994-cycle sleep (``signoff sim signoff/wake.toml window --corner ss_hot --at fullsleep=1``): window_us 2.5, decisions 1 and 0 at 5.5 us.
+     - PMOS switches on enb sit in series with the detector's diode loads and the preamp's loads, and the discharge switches pull to vpark (detector) or vss (preamp) with no path from VDD.
+     - ``sleep`` at every corner in CI: «SLEEP».
    * - 3
-     - A trip search with the carrier would cost about 200 CPU minutes for the 40 offset samples, and CI about 320.
+     - A trip search with the carrier would cost about 200 CPU minutes for the 40 offset samples.
      - serious
-     - Each sample searches the trip point without the carrier, by a slow ramp of the threshold under repeated strobes, and takes the step from one carrier transient read at the preamp's differential input, scaled by the replica's gain from a DC sweep.
-     - One offset sample at ss_hot (``signoff sim signoff/wake.toml offset --corner ss_hot --samples 0``) took 164 s of CPU, against the planned 60 s. One chain run at ss_hot took about 11 minutes of CPU (``signoff sim signoff/wake.toml chain``, the four corners in parallel: 12.2 minutes of wall time, 45 CPU minutes), against the planned 10. The whole CI run (``make test`` on a clean clone) took 29 minutes of wall time and 223 CPU minutes on 8 cores.
+     - Each sample finds its trip point without the carrier and takes the step from one carrier transient, read at the detector outputs and scaled by the replica's gain from a DC sweep.
+     - See row 16 for the times.
    * - 4
-     - The coupling-cap kick at gate rise disturbs the RF gate and VBDET, the threshold's reference, by more than the threshold allows.
+     - The coupling-cap kick at gate rise disturbs the RF gate and VBDET, the threshold's reference.
      - serious
-     - The output stage holds its output near its window level in sleep (a weak keeper), and the RF gate's bias resistor and coupling cap settle with a 0.19 us time constant. Not fixed: the detector and replica pairs, whose channels are inverted in sleep with their sources and drains discharged, give back about 3 pC at gate rise, which lifts VBDET by about 0.2 V. That move is common to detector and replica, so the decision holds, but VBDET and the RF gate take about 11 us to settle within 0.3 mV.
-     - ``startup`` after a full 994-cycle sleep at every corner in CI, including V(RF gate) - V(VBDET) and VBDET itself to 0.3 mV. ``signoff sim ... startup``: 10.9 us (tt), 11.5 us (ss_hot), 11.0 us (ss_cold), against 2 us. Unmet and listed in the pending list.
+     - Superseded by rows 9, 12 and 13.
+     - ``startup`` in CI.
    * - 5
-     - The 31.6 mV drive was defined at different nodes in different benches; a 31.6 mV EMF behind the stage's output impedance leaves 9 to 20 mV at the gate.
+     - The 31.6 mV drive was defined at different nodes in different benches.
      - serious
-     - Every gain figure and every 31.6 mV drive is the amplitude at the RF transistor's gate. The core benches set their source from an .ac of the network and print the amplitude reached from the transient.
-     - ``window`` and ``offset`` print gate_mv, and the offset bench prints the step (step_mv) while the window bench prints the step at the preamp output (preamp_step_mv). At ss_hot: 31.62 mV (window), 31.60 mV (offset), both within 2%. After a full sleep the window run reached 30.90 mV, 2.2% low, because its .ac is taken at the operating point of a short sleep. Step at ss_hot: 4.41 mV, below the 5.7 mV of the architecture's offset budget.
+     - Every gain figure and every 31.6 mV drive is the amplitude at the RF transistor's gate. The core benches set their source from an .ac and print the amplitude reached.
+     - ``window`` and ``offset`` print gate_mv: «GATE_MV».
    * - 6
-     - A preamp gain of 20 does not fit a passive load (2·A·n·UT of drop, 1.5 V at 70 C).
+     - A preamp gain of 20 does not fit a passive load.
      - moderate
-     - Preamp gain target of 5 with rppd loads, a 64 um² StrongARM input pair, and the latch's pairs counted in the offset budget.
-     - The offset bench prints preamp_gain: 4.18 at ss_hot, short of 5 (4.63 at tt, 4.99 at ss_cold, 2.53 at ff_hot). The room for the load drop is set by the detector's output level against VBDET. The 40-sample offset row in CI: sigma of offset_per_step 0.143 against 0.1666, met on the schematic.
+     - Gain target of 5 with rppd loads and a 64 um² latch input pair. The gain reached is 3.1 to 3.9 (see "Detector and comparator core", Preamp gain), and the latch's cross-coupled pairs were grown so that its share of the offset stays where a gain of 5 would have put it.
+     - ``offset`` prints preamp_gain: «PREAMP_GAIN». The 40-sample offset row in CI, see row 14.
    * - 7
-     - The strobe at 5.0 us halves the timing margin, and a core with a 5.6 us window figure would pass its row yet decide too early in the chain.
+     - The strobe at 5.0 us halves the timing margin.
      - moderate
      - SMP rises on the falling edge in the last cycle (5.5 us), DOUT is captured on the rising edge that ends the window, and the SR latch holds DOUT while EN falls.
-     - ``chain`` in CI at every corner. ``window`` prints its decisions at 5.5 us at every corner; ``signoff sim ... window``: window_us 2.5 (tt, ss_hot, ff_hot) and 1.5 (ss_cold), decisions correct at 5.5 us everywhere. The sequencer's timing is checked by ``make test-seq`` (SMP 5.49987 us after EN in d_cosim).
+     - ``chain`` at every corner in CI: «CHAIN». ``window`` prints its decisions at 5.5 us. ``make test-seq`` checks the sequencer's timing.
    * - 8
-     - The sensitivity stretch was judged at the 3 mV threshold, which needs about 44 dB of gain for -66 dBm.
+     - The sensitivity stretch was judged at the 3 mV threshold.
      - moderate
      - Sensitivity at zero offset with the threshold at half the step of the level under test.
-     - Not built yet: the model and its bench stand in the pending list.
+     - Not built yet: the model stands in the pending list.
    * - 9
-     - The window, offset and model-agreement rows require the extracted core, but the only configuration is of kind models and its benches include the schematic core, so all three could read as met with no extracted figure.
+     - The start-up row misses by five times: the pairs' channels invert in sleep under VBDET and about 3 pC returns at gate rise.
      - serious
-     - A configuration of kind analog that lists the drawn core, with these rows on its extracted netlist, comes with the layout. Until then the three rows are judged on the schematic only, and the pending list says so under core_layout.
-     - Not built yet (core_layout in the pending list).
+     - The detector's outputs park at vpark, about 30 mV above the pair's window source, so the pair rests at its window charge, and VBDET is the top of the reference stack, which only IREF sets (failure notes "VBDET moves by 0.2 V at gate rise" and "VBDET followed the gated stages' kicks on vbp and vbn").
+     - ``core_startup`` (core and tree, ``--schematic --out build/signoff/coord_cs_final``): VBDET within 0.3 mV after 1.10 to 1.43 us, outputs within 1 mV after 1.05 to 1.49 us at the four corners. ``startup`` of the whole chain in CI: «STARTUP», still missed, listed in the pending list with three recorded attempts ("Chain start-up still misses 2 us").
    * - 10
-     - The window row could pass on a strobe time that the sequencer never uses: a first correct strobe after 5.5 us, or a correct early strobe followed by wrong ones.
+     - The gain stages were self-biased inverters, not the specification's current-reused stages, and their headers fell into triode at ss_cold.
+     - serious
+     - Current-reused stages with two NMOS common-source sections on one branch, rppd loads, the lower device the mirror.
+     - ``make headroom`` (ss_cold, schematic core): every mirror saturated, see "Headroom at ss_cold". ``rfgain`` in CI, see row 1. The plan's 43 dB aim is not reached at ss_hot and ff_hot.
+   * - 11
+     - Quasi-static models at 915 MHz.
      - moderate
-     - window_us is the earliest tested strobe from which every tested strobe up to 5.5 us decides correctly with and without the carrier. If either decision at 5.5 us is wrong, window_us is not printed and the row fails.
-     - ``window`` at every corner in CI; the decisions at 5.5 us are printed (dec_carrier_5p5, dec_quiet_5p5).
+     - Every device that carries the carrier has ``rfmode=1`` in the cells, and the extracted core keeps it on both units of each RF transistor. The ``chain`` level instantiates the RF stages with ``rf=0`` (quasi-static), because the RF model stopped three of thirteen chain-level transients at a turn-off ("RF model stopped the chain's transients at turn-off"). The AC benches keep it.
+     - ``rfgain`` and ``stability`` in CI, with the RF model. The extracted netlist's RF transistors carry ``rfmode=1`` (``build/signoff/coord_window_tt/spec/window/tt/cells.spice``). The decode rows run with quasi-static RF stages, which is more gain than the RF model gives.
+   * - 12
+     - Series drain switches that close onto discharged low-pass nodes bring the kick back through reverse conduction.
+     - serious
+     - The low-pass nodes rest at vpark, above the pair's common source, and cascodes hold the pair's drains about 0.1 V above vpark in the window, so no drain falls below the source at gate rise. No second enable is used.
+     - ``core_startup`` at ss_cold (tree and core, 100 us of sleep, ``--schematic``): VBDET up 2.3 and down 1.2 mV, within 0.3 mV after 1.10 us; the tail switch peaks at 29 uA.
+   * - 13
+     - The RF coupling capacitor returns its charge into VBDET.
+     - serious
+     - The plan's holder for the driving plate was replaced: ``gain_stage_out`` drives the detector through 7.8 pF, and the detector's plate rests at vss through 12.6 kohm in sleep and in the window, so the detector's coupling cap sees no DC step. The stage's own output is held at ``vhold`` in sleep. This departs from "within 7 mV of its window level", because a replica line held the plate only within about 50 mV across corners and mismatch.
+     - ``startup`` in CI. The output stage's own turn-on still reaches the RF gate as a derivative (about ±0.1 V for 0.5 us), which is what keeps the start-up row missed.
+   * - 14
+     - The offset budget used a step that the circuit does not reach.
+     - serious
+     - The step grew from 4.4 to 4.8 mV at ss_hot with the lower VBDET (the pair's source at about 0.22 V instead of 0.40 V above the substrate) and the RF model. The areas of the pairs are unchanged, the preamp inputs keep 400 um², and the latch's offset was halved.
+     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: «OFFSET».
+   * - 15
+     - A stacked stage cannot have a saturated mirror and two working sections unless the lower device is the mirror.
+     - serious
+     - The lower device is the mirror, on a degeneration resistor ratioed to the tree leg's, with the leg's finger of the same length and about the same drain voltage.
+     - ``gain_stage`` alone at ss_cold, five mismatch samples (scratch decks in ``build/gain2/mc``): 95.7, 85.7, 94.8, 73.9 and 100.5 uA against 90.6 nominal, lower device 25 to 136 mV and upper device 73 to 172 mV above saturation, stage gain 8.4 to 10.4 dB.
+   * - 16
+     - The offset bench's CPU figure was ten times short.
+     - moderate
+     - The offset bench measures the in-use trip point by bisection, which is faster than the ramp, and starts its carrier run from the DC sweep's quiet level. The chain bench sets ``xtrtol=7`` ("Chain bench crawled at 30 ps steps").
+     - On the extracted core at ss_hot, one offset sample took 185 s of CPU (``--out build/signoff/coord_offset_ext3``). «CI_TIME»
+   * - 17
+     - A mirror device with its gate held cannot rest at its window state.
+     - moderate
+     - Each line that feeds a gated mirror is filtered, VBDET no longer hangs on any of them, and the gain stages' mirrors sit on degeneration resistors.
+     - ``gain_stage_out`` at ss_cold through a gate rise (scratch deck ``build/gain2/gr.sp``, schematic core): vbgain 0.787 V at 0.1 us and within 5 mV of its final 0.714 V from 0.2 us; the branch current reaches 2% of its final 252 uA after 2.3 us, because the upper gate recharges through 64 kohm.
+   * - 18
+     - The window, offset and model-agreement rows require the extracted core, but the configuration simulated the schematic core.
+     - serious
+     - ``core`` is drawn and listed with its layout in both configurations. ``signoff/core.toml`` (kind analog) holds the core's own window row, DRC and LVS.
+     - CI: ``signoff/core.toml`` «CORE_TOML».
+   * - 19
+     - The window row could pass on a strobe time that the sequencer never uses.
+     - moderate
+     - window_us is the earliest tested strobe from which every tested strobe up to 5.5 us decides correctly with and without the carrier; nothing is printed if either decision at 5.5 us is wrong.
+     - ``window`` at every corner in CI, in both configurations: «WINDOW».
+
+Third round, after the changes
+------------------------------
+
+The changes that the build made to the plan (VBDET carried by the reference stack, the parked detector with its cascodes, the decoupled output coupling with held stage outputs, the preamp at a gain below 5 with a larger latch, the in-use offset bench, and the chain bench's truncation tolerance) were given, with the specification and the plan, to one fresh reviewer, who worked cases by hand and simulated nothing. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, present result
+   * - 20
+     - The CPU budget: 40 offset samples at 185 s are 123 CPU minutes, and with the other benches at four corners, the core's own window row and the faults, CI needs about 260 CPU minutes, over 30 minutes on 8 cores.
+     - moderate
+     - The two configurations now run side by side, so the core's window runs fill the cores that the chain configuration leaves idle. The reviewer's further cuts (each bisection try started from the sleep operating point, six tries) were not made: the sleep transient is a small part of a sample, and most of it is the carrier run.
+     - The CI run's wall time, in «CI_TIME_REF». Unmet against 30 minutes.
+   * - 21
+     - The offset budget does not close on paper: with the plan's table and the latch's 0.96 mV through a preamp gain of 3.1 and a replica gain of 2.0, the total is 0.76 mV against one sixth of a 4.4 mV step, 0.73 mV.
+     - moderate
+     - None yet. The step is now 4.8 mV, which allows 0.79 mV, and the 40 samples are the judge. Growing the DC transistors, the loads and the preamp inputs 2.5 times in area is the next step if the row comes close.
+     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: «OFFSET».
+   * - 22
+     - The detector's plate loads the 7.8 pF output coupling with about 0.67 pF, a loss of 0.7 dB, and the bond pad's capacitance at RFIN is in no bench, so the 43 dB aim that was to absorb both is missed at ss_hot and ff_hot.
+     - moderate
+     - None yet. A larger output coupling cap (about 15 pF) would halve the loss. The pad's capacitance still has to be estimated and added to rfgain.
+     - ``rfgain`` in CI: «RF_GAIN».
+   * - 23
+     - The output stage rings at gate rise, and 78% of the ring reaches the RF gate through the 1.5 MHz high-pass of its output coupling, which is what keeps the start-up row missed; its internal loop is outside the stability bench.
+     - serious
+     - Not fixed; the same cause is recorded in "Chain start-up still misses 2 us". A loop-gain probe of the output stage's internal loop and a damped version are the next step.
+     - ``startup`` in CI: «STARTUP».
+   * - 24
+     - A lower w/l of the preamp inputs was said to keep them saturated, but in weak inversion a lower Vgs reduces the margin.
+     - minor
+     - No change. The inputs went from w/l 25 to w/l 4, which raises Vgs and lowers the common source, so the margin grew: from −36 to −49 mV at ff_hot to +22 to +40 mV (operating points of the scratch decks in ``build/core2``).
+     - ``make headroom`` lists the preamp inputs at ss_cold; ff_hot from the scratch decks only.

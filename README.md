@@ -13,36 +13,28 @@ essa-wake is the analog front end of a bit-level duty-cycled on-off-keyed wake-u
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, plus the `core` and `chain` levels |
+| `layout/` | `core.py`, the KLayout script that draws the detector-plus-comparator core |
 | `rtl/` | `wake_seq`, the sequencer, and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the post script that reads their tables |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits, the pending list and the crossings configuration |
 | `doc/` | design notes, the design review and the notes on design failures |
-| `tests/` | tests of the sequencer and of the measurement code |
+| `tests/` | tests of the sequencer and of the measurement code, and the planted faults |
 
 ## Results
 
-Figures from the CI run (`make test` on a clean clone, which runs `signoff run signoff/wake.toml`), worst over the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). Every figure is from the schematic: no block is drawn yet, and the model is not built.
-
-| Row | Limit | Worst | At | Source | Status |
-|---|---|---|---|---|---|
-| RF voltage gain to the detector input, 902 to 928 MHz | at least 40 dB | 41.3 dB | ss_cold | schematic | met |
-| Return loss (stretch) | at most -10 dB | -7.7 dB | ff_hot | schematic | missed, gates nothing |
-| Loop phase margin, worst stage | at least 45 deg | 66.6 deg | ss_cold | schematic | met |
-| Start-up after a full sleep | at most 2 us | 11.5 us | ss_hot | schematic | missed, pending |
-| 0,1,0 at -60 dBm decoded, typical | 3 bits | 3 | tt | schematic | met |
-| 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all | schematic | met |
-| Window, gate rise to a correct decision | at most 6 us | 2.5 us | tt, ss_hot, ff_hot | schematic | met on the schematic; the extracted core is not drawn yet |
-| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.143 | ss_hot | schematic | met on the schematic; the extracted core is not drawn yet |
-| Sleep current, reference excluded | at most 6 uA | 2.67 uA | ff_hot | schematic | met |
-| Average power, 6 us per 1 ms | at most 12 uW | 8.04 uW | tt | schematic | met |
-| Model against the core | within 15% | | | model | not built, pending |
-| Sensitivity (stretch) | -66 dBm or better | | | model | not built |
-| Sequencer bench, reset test, OpenROAD flow | | | | | not built, pending |
-
-The start-up row is missed because the detector pairs' channel charge lifts VBDET by about 0.2 V at gate rise (see "VBDET moves by 0.2 V at gate rise" among the failure notes in `doc/failures/`). The move is common to the detector and its replica, so the decisions hold at every corner. `signoff/pending` lists every row, block and planted fault that is not met or not built yet, with its reason.
+«RESULTS»
 
 ## Use
 
-`make demo` runs the whole chain at typical with the sequencer in d_cosim and prints the decoded bits. `make test` is what CI runs: it builds the sequencer from source, runs the project's own tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
+`make test` is what CI runs: it builds the sequencer and the core's layout from source, runs the project's own tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make demo` runs the whole chain at typical with the sequencer in d_cosim and prints the decoded bits. `make layout` draws the core into `build/layout/core.gds` and its picture into `doc/core_layout.png`.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+Longer runs are make targets, run outside CI and recorded in `doc/`:
+
+| Target | What it runs |
+|---|---|
+| `make offset-inuse` | the offset bench and the steady trip point on the same five seeds at ss_hot |
+| `make offset-ffhot` | the offset bench for ten samples at ff_hot |
+| `make crossings` | rfgain, stability, window and sleep at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`) |
+| `make headroom` | the branch headroom table at ss_cold, on the schematic core |
+
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, KLayout's Python module, Magic and Netgen (which signoff drives), the IHP SG13G2 kit under `$PDK_ROOT`, and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.

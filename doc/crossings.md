@@ -1,0 +1,28 @@
+# Crossings
+
+The locked corners take the slow process at 1.08 V with slow passives, cold and hot, and the fast process at 1.32 V and 70 C with fast passives. The specification's ranges allow more combinations, and each block's shortest bench was run once at four of them, outside CI:
+
+| Crossing | Process | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| ff_hot_low | ff | 1.08 | 70 | bcs |
+| ss_hot_bcs | ss | 1.08 | 70 | bcs |
+| ss_cold_bcs | ss | 1.08 | 0 | bcs |
+| ff_hot_wcs | ff | 1.32 | 70 | wcs |
+
+The slow-and-cold case at 1.08 V is the locked corner ss_cold, which CI runs on every bench.
+
+    make crossings     (signoff sim signoff/crossings/crossings.toml rfgain stability window sleep
+                        --corner ff_hot_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs -j 4 --out build/signoff/crossings)
+
+The configuration `signoff/crossings/crossings.toml` includes `signoff/wake.toml` and adds the four corners, so the benches and the drawn core are the same as in CI. It ran on the design of the CI run named in the README.
+
+| Crossing | rfgain gain_min_db | s11_max_db | stability pm_min_deg | window_us (extracted core) | sleep i_sleep_ua |
+|---|---|---|---|---|---|
+| ff_hot_low | **38.1** | −11.0 | 89.6 | 2.5 | 5.10 |
+| ss_hot_bcs | **39.8** | −9.9 | 87.7 | 2.5 | 4.71 |
+| ss_cold_bcs | 43.8 | −10.2 | 83.4 | 2.5 | 4.63 |
+| ff_hot_wcs | 42.3 | −10.5 | 88.6 | 3.5 | 5.20 |
+
+Every window decided correctly at the 5.5 us strobe, with the gate amplitude at 31.2 to 31.3 mV. The sleep current stays under 6 uA.
+
+The RF gain misses the specification's 40 dB at ff_hot_low (38.1 dB) and at ss_hot_bcs (39.8 dB). Both are hot, at 1.08 V, where the gain stages' current and gm are lowest, and the fast passives' smaller resistors lower the sections' load. These two cases are not mended yet and stand in `signoff/pending` (`crossing_rf_gain`). The stretch return loss is −9.9 dB at ss_hot_bcs.
