@@ -16,12 +16,12 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The RF transistor's 0.6 pF is 290 ohm at 915 MHz; a 100 uA current-reused last stage cannot give +4 dB into it, so the slow corners would fall near 41 dB.
      - serious
      - The third stage is its own cell, ``gain_stage_out``, at about 280 uA, with 280 mirror fingers and an 80 um upper device.
-     - ``rfgain`` in CI at every corner, printing each stage's and section's gain: «RF_GAIN». ``power`` at tt in CI: «POWER».
+     - ``rfgain`` in CI at every corner, printing each stage's and section's gain: gain_min_db 43.7 / 41.5 / 45.5 / 41.0 (tt / ss_hot / ss_cold / ff_hot). ``power`` at tt in CI: 10.42 uW.
    * - 2
      - With the series switch in the tail alone, the diode loads stay on VDD and the discharge switches draw current through them for the whole sleep, about 0.4 mA at ff_hot.
      - serious
      - PMOS switches on enb sit in series with the detector's diode loads and the preamp's loads, and the discharge switches pull to vpark (detector) or vss (preamp) with no path from VDD.
-     - ``sleep`` at every corner in CI: «SLEEP».
+     - ``sleep`` at every corner in CI: 4.80 / 4.69 / 4.61 / 5.21 uA.
    * - 3
      - A trip search with the carrier would cost about 200 CPU minutes for the 40 offset samples.
      - serious
@@ -36,17 +36,17 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The 31.6 mV drive was defined at different nodes in different benches.
      - serious
      - Every gain figure and every 31.6 mV drive is the amplitude at the RF transistor's gate. The core benches set their source from an .ac and print the amplitude reached.
-     - ``window`` and ``offset`` print gate_mv: «GATE_MV».
+     - ``window`` and ``offset`` print gate_mv: 31.24 / 31.24 / 31.25 / 31.24 mV (window).
    * - 6
      - A preamp gain of 20 does not fit a passive load.
      - moderate
      - Gain target of 5 with rppd loads and a 64 um² latch input pair. The gain reached is 3.1 to 3.9 (see "Detector and comparator core", Preamp gain), and the latch's cross-coupled pairs were grown so that its share of the offset stays where a gain of 5 would have put it.
-     - ``offset`` prints preamp_gain: «PREAMP_GAIN». The 40-sample offset row in CI, see row 14.
+     - ``offset`` prints preamp_gain: 2.99 to 3.27 over the 40 samples at ss_hot. The 40-sample offset row in CI, see row 14.
    * - 7
      - The strobe at 5.0 us halves the timing margin.
      - moderate
      - SMP rises on the falling edge in the last cycle (5.5 us), DOUT is captured on the rising edge that ends the window, and the SR latch holds DOUT while EN falls.
-     - ``chain`` at every corner in CI: «CHAIN». ``window`` prints its decisions at 5.5 us. ``make test-seq`` checks the sequencer's timing.
+     - ``chain`` at every corner in CI: bits_correct 3 / 3 / 3 / 3. ``window`` prints its decisions at 5.5 us. ``make test-seq`` checks the sequencer's timing.
    * - 8
      - The sensitivity stretch was judged at the 3 mV threshold.
      - moderate
@@ -56,7 +56,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The start-up row misses by five times: the pairs' channels invert in sleep under VBDET and about 3 pC returns at gate rise.
      - serious
      - The detector's outputs park at vpark, about 30 mV above the pair's window source, so the pair rests at its window charge, and VBDET is the top of the reference stack, which only IREF sets (failure notes "VBDET moves by 0.2 V at gate rise" and "VBDET followed the gated stages' kicks on vbp and vbn").
-     - ``core_startup`` (core and tree, ``--schematic --out build/signoff/coord_cs_final``): VBDET within 0.3 mV after 1.10 to 1.43 us, outputs within 1 mV after 1.05 to 1.49 us at the four corners. ``startup`` of the whole chain in CI: «STARTUP», still missed, listed in the pending list with three recorded attempts ("Chain start-up still misses 2 us").
+     - ``core_startup`` (core and tree, ``--schematic --out build/signoff/coord_cs_final``): VBDET within 0.3 mV after 1.10 to 1.43 us, outputs within 1 mV after 1.05 to 1.49 us at the four corners. ``startup`` of the whole chain in CI: settle_us 2.91 / 3.11 / 3.06 / 2.95, still missed, listed in the pending list with three recorded attempts ("Chain start-up still misses 2 us").
    * - 10
      - The gain stages were self-biased inverters, not the specification's current-reused stages, and their headers fell into triode at ss_cold.
      - serious
@@ -81,7 +81,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The offset budget used a step that the circuit does not reach.
      - serious
      - The step grew from 4.4 to 4.8 mV at ss_hot with the lower VBDET (the pair's source at about 0.22 V instead of 0.40 V above the substrate) and the RF model. The areas of the pairs are unchanged, the preamp inputs keep 400 um², and the latch's offset was halved.
-     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: «OFFSET».
+     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: sigma of offset_per_step 0.135 against 0.1666, mean +0.122.
    * - 15
      - A stacked stage cannot have a saturated mirror and two working sections unless the lower device is the mirror.
      - serious
@@ -91,7 +91,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The offset bench's CPU figure was ten times short.
      - moderate
      - The offset bench measures the in-use trip point by bisection, which is faster than the ramp, and starts its carrier run from the DC sweep's quiet level. The chain bench sets ``xtrtol=7`` ("Chain bench crawled at 30 ps steps").
-     - On the extracted core at ss_hot, one offset sample took 185 s of CPU (``--out build/signoff/coord_offset_ext3``). «CI_TIME»
+     - On the extracted core at ss_hot, one offset sample took 185 s of CPU (``--out build/signoff/coord_offset_ext3``). The whole CI run took 43 min 40 s (318 CPU minutes) on 8 cores, against the 30 minutes aimed at.
    * - 17
      - A mirror device with its gate held cannot rest at its window state.
      - moderate
@@ -101,12 +101,12 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The window, offset and model-agreement rows require the extracted core, but the configuration simulated the schematic core.
      - serious
      - ``core`` is drawn and listed with its layout in both configurations. ``signoff/core.toml`` (kind analog) holds the core's own window row, DRC and LVS.
-     - CI: ``signoff/core.toml`` «CORE_TOML».
+     - CI: ``signoff/core.toml`` SIGNOFF PASS (DRC, LVS, extraction, window at every corner, the planted via fault caught).
    * - 19
      - The window row could pass on a strobe time that the sequencer never uses.
      - moderate
      - window_us is the earliest tested strobe from which every tested strobe up to 5.5 us decides correctly with and without the carrier; nothing is printed if either decision at 5.5 us is wrong.
-     - ``window`` at every corner in CI, in both configurations: «WINDOW».
+     - ``window`` at every corner in CI, in both configurations: window_us 2.5 / 2.5 / 2.5 / 2.5 (chain configuration) and 2.5 / 2.5 / 2.5 / 2.5 (core configuration), every 5.5 us decision correct.
 
 Third round, after the changes
 ------------------------------
@@ -126,22 +126,22 @@ The changes that the build made to the plan (VBDET carried by the reference stac
      - The CPU budget: 40 offset samples at 185 s are 123 CPU minutes, and with the other benches at four corners, the core's own window row and the faults, CI needs about 260 CPU minutes, over 30 minutes on 8 cores.
      - moderate
      - The two configurations now run side by side, so the core's window runs fill the cores that the chain configuration leaves idle. The reviewer's further cuts (each bisection try started from the sleep operating point, six tries) were not made: the sleep transient is a small part of a sample, and most of it is the carrier run.
-     - The CI run's wall time, in «CI_TIME_REF». Unmet against 30 minutes.
+     - The CI run's wall time, in the CI run of commit e60c19c (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21): 43 min 40 s. Unmet against 30 minutes.
    * - 21
      - The offset budget does not close on paper: with the plan's table and the latch's 0.96 mV through a preamp gain of 3.1 and a replica gain of 2.0, the total is 0.76 mV against one sixth of a 4.4 mV step, 0.73 mV.
      - moderate
      - None yet. The step is now 4.8 mV, which allows 0.79 mV, and the 40 samples are the judge. Growing the DC transistors, the loads and the preamp inputs 2.5 times in area is the next step if the row comes close.
-     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: «OFFSET».
+     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: sigma of offset_per_step 0.135 against 0.1666, mean +0.122.
    * - 22
      - The detector's plate loads the 7.8 pF output coupling with about 0.67 pF, a loss of 0.7 dB, and the bond pad's capacitance at RFIN is in no bench, so the 43 dB aim that was to absorb both is missed at ss_hot and ff_hot.
      - moderate
      - None yet. A larger output coupling cap (about 15 pF) would halve the loss. The pad's capacitance still has to be estimated and added to rfgain.
-     - ``rfgain`` in CI: «RF_GAIN».
+     - ``rfgain`` in CI: gain_min_db 43.7 / 41.5 / 45.5 / 41.0 (tt / ss_hot / ss_cold / ff_hot).
    * - 23
      - The output stage rings at gate rise, and 78% of the ring reaches the RF gate through the 1.5 MHz high-pass of its output coupling, which is what keeps the start-up row missed; its internal loop is outside the stability bench.
      - serious
      - Not fixed; the same cause is recorded in "Chain start-up still misses 2 us". A loop-gain probe of the output stage's internal loop and a damped version are the next step.
-     - ``startup`` in CI: «STARTUP».
+     - ``startup`` in CI: settle_us 2.91 / 3.11 / 3.06 / 2.95.
    * - 24
      - A lower w/l of the preamp inputs was said to keep them saturated, but in weak inversion a lower Vgs reduces the margin.
      - minor

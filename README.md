@@ -22,7 +22,26 @@ essa-wake is the analog front end of a bit-level duty-cycled on-off-keyed wake-u
 
 ## Results
 
-«RESULTS»
+Figures from the CI run of commit e60c19c (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took 43 min 40 s of wall time (318 CPU minutes) on 8 cores. It ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF OPEN for `signoff/wake.toml`. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
+
+| Row | Limit | Worst | At | Source | Status |
+|---|---|---|---|---|---|
+| RF voltage gain to the detector input, 902 to 928 MHz | at least 40 dB | 41.05 dB | ff_hot | RF stages with the RF model, extracted core | met |
+| Return loss (stretch) | at most -10 dB | -10.19 dB | ss_cold | same | met, gates nothing |
+| Loop phase margin, input stage | at least 45 deg | 79.74 deg | ss_cold | same | met |
+| Start-up after a full sleep | at most 2 us | 3.107 us | ss_hot | whole chain, quasi-static RF stages, extracted core | missed, pending |
+| 0,1,0 at -60 dBm decoded, typical | 3 bits | 3 | tt | same | met |
+| 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all corners | same | met |
+| Window, gate rise to a correct decision | at most 6 us | 2.5 us | all corners | extracted core | met |
+| Window, the core configuration | at most 6 us | 2.5 us | all corners | extracted core | met |
+| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.135 | ss_hot | extracted core | met |
+| Sleep current, reference excluded | at most 6 uA | 5.215 uA | ff_hot | whole chain, quasi-static RF stages, extracted core | met |
+| Average power, 6 us per 1 ms | at most 12 uW | 10.42 uW | tt | same | met |
+| Model against the core, sensitivity (stretch), sequencer bench, reset test, OpenROAD flow | | | | | not built, pending |
+
+Every bench that includes the core simulates its extracted netlist (capacitance only, from Magic through signoff). signoff labels the chain configuration's rows "schematic", because the tree, the RF stages and the kit buffers around the core are not drawn. The RF stages take the kit's RF model (`rfmode=1`) in the AC benches and the quasi-static model inside `chain`, because the RF model stopped chain-level transients at turn-off (failure note "RF model stopped the chain's transients at turn-off"). The planted input-stage fault (series switch on the wrong phase) was caught by the sleep current row in the same run.
+
+The start-up row is missed at about 3 us: the last gain stage rings at gate rise and its output coupling passes the ring to the RF gate and VBDET ("Chain start-up still misses 2 us" in `doc/failures/`). The RF gain meets 40 dB at the locked corners but not at two crossings outside them (`doc/crossings.md`). CI takes longer than its 30 minute aim, mostly in the 40 offset samples (about 3 minutes of CPU each on the extracted core). `signoff/pending` lists every row, block, crossing and planted fault that is not met or not built yet, with its reason.
 
 ## Use
 

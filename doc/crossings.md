@@ -14,7 +14,7 @@ The slow-and-cold case at 1.08 V is the locked corner ss_cold, which CI runs on 
     make crossings     (signoff sim signoff/crossings/crossings.toml rfgain stability window sleep
                         --corner ff_hot_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs -j 4 --out build/signoff/crossings)
 
-The configuration `signoff/crossings/crossings.toml` includes `signoff/wake.toml` and adds the four corners, so the benches and the drawn core are the same as in CI. It ran on the design of the CI run named in the README.
+The configuration `signoff/crossings/crossings.toml` includes `signoff/wake.toml` and adds the four corners, so the benches and the drawn core are the same as in CI. It ran on commit 518bbc4, whose cells are those of the CI run named in the README, except that its `chain` level still gave the RF stages the RF model, which the sleep column used.
 
 | Crossing | rfgain gain_min_db | s11_max_db | stability pm_min_deg | window_us (extracted core) | sleep i_sleep_ua |
 |---|---|---|---|---|---|

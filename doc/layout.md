@@ -35,9 +35,9 @@ LVS compares the layout with `spice/core.spice` and its three block files. The s
 
 | Check | Result | Command |
 |---|---|---|
-| DRC | no violation in the kit's deck (density and antenna rules not run) | «LAYOUT_RUN» |
+| DRC | no violation in the kit's deck (density and antenna rules not run) | `signoff run signoff/core.toml` in the CI run of commit e60c19c (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) |
 | LVS | match | same |
-| area | «AREA» | same, figure `core.area_um2` |
+| area | 114,420 um² | same, figure `core.area_um2` |
 | planted fault: the replica gate's Via2 drops left out | caught by LVS | same, `[[fault]]` of signoff/core.toml |
 
 A DRC run takes about 9 s and the match and extraction about 2 s each. About half of the area is the three capacitor rows and the spine field at the left, so the capacitors are the first thing to move over the transistor rows.

@@ -65,19 +65,16 @@ The mid nodes still discharge in sleep, and the upper gates recharge through 64 
 
 ## Figures
 
-Gain, return loss and supply current in the window, with the extracted core as the chain configuration now simulates it:
-
-    signoff sim signoff/wake.toml rfgain --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/gain2_rfgain
-    signoff sim signoff/wake.toml stability --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/gain2_stability
+Gain, return loss and supply current in the window, with the extracted core, from the CI run of commit e60c19c (`rfgain` and `stability` of `signoff/wake.toml`, the RF stages with the RF model):
 
 | Corner | gain_min_db | s11_max_db | pm_min_deg | f_unity (MHz) | Chain supply current (uA) |
 |---|---|---|---|---|---|
-| tt | 44.3 | -12.1 | 90.2 | 14.7 | 684 |
-| ss_hot | 42.1 | -11.1 | 90.6 | 12.7 | 623 |
-| ss_cold | 46.2 | -10.0 | 88.1 | 14.4 | 608 |
-| ff_hot | 41.6 | -11.2 | 91.3 | 15.4 | 790 |
+| tt | 43.7 | -12.3 | 85.3 | 15.6 | 666 |
+| ss_hot | 41.5 | -11.3 | 86.4 | 13.1 | 605 |
+| ss_cold | 45.5 | -10.2 | 79.7 | 14.7 | 588 |
+| ff_hot | 41.0 | -11.1 | 89.2 | 16.5 | 776 |
 
-Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB):
+Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB), from an earlier run of the same bench (`--out build/signoff/gain2_rfgain`, before the tree took VBDET onto the reference stack, which lowered the stage currents by a few percent):
 
 | Corner | network | input | stage 1 (lower, upper) | stage 2 (lower, upper) | out (lower, upper) |
 |---|---|---|---|---|---|
@@ -119,7 +116,7 @@ In the window before sleep the branch drew 260 uA with `vbgain` at 0.719 V. `vbg
 
 ## Sleep current
 
-The whole chain sleeps at «SLEEP_RANGE» (CI, `sleep` bench). The RF chain's share is the gain leg (1 uA), `vhold` (about 0.25 uA), `vhold1` (0.58 uA) and switch leakage. The tree's reference leg, vbp leg, vbn leg and park leg take 1 uA each, and the reference's own 1 uA is IREF, which the row leaves out.
+The whole chain sleeps at 4.61 to 5.21 uA over the four corners (the CI run of commit e60c19c (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)) (CI, `sleep` bench). The RF chain's share is the gain leg (1 uA), `vhold` (about 0.25 uA), `vhold1` (0.58 uA) and switch leakage. The tree's reference leg, vbp leg, vbn leg and park leg take 1 uA each, and the reference's own 1 uA is IREF, which the row leaves out.
 
 ## Open points
 
