@@ -135,4 +135,4 @@ Window, the CI run of commit e60c19c (`.ci/run` on a clean clone with an empty H
 
 Offset at ss_hot, 40 fixed-seed samples on the extracted core, same run: sigma of offset_per_step 0.135 against 0.1666 (40 samples), mean +0.122. The offset in mV has a sigma of 0.64 mV and a mean of +0.58 mV, the step ranges from 4.65 to 4.84 mV, and the preamp gain from 2.99 to 3.27. The mean is the drawn core's own offset: the schematic core's nominal in-use offset is −0.01 mV, and the extracted one's +0.41 mV (`signoff sim signoff/wake.toml offset --corner ss_hot --samples 0`, with and without `--schematic`, before the preamp and latch changes for the schematic figure), from the remaining differences in the detector's and preamp's output wiring. One sample took about 185 s of CPU at ss_hot on the extracted core (`--out build/signoff/coord_offset_ext3`).
 
-The runs of `make offset-inuse` and `make offset-ffhot` on this design are not recorded yet; the comparison above is from the schematic core of an earlier step.
+At ff_hot, where the preamp's gain is lowest, `make offset-ffhot` (10 samples on the extracted core, `build/signoff/offset_ffhot`) gave a sigma of offset_per_step of 0.133 (0.62 mV), with the step at 4.59 to 4.77 mV and the preamp gain at 2.98 to 3.18, so the latch's larger share there does not show. `make offset-inuse` has not been rerun on this design; the comparison above is from the schematic core of an earlier step.
