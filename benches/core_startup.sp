@@ -58,31 +58,21 @@ echo "park_above_source_mv = $&park_above"
 echo "pair_vds_v = $&pair_vds"
 echo "tail_peak_ua = $&tail_ua"
 
-* settling after the gate rise: the last sample outside the band
-let after = time ge 107u
-let outside = after*(abs(v(vbdet)-vbdet_final) gt 0.3m)
-let vbdet_us = 1e6*(vecmax(time*outside)-107u)
-let outside = after*(abs(offset) gt 0.3m)
-let gate_us = 1e6*(vecmax(time*outside)-107u)
-meas tran dp_final find v(xcore.dp) at=117u
-meas tran dn_final find v(xcore.dn) at=117u
-meas tran rp_final find v(xcore.rp) at=117u
-meas tran rn_final find v(xcore.rn) at=117u
-let outside = after*((abs(v(xcore.dp)-dp_final) gt 1m) + (abs(v(xcore.dn)-dn_final) gt 1m) + (abs(v(xcore.rp)-rp_final) gt 1m) + (abs(v(xcore.rn)-rn_final) gt 1m))
-let output_us = 1e6*(vecmax(time*(outside gt 0))-107u)
-echo "vbdet_settle_us = $&vbdet_us"
-echo "gate_settle_us = $&gate_us"
-echo "output_settle_us = $&output_us"
-
-* 3 us of waveforms from the gate rise, for the notes
+* table for the post script and the notes
 let source_detector = v(xcore.xdet.source)
 let source_replica = v(xcore.xrep.source)
 let vpark = v(vpark)
+let gate = v(xcore.xdet.gate)
+let detector_p = v(xcore.dp)
+let detector_n = v(xcore.dn)
+let replica_p = v(xcore.rp)
+let replica_n = v(xcore.rn)
 let tail_detector = @n.xcore.xdet.xmts.nsg13_lv_nmos[ids]
 let tail_replica = @n.xcore.xrep.xmts.nsg13_lv_nmos[ids]
 let discharge = @n.xcore.xdet.xmdp.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 wrdata core_startup.txt vbdet offset source_detector source_replica vpark tail_detector tail_replica discharge
++ gate detector_p detector_n replica_p replica_n
 .endc
 .end

@@ -38,6 +38,8 @@ Start-up of the core and the tree alone, with the last gain stage replaced by a 
 | ss_cold | 30.3 | 2.3, 1.2 | 1.10 | 0.21 | 1.20 |
 | ff_hot | 35.3 | 3.4, 1.5 | 1.23 | 0.19 | 1.49 |
 
+The bench now leaves its settling figures to `benches/measure.py`, the startup bench's post script (`gate_us` for VBDET and the RF gate together, `output_us` for the outputs); a run with it at tt and ff_hot (`--out build/signoff/coord_cs_post`) gave the same 1.40 and 1.22 us, and 1.23 and 1.49 us.
+
 In the whole chain the start-up row is still missed, because the last gain stage's own turn-on reaches the RF gate (see "Chain start-up still misses 2 us").
 
 ## Device models
