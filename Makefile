@@ -9,6 +9,7 @@ SEQ_RTL           := rtl/wake_seq.sv
 SEQ_COSIM_CHECKS  := smp_delay en_width smp_fall dis_complement bit_out
 
 .PHONY: rtl layout test-seq test-unit test signoff demo headroom offset-inuse offset-ffhot crossings
+.PHONY: xschem flow
 
 rtl: $(BUILD)/wake_seq_cosim.vvp
 
@@ -58,7 +59,7 @@ signoff: rtl layout
 	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-test: test-seq test-unit signoff
+test: test-seq test-unit xschem signoff
 
 # Branch headroom table of the design notes, at the slow cold corner, on the schematic core
 # because the extracted core renumbers its devices
@@ -82,3 +83,26 @@ CROSSINGS := ff_hot_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs
 
 crossings:
 	signoff sim signoff/crossings/crossings.toml rfgain stability window sleep --corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+
+# Chain schematic netlisted by xschem and compared with spice/chain.spice. xschem runs with
+# a HOME of its own, because it can exit 1 without a netlist where HOME has no .xschem.
+XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+xschem: $(BUILD)/xschem/chain.spice
+	xschem/compare.sh $< spice/chain.spice $(BUILD)/xschem/lvs.out
+	sed 's/^XIN vdd vss rfin rf1 en enb /XIN vdd vss rfin rf1 enb en /' $< > $(BUILD)/xschem/chain_enable_swapped.spice
+	! cmp -s $< $(BUILD)/xschem/chain_enable_swapped.spice
+	! xschem/compare.sh $(BUILD)/xschem/chain_enable_swapped.spice spice/chain.spice $(BUILD)/xschem/swapped.out 2> /dev/null
+
+$(BUILD)/xschem/chain.spice: xschem/chain.sch $(wildcard xschem/*.sym)
+	@test -f $(XSCHEM_RC) || { echo "missing $(XSCHEM_RC)"; exit 1; }
+	@mkdir -p $(@D)/home/.xschem
+	rm -f $@
+	HOME=$(abspath $(@D)/home) XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x \
+		--rcfile $(XSCHEM_RC) --tcl 'set undo_type memory; set lvs_netlist 1' \
+		-o $(abspath $(@D)) -N $(@F) xschem/chain.sch
+	test -s $@
+
+# Sequencer through the stock OpenROAD flow, and the routed block's picture
+flow:
+	python3 flow/run_flow.py --picture doc/wake_seq_routed.png

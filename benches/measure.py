@@ -1,4 +1,4 @@
-"""Figures of the startup and chain benches, read from the tables that their decks write."""
+"""Figures of the startup, chain and offset benches, read from the tables that their decks write."""
 
 import argparse
 import math
@@ -10,7 +10,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -31,11 +31,11 @@ def read_table(path):
             raise MeasureError(f"{path}:{number}: not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
-    if "time" not in columns:
-        raise MeasureError(f"{path}: no time column")
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
+    if scale not in columns:
+        raise MeasureError(f"{path}: no {scale} column")
+    points = columns[scale]
+    if any(later <= earlier for earlier, later in zip(points, points[1:])):
+        raise MeasureError(f"{path}: {scale} does not increase")
     return columns
 
 
@@ -127,9 +127,72 @@ def decode(table, expected, supply):
     return figures
 
 
+# detector step
+
+def window_average(time, values, start, width):
+    """Trapezoidal average of values over [start, start + width]."""
+    if start < time[0] or start + width > time[-1]:
+        raise MeasureError(f"window {start} + {width} outside the run")
+    total = 0.0
+    for index in range(1, len(time)):
+        left = max(time[index - 1], start)
+        right = min(time[index], start + width)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - time[index - 1]) / span
+        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - time[index - 1]) / span
+        total += 0.5 * (at_left + at_right) * (right - left)
+    return total / width
+
+
+def settled_value(time, values, starts, width):
+    """Final value of a single-pole settling, from window averages at three equally spaced starts.
+
+    Aitken's extrapolation: the last average plus the remaining geometric series of its
+    increments. Windows that do not settle geometrically (steps that grow or change sign)
+    are refused.
+    """
+    if len(starts) != 3 or not starts[0] < starts[1] < starts[2]:
+        raise MeasureError("three increasing window starts needed")
+    if abs((starts[2] - starts[1]) - (starts[1] - starts[0])) > 1e-3 * (starts[1] - starts[0]):
+        raise MeasureError("window starts not equally spaced")
+    first, second, third = (window_average(time, values, start, width) for start in starts)
+    early = second - first
+    late = third - second
+    if early == 0 or late / early <= 0 or late / early >= 0.9:
+        raise MeasureError(f"no geometric settling: increments {early:.4g}, {late:.4g}")
+    ratio = late / early
+    return third + late * ratio / (1 - ratio), third
+
+
+def offset_figures(table, starts, width):
+    """Detector step at the detector input, and the offset over it.
+
+    comparison is the preamp's differential input in the carrier run, quiet its value
+    without carrier, replica_gain the comparison per volt of threshold (sign included),
+    offset_mv the trip point referred to the detector input.
+    """
+    time = column(table, "time")
+    final, last = settled_value(time, column(table, "comparison"), starts, width)
+    quiet = column(table, "quiet")[0]
+    gain = column(table, "replica_gain")[0]
+    offset = column(table, "offset_mv")[0]
+    if gain <= 0:
+        raise MeasureError(f"replica gain {gain} is not positive")
+    step = 1e3 * (final - quiet) / gain
+    if step <= 0:
+        raise MeasureError(f"step {step:.4g} mV is not positive")
+    return {
+        "step_mv": step,
+        "step_settled_pct": 100 * (last - quiet) / (final - quiet),
+        "offset_per_step": offset / step,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["startup", "chain"])
+    parser.add_argument("kind", choices=["startup", "chain", "offset"])
     parser.add_argument("table")
     parser.add_argument("--start", type=float, help="gate rise, s (startup)")
     parser.add_argument("--relative", nargs="*", default=[], help="nodes to 2%% (startup)")
@@ -137,6 +200,9 @@ def main(argv=None):
     parser.add_argument("--absolute", nargs="*", default=[], help="nodes to 1 mV (startup)")
     parser.add_argument("--expected", default="010", help="bits sent (chain)")
     parser.add_argument("--supply", type=float, help="logic high level, V (chain)")
+    parser.add_argument("--windows", type=float, nargs="*", default=[],
+                        help="three equally spaced window starts, s (offset)")
+    parser.add_argument("--width", type=float, help="window width, s (offset)")
     arguments = parser.parse_args(argv)
     try:
         table = read_table(arguments.table)
@@ -149,6 +215,10 @@ def main(argv=None):
                     raise MeasureError(f"gate pair {pair} is not gate:reference")
                 pairs.append(tuple(pair.split(":")))
             figures = startup(table, arguments.start, arguments.relative, pairs, arguments.absolute)
+        elif arguments.kind == "offset":
+            if len(arguments.windows) != 3 or arguments.width is None:
+                raise MeasureError("offset needs three --windows and --width")
+            figures = offset_figures(table, arguments.windows, arguments.width)
         else:
             if arguments.supply is None or set(arguments.expected) - {"0", "1"}:
                 raise MeasureError("chain needs --supply and a pattern of 0 and 1")

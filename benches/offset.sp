@@ -57,32 +57,6 @@ ac lin 1 915meg 915meg
 let drive = 31.6m/mag(v(xcore.xdet.gate))
 set drivevalue = "$&drive"
 
-* step: the carrier's shift of the comparison, settled, over the replica gain
-* The quiet level is the DC sweep's point at the 3 mV threshold, the carrier run's start.
-alterparam drive=$drivevalue
-alterparam carrier=1
-reset
-let tstep = 1/(25*915e6)
-tran $&tstep 2.2u 0 $&tstep
-let comparison = v(xcore.dp)-v(xcore.dn)-v(xcore.rp)+v(xcore.rn)
-let quiet = $quietvalue
-let loud = 0
-let early = 0
-let gatemax = 0
-let gatemin = 0
-meas tran loud avg comparison from=2.1u to=2.2u
-meas tran early avg comparison from=1.7u to=1.8u
-meas tran gatemax max v(xcore.xdet.gate) from=2.1u to=2.15u
-meas tran gatemin min v(xcore.xdet.gate) from=2.1u to=2.15u
-let replicagain = $replicagainvalue
-let stepmv = 1e3*(loud-quiet)/replicagain
-let earlymv = 1e3*(early-quiet)/replicagain
-let gatemv = 500*(gatemax-gatemin)
-set stepvalue = "$&stepmv"
-set earlyvalue = "$&earlymv"
-set gatevalue = "$&gatemv"
-destroy all
-
 * trip point in use: bisection of the threshold between +5 and -5 mV, each try a gate
 * rise after a full sleep with the strobe at 5.5 us; a 1 is a decision for the carrier.
 * The bounds are kept in shell variables, because each run opens a new plot.
@@ -121,23 +95,45 @@ repeat 8
   destroy all
 end
 
-* figures, referred to the detector input
+* trip point, referred to the detector input
 let low = $lowvalue
 let high = $highvalue
 let offsetmv = 500*(low+high)
-let stepmv = $stepvalue
-let earlymv = $earlyvalue
-let gatemv = $gatevalue
-let replicagain = $replicagainvalue
-if low > -5m & high < 5m & gatemv > 0 & replicagain > 0
-  let ratio = offsetmv/stepmv
-  let latchmv = stepmv*replicagain*$preampgainvalue
-  echo "gate_mv = $&gatemv"
-  echo "step_mv = $&stepmv"
-  echo "step_1p8_mv = $&earlymv"
-  echo "latch_step_mv = $&latchmv"
+set offsetvalue = "$&offsetmv"
+if low > -5m & high < 5m
   echo "offset_mv = $&offsetmv"
-  echo "offset_per_step = $&ratio"
+else
+  echo "error: trip point at the end of the search range"
+  quit 1
+end
+
+* step: the carrier's shift of the comparison over the replica gain, from one carrier run
+* started at the quiet operating point of the DC sweep's 3 mV point. The run stops at 1.5 us
+* and the post script extrapolates the single-pole settling from three window averages.
+* Trapezoidal integration at 12 points a period keeps the carrier's amplitude that gear
+* needs 25 points for (gear damps it by about 1%), at 40% of the CPU.
+alterparam carrier=1
+alterparam awake=1
+alterparam threshold=3m
+alterparam drive=$drivevalue
+reset
+option method=trap
+let tstep = 1/(12*915e6)
+tran $&tstep 1.52u 0 $&tstep
+let comparison = v(xcore.dp)-v(xcore.dn)-v(xcore.rp)+v(xcore.rn)
+let gatemax = 0
+let gatemin = 0
+meas tran gatemax max v(xcore.xdet.gate) from=1.4u to=1.45u
+meas tran gatemin min v(xcore.xdet.gate) from=1.4u to=1.45u
+let gatemv = 500*(gatemax-gatemin)
+let quiet = comparison*0+$quietvalue
+let replica_gain = comparison*0+$replicagainvalue
+let offset_mv = comparison*0+$offsetvalue
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt comparison quiet replica_gain offset_mv
+if gatemv > 0
+  echo "gate_mv = $&gatemv"
 end
 .endc
 .end

@@ -45,6 +45,9 @@ end
 
 let gain_db = db(xcore.xdet.gate/316.2e-6)
 let gain_min_db = vecmin(gain_db)
+set wr_singlescale
+set wr_vecnames
+wrdata rfgain.txt gain_db
 echo "gain_min_db = $&gain_min_db"
 
 * return loss at the generator, into the coil and the chip

@@ -6,7 +6,10 @@
 * supplies and reference
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
-IREF vref iref 1u
+* gated=1 runs the reference only while EN is high, for the datasheet's comparison
+.param gated=0
+IREF vref iref pwl(0 {1u*(1-gated)} 1u {1u*(1-gated)} 1.02u 1u 7u 1u 7.02u {1u*(1-gated)}
++ 1001u {1u*(1-gated)} 1001.02u 1u)
 VTH vthr vbdet 3m
 
 * quiet RF port

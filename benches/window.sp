@@ -7,7 +7,7 @@ window: gate rise to a latched decision, core behind the last gain stage
 .param tsleep={fullsleep ? 994u : 0.2u}
 .param carrier=1 awake=0 drive=30m multistrobe=1
 .param period={1/915meg}
-.param tstep={carrier ? period/25 : 2n}
+.param tstep={carrier ? period/12 : 2n}
 .param tmax={fullsleep ? 1u : tstep}
 
 * supply and bias
@@ -73,6 +73,13 @@ foreach run 1 2 3
     alterparam multistrobe=0
   end
   reset
+  * Trapezoidal integration keeps the carrier's amplitude at 12 points a period, where gear
+  * damps it unless given 25. The runs without carrier keep gear for the latch's edges.
+  if $run = 1
+    option method=trap
+  else
+    option method=gear
+  end
   run
 
   let gaterise = -1

@@ -1,13 +1,17 @@
-// Duty-cycle sequencer of the wake-up receiver. The chain sleeps for
-// sleep_len clock cycles with its signal branches off and its outputs
-// discharged, then wakes for window_len cycles. The StrongARM is strobed on
-// the falling edge in the last cycle of the window, and its latched decision
-// is captured on the rising edge that ends the window, where EN also falls.
+// Duty-cycle sequencer and start-frame correlator of the wake-up receiver.
+// The chain sleeps for sleep_len clock cycles with its signal branches off and
+// its outputs discharged, then wakes for window_len cycles, and the StrongARM's
+// decision at the end of each window is shifted into an eight-bit correlator.
+// When the last eight decisions equal START_FRAME, WAKE rises and the chain is
+// held on, still strobed once a bit period, until REARM.
 
 `timescale 1ns / 1ps
 `default_nettype none
 
-module wake_seq (
+module wake_seq #(
+    // First received bit in the MSB
+    parameter logic [7:0] START_FRAME = 8'b1011_0010
+) (
     input  wire       clk,
     input  wire       rst_n,
     input  wire       rearm,
@@ -31,25 +35,76 @@ module wake_seq (
 
     // Phase counter
     logic [9:0] elapsed;
+    logic       window;
     logic       last_cycle;
     logic       window_end;
+    logic       release_hold;
 
     // A compare rather than an equality, so a length lowered mid-phase ends
     // the phase at once instead of wrapping the counter.
-    assign last_cycle = elapsed >= (en ? window_cycles : sleep_cycles) - 10'd1;
-    assign window_end = en && last_cycle;
+    assign last_cycle = elapsed >= (window ? window_cycles : sleep_cycles) - 10'd1;
+    assign window_end = window && last_cycle;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             elapsed <= '0;
-            en      <= 1'b0;
-            dis     <= 1'b1;
-        end else if (last_cycle) begin
+            window  <= 1'b0;
+        end else if (release_hold || last_cycle) begin
             elapsed <= '0;
-            en      <= !en;
-            dis     <= en;
+            window  <= !window && !release_hold;
         end else begin
             elapsed <= elapsed + 10'd1;
+        end
+    end
+
+    // Correlator
+    logic [6:0] received;
+    logic [7:0] shifted;
+    logic [2:0] bits_seen;
+    logic       match;
+
+    assign shifted = {received, dout};
+    assign match   = window_end && bits_seen == 3'd7 && shifted == START_FRAME;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            received  <= '0;
+            bits_seen <= '0;
+        end else if (release_hold) begin
+            bits_seen <= '0;
+        end else if (window_end) begin
+            received <= shifted[6:0];
+            if (bits_seen != 3'd7)
+                bits_seen <= bits_seen + 3'd1;
+        end
+    end
+
+    // Hold after a match
+    assign release_hold = wake && rearm;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            wake <= 1'b0;
+        else if (release_hold)
+            wake <= 1'b0;
+        else if (match)
+            wake <= 1'b1;
+    end
+
+    // Switch drives
+    // EN and DIS come straight from flip-flops, so the OR of the window and the
+    // hold cannot glitch the switches on the edge where one ends and the other begins.
+    logic chain_on_next;
+
+    assign chain_on_next = !release_hold && (wake || match || (window != last_cycle));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en  <= 1'b0;
+            dis <= 1'b1;
+        end else begin
+            en  <= chain_on_next;
+            dis <= !chain_on_next;
         end
     end
 
@@ -63,9 +118,9 @@ module wake_seq (
             smp_armed <= window_end;
     end
 
-    // Gating with EN ends the strobe on the rising edge that closes the
-    // window. smp_armed stays high for another half cycle but EN is low by then.
-    assign smp = smp_armed && en;
+    // Gating with the window ends the strobe on the rising edge that closes it.
+    // smp_armed stays high for another half cycle, but the window is over by then.
+    assign smp = smp_armed && window;
 
     // Decision capture
     always_ff @(posedge clk or negedge rst_n) begin
@@ -78,8 +133,6 @@ module wake_seq (
                 bit_out <= dout;
         end
     end
-
-    assign wake = 1'b0;
 
 endmodule
 

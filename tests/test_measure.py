@@ -131,6 +131,73 @@ def test_decode_fails_on_a_missing_bit(tmp_path):
         measure.decode(table, [0, 1, 0], 1.2)
 
 
+# detector step
+
+def step_table(tmp_path, final, quiet=-6e-3, gain=2.0, offset=0.5, tau=0.5e-6, ripple=1e-4):
+    time = [index * 5e-11 for index in range(30401)]
+    comparison = [final + (quiet - final) * math.exp(-moment / tau)
+                  + ripple * math.sin(2 * math.pi * 915e6 * moment) for moment in time]
+    return write_table(tmp_path / "step.txt", {
+        "time": time,
+        "comparison": comparison,
+        "quiet": [quiet] * len(time),
+        "replica_gain": [gain] * len(time),
+        "offset_mv": [offset] * len(time),
+    })
+
+
+WINDOWS = [0.8e-6, 1.1e-6, 1.4e-6]
+
+
+def test_step_is_the_settled_shift_over_the_replica_gain(tmp_path):
+    table = measure.read_table(step_table(tmp_path, final=3.4e-3))
+    figures = measure.offset_figures(table, WINDOWS, 0.1e-6)
+    # (3.4 mV + 6 mV) / 2 at the detector input
+    assert figures["step_mv"] == pytest.approx(4.7, rel=2e-3)
+    assert figures["offset_per_step"] == pytest.approx(0.5 / 4.7, rel=2e-3)
+    assert 90 < figures["step_settled_pct"] < 97
+
+
+def test_step_scales_with_the_replica_gain(tmp_path):
+    table = measure.read_table(step_table(tmp_path, final=3.4e-3, gain=4.0))
+    assert measure.offset_figures(table, WINDOWS, 0.1e-6)["step_mv"] == pytest.approx(2.35, rel=2e-3)
+
+
+def test_negative_offset_keeps_its_sign(tmp_path):
+    table = measure.read_table(step_table(tmp_path, final=3.4e-3, offset=-0.5))
+    assert measure.offset_figures(table, WINDOWS, 0.1e-6)["offset_per_step"] < 0
+
+
+def test_step_of_the_wrong_sign_fails(tmp_path):
+    table = measure.read_table(step_table(tmp_path, final=-9e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.offset_figures(table, WINDOWS, 0.1e-6)
+
+
+def test_negative_replica_gain_fails(tmp_path):
+    table = measure.read_table(step_table(tmp_path, final=3.4e-3, gain=-2.0))
+    with pytest.raises(measure.MeasureError):
+        measure.offset_figures(table, WINDOWS, 0.1e-6)
+
+
+def test_unsettled_ramp_is_refused(tmp_path):
+    time = [index * 1e-9 for index in range(1601)]
+    ramp = [1e3 * moment for moment in time]
+    with pytest.raises(measure.MeasureError):
+        measure.settled_value(time, ramp, WINDOWS, 0.1e-6)
+
+
+def test_window_past_the_run_fails(tmp_path):
+    table = measure.read_table(step_table(tmp_path, final=3.4e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.offset_figures(table, [1.0e-6, 1.3e-6, 1.6e-6], 0.1e-6)
+
+
+def test_offset_command_needs_its_windows(tmp_path):
+    path = step_table(tmp_path, final=3.4e-3)
+    assert measure.main(["offset", str(path), "--width", "1e-7"]) == 1
+
+
 # bad input
 
 def test_missing_table_fails(tmp_path, capsys):
