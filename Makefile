@@ -9,7 +9,7 @@ SEQ_RTL           := rtl/wake_seq.sv
 SEQ_COSIM_CHECKS  := smp_delay en_width smp_fall dis_complement bit_out
 
 .PHONY: rtl layout test-seq test-unit test signoff demo headroom offset-inuse offset-ffhot crossings
-.PHONY: xschem flow
+.PHONY: xschem flow turnon step-levels datasheet-plots
 
 rtl: $(BUILD)/wake_seq_cosim.vvp
 
@@ -78,6 +78,11 @@ offset-inuse:
 offset-ffhot:
 	signoff sim signoff/wake.toml offset --corner ff_hot --samples 10 -j 4 --out build/signoff/offset_ffhot
 
+# Sleep current and window charge of each block, beside the whole-chain power bench
+.PHONY: power-blocks
+power-blocks:
+	signoff sim signoff/wake.toml power_blocks power --corner tt -j 2 --out build/signoff/power_blocks
+
 # Each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ff_hot_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs
 
@@ -106,3 +111,15 @@ $(BUILD)/xschem/chain.spice: xschem/chain.sch $(wildcard xschem/*.sym)
 # Sequencer through the stock OpenROAD flow, and the routed block's picture
 flow:
 	python3 flow/run_flow.py --picture doc/wake_seq_routed.png
+
+# Turn-on of the whole chain with the mirror tree on and gated with EN, for the datasheet
+turnon:
+	signoff sim signoff/wake.toml startup turnon --corner tt,ss_hot,ss_cold --at gated=0,1 -j 4 --out build/signoff/turnon
+
+# Detector step against the carrier amplitude at the RF gate (-70 to -50 dBm), for the datasheet
+step-levels:
+	signoff sim signoff/wake.toml step_level --corner tt,ss_hot --at gate_mv=10,17.8,31.6,56.2,100 -j 4 --out build/signoff/step_level
+
+# Datasheet plots from a whole run of signoff/wake.toml and the turn-on runs
+datasheet-plots:
+	python3 doc/plots.py --run build/signoff/wake --turnon build/signoff/turnon --steps build/signoff/step_level

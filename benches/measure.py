@@ -166,33 +166,34 @@ def settled_value(time, values, starts, width):
     return third + late * ratio / (1 - ratio), third
 
 
-def offset_figures(table, starts, width):
-    """Detector step at the detector input, and the offset over it.
+def step_figures(table, starts, width):
+    """Detector step at the detector input, in mV.
 
     comparison is the preamp's differential input in the carrier run, quiet its value
-    without carrier, replica_gain the comparison per volt of threshold (sign included),
-    offset_mv the trip point referred to the detector input.
+    without carrier, replica_gain the comparison per volt of threshold (sign included).
     """
     time = column(table, "time")
     final, last = settled_value(time, column(table, "comparison"), starts, width)
     quiet = column(table, "quiet")[0]
     gain = column(table, "replica_gain")[0]
-    offset = column(table, "offset_mv")[0]
     if gain <= 0:
         raise MeasureError(f"replica gain {gain} is not positive")
     step = 1e3 * (final - quiet) / gain
     if step <= 0:
         raise MeasureError(f"step {step:.4g} mV is not positive")
-    return {
-        "step_mv": step,
-        "step_settled_pct": 100 * (last - quiet) / (final - quiet),
-        "offset_per_step": offset / step,
-    }
+    return {"step_mv": step, "step_settled_pct": 100 * (last - quiet) / (final - quiet)}
+
+
+def offset_figures(table, starts, width):
+    """The step, and the trip point offset_mv (referred to the detector input) over it."""
+    figures = step_figures(table, starts, width)
+    figures["offset_per_step"] = column(table, "offset_mv")[0] / figures["step_mv"]
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["startup", "chain", "offset"])
+    parser.add_argument("kind", choices=["startup", "chain", "offset", "step"])
     parser.add_argument("table")
     parser.add_argument("--start", type=float, help="gate rise, s (startup)")
     parser.add_argument("--relative", nargs="*", default=[], help="nodes to 2%% (startup)")
@@ -201,8 +202,8 @@ def main(argv=None):
     parser.add_argument("--expected", default="010", help="bits sent (chain)")
     parser.add_argument("--supply", type=float, help="logic high level, V (chain)")
     parser.add_argument("--windows", type=float, nargs="*", default=[],
-                        help="three equally spaced window starts, s (offset)")
-    parser.add_argument("--width", type=float, help="window width, s (offset)")
+                        help="three equally spaced window starts, s (offset, step)")
+    parser.add_argument("--width", type=float, help="window width, s (offset, step)")
     arguments = parser.parse_args(argv)
     try:
         table = read_table(arguments.table)
@@ -215,10 +216,11 @@ def main(argv=None):
                     raise MeasureError(f"gate pair {pair} is not gate:reference")
                 pairs.append(tuple(pair.split(":")))
             figures = startup(table, arguments.start, arguments.relative, pairs, arguments.absolute)
-        elif arguments.kind == "offset":
+        elif arguments.kind in ("offset", "step"):
             if len(arguments.windows) != 3 or arguments.width is None:
-                raise MeasureError("offset needs three --windows and --width")
-            figures = offset_figures(table, arguments.windows, arguments.width)
+                raise MeasureError(f"{arguments.kind} needs three --windows and --width")
+            measure_step = offset_figures if arguments.kind == "offset" else step_figures
+            figures = measure_step(table, arguments.windows, arguments.width)
         else:
             if arguments.supply is None or set(arguments.expected) - {"0", "1"}:
                 raise MeasureError("chain needs --supply and a pattern of 0 and 1")

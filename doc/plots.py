@@ -1,6 +1,7 @@
 """Generator of the datasheet's plots (doc/datasheet_*.png) from the tables of signoff runs."""
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -10,8 +11,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
+from model import equations, receiver  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
 FIGURE = {"figsize": (5.0, 3.2), "dpi": 100}
@@ -84,19 +88,74 @@ def turnon(run, out):
     save(figure, out / "datasheet_turnon.png")
 
 
+# detector step against the carrier amplitude, model and transistors
+
+def model_parameters(run, corner):
+    return json.loads((run / "spec" / "model" / corner / "model_parameters.json").read_text())
+
+
+def steps(run, step_runs, out):
+    figure, axes = plt.subplots(**FIGURE)
+    for corner, color in [("tt", "tab:blue"), ("ss_hot", "tab:red")]:
+        points = []
+        for folder in (step_runs / "spec" / "step_level").glob(f"{corner}_gate_mv_*"):
+            points.append((printed(folder / "run.log", "gate_mv"), printed(folder / "post.log", "step_mv")))
+        if not points:
+            raise measure.MeasureError(f"{step_runs}: no step runs at {corner}")
+        points.sort()
+        axes.plot([a for a, _ in points], [v for _, v in points], "o", color=color,
+                  label=f"{corner}, extracted core")
+        parameters = model_parameters(run, corner)
+        amplitudes = [points[0][0] * (points[-1][0] / points[0][0]) ** (index / 50) for index in range(51)]
+        model_steps = [1e3 * float(equations.detector_step(1e-3 * a, parameters["slope_factor"],
+                                                           parameters["temperature_c"])) for a in amplitudes]
+        axes.plot(amplitudes, model_steps, "-", color=color, label=f"{corner}, model")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlabel("carrier amplitude at the RF gate (mV, 31.6 = -60 dBm)")
+    axes.set_ylabel("detector step (mV)")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    save(figure, out / "datasheet_step.png")
+
+
+# bit error rate against input level, model
+
+def error_rate(run, out):
+    figure, axes = plt.subplots(**FIGURE)
+    levels = [-90 + 0.25 * index for index in range(121)]
+    for corner in ["tt", "ss_hot", "ss_cold"]:
+        parameters = model_parameters(run, corner)
+        rates = [max(receiver.bit_error_rate(level, parameters), 1e-12) for level in levels]
+        axes.plot(levels, rates, label=corner)
+    axes.axhline(1e-3, color="black", linestyle="--", linewidth=0.8)
+    axes.axvline(-66, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_yscale("log")
+    axes.set_ylim(1e-9, 1)
+    axes.set_xlabel("input level (dBm)")
+    axes.set_ylabel("bit error rate, zero offset")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    save(figure, out / "datasheet_ber.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, help="folder of a whole signoff run of signoff/wake.toml")
     parser.add_argument("--turnon", type=Path, help="folder of the turn-on comparison (make turnon)")
+    parser.add_argument("--steps", type=Path, help="folder of the step runs (make step-levels)")
     parser.add_argument("--out", type=Path, default=Path(__file__).parent)
     arguments = parser.parse_args(argv)
     try:
         if arguments.run:
             gain(arguments.run, arguments.out)
             offset(arguments.run, arguments.out)
+            error_rate(arguments.run, arguments.out)
+        if arguments.run and arguments.steps:
+            steps(arguments.run, arguments.steps, arguments.out)
         if arguments.turnon:
             turnon(arguments.turnon, arguments.out)
-    except (measure.MeasureError, OSError) as error:
+    except (measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -193,6 +193,17 @@ def test_window_past_the_run_fails(tmp_path):
         measure.offset_figures(table, [1.0e-6, 1.3e-6, 1.6e-6], 0.1e-6)
 
 
+def test_step_command_needs_no_offset(tmp_path, capsys):
+    path = step_table(tmp_path, final=3.4e-3)
+    table = measure.read_table(path)
+    del table["offset_mv"]
+    write_table(path, table)
+    status = measure.main(["step", str(path), "--windows", "0.8e-6", "1.1e-6", "1.4e-6", "--width", "1e-7"])
+    assert status == 0
+    assert "step_mv = 4.7" in capsys.readouterr().out
+    assert measure.main(["offset", str(path), "--windows", "0.8e-6", "1.1e-6", "1.4e-6", "--width", "1e-7"]) == 1
+
+
 def test_offset_command_needs_its_windows(tmp_path):
     path = step_table(tmp_path, final=3.4e-3)
     assert measure.main(["offset", str(path), "--width", "1e-7"]) == 1

@@ -15,3 +15,29 @@ In the chain the output stage's own turn-on is what remains. A scratch run of th
 A 2u/0.13u switch that tied the detector's plate to vss until 1 us after EN did not help (scratch runs at tt and ss_hot, not kept: settle figures as before), because it was too weak against the 7.8 pF.
 
 Not fixed. The ways still open are damping that loop (a smaller coupling cap or a stiffer bias on the upper gate, or a larger mid-node bypass), a mid-node hold in sleep that costs less gain than the keeper tried so far, and a second enable from the sequencer for a strong switch on the detector's plate.
+
+## Where the remaining time goes
+
+A fourth round looked for the causes before changing the design again. Each figure below comes from the startup deck of `signoff sim signoff/wake.toml startup --corner tt --out build/signoff/t_startup` (settle_us 2.91, gated 2.05, gate 1.95, outputs 2.91 us), copied to a scratch folder with the cells edited and run again with ngspice, then read with the bench's own post script. The gain figures come from the rfgain deck of `signoff sim signoff/wake.toml rfgain --corner tt,ss_hot` treated the same way. None of these edits is in the design.
+
+| Scratch edit | settle_us at tt | Gain at tt, ss_hot (dB) |
+|---|---|---|
+| none | 2.91 | 43.65, 41.51 |
+| coupling cap between the sections of every gain stage cut to a third | 2.87 | 42.23, 40.28 |
+| upper gate's bias resistor cut to a quarter | 2.83 | 42.71, 40.32 |
+| that resistor halved and the two bias diodes doubled, so the gate keeps its level | 2.85 | 43.94, 41.44 |
+| the input stage's split-gate cap cut from 3 pF to 1 pF | 2.80 | 43.71, 41.59 |
+| the last two together | 2.75 | not run |
+| the input stage's header filter fed from an ideal source at vbp's level (a diagnosis, not a circuit) | 2.10 | not run |
+| the detector tails' line fed from an ideal source at vbn's level (a diagnosis, not a circuit) | 2.14 | not run |
+| the last two edits but one, plus the always-on copies moved to a second PMOS line of their own | 2.44 (3.22 for the same scratch method unedited at ss_hot, 2.76 edited) | not run |
+
+The last row is not a design result, because the second line, drawn at half the unit's width, sat 13 mV above vbp and so moved every copy's current by about 30%.
+
+What these runs show, in order of weight:
+- The input stage's header (600 um²) rests in triode with no current and its drain at the supply. At gate rise it takes vbp down by 17 mV, and the split gate's divider (about 144 kohm against 3 pF, 0.45 us) keeps the header's drain moving for another microsecond. Every always-on copy in the tree (the tails' leg, the gain leg, the cascode leg and the input hold line) takes its gate from vbp, so vbn rises by 26 mV and the detectors' tails run at up to twice their current for a few hundred nanoseconds. All four detector outputs fall back together and need about 2.8 us to come within 1 mV.
+- The tails' own turn-on still lifts vbn by 24 mV when the copies are kept apart from the header.
+- The detector's output nodes carry the low-pass, the loads' gates and the preamp's 400 um² inputs at 1 uA each, so their last approach has a time constant of about 0.4 us, and every millivolt of tail disturbance costs time there.
+- The ring of the gain stages at gate rise (period about 0.25 us) is a loop inside each stage. The cap between the sections hands the lower drain to the upper gate, and at a few MHz the mid node is no AC ground, so the upper device follows as a source follower. The loop gain is near 0.9 between the upper gate bias's high-pass (about 3 MHz) and the mid node's pole (about 80 MHz). A lower bias impedance on the upper gate ends the ring after about 0.2 us at no cost in gain (row four), but it was not the limit.
+
+The row stays missed. The ways that these runs point to are a copy line for the always-on legs with the unit's own geometry (about 0.5 uA more in sleep), a tail line that takes the tails' kick away from vbn, the split-gate and upper-gate bias changes above, and a hold of the detector's plate until the output stage has settled, which needs a second enable from the sequencer.
