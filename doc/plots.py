@@ -78,9 +78,9 @@ def turnon(run, out):
         time = [(moment - 1001e-6) * 1e6 for moment in measure.column(table, "time")]
         label = "tree gated with EN" if gated == "1.0" else "tree on"
         upper.plot(time, measure.column(table, "vbdet"), style, label=label)
-        lower.plot(time, measure.column(table, "rail_out"), style, label=label)
+        lower.plot(time, measure.column(table, "detector_p"), style, label=label)
     upper.set_ylabel("VBDET (V)")
-    lower.set_ylabel("last stage rail (V)")
+    lower.set_ylabel("detector output (V)")
     lower.set_xlabel("time after gate rise (us)")
     upper.legend(fontsize=7)
     for axes in (upper, lower):
@@ -99,7 +99,10 @@ def steps(run, step_runs, out):
     for corner, color in [("tt", "tab:blue"), ("ss_hot", "tab:red")]:
         points = []
         for folder in (step_runs / "spec" / "step_level").glob(f"{corner}_gate_mv_*"):
-            points.append((printed(folder / "run.log", "gate_mv"), printed(folder / "post.log", "step_mv")))
+            # the amplitude that the run set from its .ac; the transient's own peak reading
+            # samples the carrier at 12 points a period and reads up to 3% low
+            amplitude = float(folder.name.rsplit("_", 1)[1])
+            points.append((amplitude, printed(folder / "post.log", "step_mv")))
         if not points:
             raise measure.MeasureError(f"{step_runs}: no step runs at {corner}")
         points.sort()

@@ -194,43 +194,34 @@ async def full_frame_wakes(dut):
     report(sequencer, failures)
 
 
-@cocotb.test(timeout_time=TIMEOUT_MS, timeout_unit="ms")
-@cocotb.parametrize(position=list(range(8)))
-async def one_wrong_bit(dut, position):
+async def expect_no_wake(dut, sent, seed, what):
     failures = []
-    frame = frame_bits(dut)
-    channel = clean_link(20 + position, failures)
+    channel = clean_link(seed, failures)
     sequencer = Sequencer(dut)
     await sequencer.start(6, 2)
 
-    sent = list(frame)
-    sent[position] ^= 1
     received = channel.received(sent)
     check(failures, received == sent, f"decisions {received} differ from {sent}")
     decisions, wakes = await sequencer.send(received)
 
     check(failures, decisions == received, f"bit_out {decisions}, expected {received}")
-    check(failures, not any(wakes), f"wake {wakes} with bit {position} wrong")
+    check(failures, not any(wakes), f"wake {wakes} on {what}")
     report(sequencer, failures)
+
+
+@cocotb.test(timeout_time=TIMEOUT_MS, timeout_unit="ms")
+@cocotb.parametrize(position=list(range(8)))
+async def one_wrong_bit(dut, position):
+    sent = frame_bits(dut)
+    sent[position] ^= 1
+    await expect_no_wake(dut, sent, 20 + position, f"the frame with bit {position} wrong")
 
 
 @cocotb.test(timeout_time=TIMEOUT_MS, timeout_unit="ms")
 @cocotb.parametrize(shift=list(range(1, 8)))
 async def shifted_frame(dut, shift):
-    failures = []
     frame = frame_bits(dut)
-    channel = clean_link(30 + shift, failures)
-    sequencer = Sequencer(dut)
-    await sequencer.start(6, 2)
-
-    sent = frame[shift:] + frame[:shift]
-    received = channel.received(sent)
-    check(failures, received == sent, f"decisions {received} differ from {sent}")
-    decisions, wakes = await sequencer.send(received)
-
-    check(failures, decisions == received, f"bit_out {decisions}, expected {received}")
-    check(failures, not any(wakes), f"wake {wakes} on the frame rotated by {shift}")
-    report(sequencer, failures)
+    await expect_no_wake(dut, frame[shift:] + frame[:shift], 30 + shift, f"the frame rotated by {shift}")
 
 
 # Hold and rearm

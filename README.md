@@ -14,38 +14,47 @@ essa-wake is the analog front end of a bit-level duty-cycled on-off-keyed wake-u
 |---|---|
 | `spice/` | one hand-written subcircuit per block, plus the `core` and `chain` levels |
 | `layout/` | `core.py`, the KLayout script that draws the detector-plus-comparator core |
-| `rtl/` | `wake_seq`, the sequencer, and its d_cosim wrapper |
+| `rtl/` | `wake_seq`, the sequencer with its start-frame correlator, and its d_cosim wrapper |
+| `model/` | the numpy and scipy model of the detector step, offset, noise, error rate and yield, with its command bench |
+| `flow/` | the script around the stock OpenROAD flow that routes the sequencer |
+| `xschem/` | the cells' symbols and the chain's top schematic |
 | `benches/` | ngspice testbenches and the post script that reads their tables |
 | `signoff/` | the two sign-off configurations, the locked limits, the pending list and the crossings configuration |
 | `doc/` | design notes, the design review and the notes on design failures |
-| `tests/` | tests of the sequencer and of the measurement code, and the planted faults |
+| `tests/` | the sequencer's benches, tests of the measurement and model code, and the planted faults |
 
 ## Results
 
-Figures from the CI run of commit e60c19c (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took 43 min 40 s of wall time (318 CPU minutes) on 8 cores. It ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF OPEN for `signoff/wake.toml`. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
+Figures from the CI run of commit ddd61f6 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took 20 min 4 s of wall time (146 CPU minutes) on 8 cores. It ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF OPEN for `signoff/wake.toml`, whose only failing row, the start-up, stands in `signoff/pending`. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
 | RF voltage gain to the detector input, 902 to 928 MHz | at least 40 dB | 41.05 dB | ff_hot | RF stages with the RF model, extracted core | met |
 | Return loss (stretch) | at most -10 dB | -10.19 dB | ss_cold | same | met, gates nothing |
 | Loop phase margin, input stage | at least 45 deg | 79.74 deg | ss_cold | same | met |
-| Start-up after a full sleep | at most 2 us | 3.107 us | ss_hot | whole chain, quasi-static RF stages, extracted core | missed, pending |
+| Start-up after a full sleep | at most 2 us | 3.106 us | ss_hot | whole chain, quasi-static RF stages, extracted core | missed, pending |
 | 0,1,0 at -60 dBm decoded, typical | 3 bits | 3 | tt | same | met |
 | 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all corners | same | met |
 | Window, gate rise to a correct decision | at most 6 us | 2.5 us | all corners | extracted core | met |
 | Window, the core configuration | at most 6 us | 2.5 us | all corners | extracted core | met |
-| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.135 | ss_hot | extracted core | met |
+| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.133 | ss_hot | extracted core | met |
 | Sleep current, reference excluded | at most 6 uA | 5.215 uA | ff_hot | whole chain, quasi-static RF stages, extracted core | met |
 | Average power, 6 us per 1 ms | at most 12 uW | 10.42 uW | tt | same | met |
-| Model against the core, sensitivity (stretch), sequencer bench, reset test, OpenROAD flow | | | | | not built, pending |
+| Model against the core, detector step at -60 dBm | at most 15% | 7.08% | ss_cold | model and extracted core | met |
+| Sensitivity at a 1e-3 bit error rate (stretch) | at most -66 dBm | -73.46 dBm | ss_hot | model, noise from .noise | met, gates nothing |
+| Sequencer bench, failed checks | 0 | 0 | | cocotb on Icarus | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | Icarus | met |
+| Route violations | 0 | 0 | | OpenROAD flow | met |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 297.1 ns | | same | met |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.196 ns | | same | met |
 
-Every bench that includes the core simulates its extracted netlist (capacitance only, from Magic through signoff). signoff labels the chain configuration's rows "schematic", because the tree, the RF stages and the kit buffers around the core are not drawn. The RF stages take the kit's RF model (`rfmode=1`) in the AC benches and the quasi-static model inside `chain`, because the RF model stopped chain-level transients at turn-off (failure note "RF model stopped the chain's transients at turn-off"). The planted input-stage fault (series switch on the wrong phase) was caught by the sleep current row in the same run.
+Every bench that includes the core simulates its extracted netlist (capacitance only, from Magic through signoff). signoff labels the chain configuration's rows "schematic", because the tree, the RF stages and the kit buffers around the core are not drawn. The RF stages take the kit's RF model (`rfmode=1`) in the AC benches and the quasi-static model inside the chain-level transients, because the RF model stopped chain-level transients at turn-off (failure note "RF model stopped the chain's transients at turn-off"). The three planted faults of this configuration were caught in the same run: the input stage's series switch on the wrong phase (sleep current), the detector's source-hold capacitor left out (model against the core) and the correlator comparing seven bits (sequencer bench).
 
-The start-up row is missed at about 3 us: the last gain stage rings at gate rise and its output coupling passes the ring to the RF gate and VBDET ("Chain start-up still misses 2 us" in `doc/failures/`). The RF gain meets 40 dB at the locked corners but not at two crossings outside them (`doc/crossings.md`). CI takes longer than its 30 minute aim, mostly in the 40 offset samples (about 3 minutes of CPU each on the extracted core). `signoff/pending` lists every row, block, crossing and planted fault that is not met or not built yet, with its reason.
+The start-up row is missed at about 3 us, because the detector's outputs settle last: the input stage's header kicks vbp at gate rise, every always-on copy in the tree takes its gate from vbp, and the tails' own turn-on kicks vbn ("Chain start-up still misses 2 us" in `doc/failures/`). The decisions are correct from 2.5 us at every corner. The RF gain meets 40 dB at the locked corners but not at two crossings outside them (`doc/crossings.md`). `signoff/pending` lists every row, block, crossing and planted fault that is not met or not built yet, with its reason. The datasheet is `doc/datasheet.md`.
 
 ## Use
 
-`make test` is what CI runs: it builds the sequencer and the core's layout from source, runs the project's own tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make demo` runs the whole chain at typical with the sequencer in d_cosim and prints the decoded bits. `make layout` draws the core into `build/layout/core.gds` and its picture into `doc/core_layout.png`.
+`make test` is what CI runs: it builds the sequencer and the core's layout from source, runs the project's own tests, netlists the xschem top level and compares it with `spice/chain.spice` in Netgen, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make demo` runs the whole chain at typical with the sequencer in d_cosim and prints the decoded bits. `make layout` draws the core into `build/layout/core.gds` and its picture into `doc/core_layout.png`.
 
 Longer runs are make targets, run outside CI and recorded in `doc/`:
 
@@ -55,5 +64,10 @@ Longer runs are make targets, run outside CI and recorded in `doc/`:
 | `make offset-ffhot` | the offset bench for ten samples at ff_hot |
 | `make crossings` | rfgain, stability, window and sleep at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`) |
 | `make headroom` | the branch headroom table at ss_cold, on the schematic core |
+| `make turnon` | the startup and turn-on benches with the tree on and gated with EN, at tt, ss_hot and ss_cold |
+| `make step-levels` | the detector step at five carrier amplitudes on the extracted core, at tt and ss_hot |
+| `make power-blocks` | sleep current and window charge of each block at tt |
+| `make datasheet-plots` | the datasheet's plots from a whole run and the two targets above |
+| `make flow` | the OpenROAD flow on the sequencer, and the routed block's picture |
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, KLayout's Python module, Magic and Netgen (which signoff drives), the IHP SG13G2 kit under `$PDK_ROOT`, and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, KLayout and its Python module, Magic and Netgen (which signoff drives), xschem, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and the Python packages in `requirements.txt` (pytest, cocotb, numpy, scipy, matplotlib). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.

@@ -1,0 +1,138 @@
+# essa-wake datasheet
+
+essa-wake is the analog front end of a bit-level duty-cycled wake-up receiver for on-off-keyed signals at 902 to 928 MHz, on IHP SG13G2 with sg13_lv devices, for a 1.2 V supply (1.08 to 1.32 V, 0 to 70 C). It decides each 1 ms bit in a 6 us window and sleeps for the rest of the bit. Its mirror tree, fed by a 1 uA reference, stays on through sleep, series switches gate only the signal branches, and discharge switches reset the detector and preamplifier outputs at turn-off. A SystemVerilog sequencer on sg13g2_stdcell times the windows, correlates an eight-bit start frame and raises a wake flag.
+
+## Block diagram
+
+```
+ 50 ohm RF source -- L (off chip, Q = 30) -- RFIN
+ RFIN -> input_stage -> gain_stage -> gain_stage -> gain_stage_out --C--> detector (RF) ---+
+                                                         VTHR --> detector (replica) --+-> preamp -> strongarm -> DOUT
+ IREF (1 uA) -> bias_tree (always on) -> one filtered bias line per stage
+ wake_seq (SystemVerilog) -> EN, DIS, SMP -> kit buffers -> series and discharge switches, latch clock
+```
+
+The input stage is a shunt-feedback inverter behind the off-chip series inductor. The three gain stages are current-reused stages with rppd loads, two common-source sections stacked on one branch current. The detector is a subthreshold NMOS pair with diode-connected PMOS loads and a MOS-C low-pass, beside a replica without RF whose input is offset by the threshold. A gated preamplifier compares detector and replica, and a StrongARM latch with an SR latch takes the decision.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| RFIN | in | RF input, from the off-chip series inductor (52 nH, Q = 30) |
+| IREF | in | 1 uA reference current into the mirror tree |
+| VBDET | out | detector gate bias, the threshold's reference |
+| VTHR | in | replica input; the threshold is V(VTHR) − V(VBDET), 3.0 mV nominal |
+| CLK | in | 1 MHz clock |
+| RST_N | in | asynchronous reset, active low |
+| REARM | in | release of the hold after a match |
+| WINDOW_LEN[3:0] | in | window length in clock cycles, 6 nominal, at least 2 |
+| SLEEP_LEN[9:0] | in | sleep length in clock cycles, 994 nominal, at least 1 |
+| WAKE | out | start frame matched; the chain stays on while it is high |
+| BIT_OUT, BIT_VALID | out | each decision and its one-cycle valid pulse, for test |
+
+## Electrical characteristics
+
+Every figure below comes from the CI run of commit ddd61f6 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every bench that includes the core simulates its extracted netlist (capacitance only). The RF stages, the tree and the switch drivers are schematics with the kit's devices; the RF stages take the kit's RF model in the AC benches and the quasi-static model in the chain-level transients.
+
+| Parameter | Limit | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| RF voltage gain to the detector gate, worst over 902 to 928 MHz, re 316 uV | at least 40 | 41.05 (ff_hot) | 43.65 | 45.52 (ss_cold) | dB | schematic, extracted core |
+| Input return loss, worst in band (stretch) | at most −10 | −12.30 (tt) | −12.30 | −10.19 (ss_cold) | dB | schematic |
+| Loop phase margin, input stage | at least 45 | 79.7 (ss_cold) | 85.3 | 89.2 (ff_hot) | deg | schematic |
+| Start-up after a full sleep, mirror tree on | at most 2 | 2.91 (tt) | 2.91 | 3.11 (ss_hot) | us | whole chain, extracted core; missed |
+| 0,1,0 at −60 dBm decoded by the whole chain with the sequencer | 3 | 3 | 3 | 3 | bits | whole chain, extracted core |
+| Window, gate rise to a correct decision, 31.6 mV at the RF gate | at most 6 | 2.5 | 2.5 | 2.5 | us | extracted core, both configurations |
+| Offset sigma over the −60 dBm step, 40 samples at ss_hot | at most 0.1666 | | 0.133 | | | extracted core |
+| Offset sigma and mean at the detector input, same samples | | | 0.64, +0.58 | | mV | extracted core |
+| Detector step at −60 dBm, same samples | | 4.72 | | 4.93 | mV | extracted core |
+| Sleep current, reference excluded | at most 6 | 4.61 (ss_cold) | 4.80 | 5.21 (ff_hot) | uA | whole chain, extracted core |
+| Supply current in the window | | 588 (ss_cold) | 666 | 776 (ff_hot) | uA | rfgain bench's operating point |
+| Average power, 6 us window per 1 ms, 1.2 V, 27 C | at most 12 | | 10.42 | | uW | whole chain, extracted core |
+| Model against the core, detector step at −60 dBm | at most 15 | 6.18 (ss_hot) | 7.05 | 7.08 (ss_cold) | % | model and extracted core |
+| Sensitivity at a 1e-3 bit error rate, zero offset (stretch, ss_hot and ss_cold) | at most −66 | −79.3 (ss_cold) | −76.6 | −72.6 (ff_hot) | dBm | model, noise estimated from .noise |
+| Yield at −66 dBm, 1.08 V (Monte Carlo over the offset) | | 0.73 (ss_hot) | 0.98 | 1.00 (ss_cold) | | model |
+| Sequencer bench, failed checks | 0 | | 0 | | | cocotb on Icarus |
+| Sequencer outputs unknown after reset | 0 | | 0 | | | Icarus |
+| Route violations after detailed routing | 0 | | 0 | | | OpenROAD flow |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | | 297.1 | | ns | OpenROAD flow |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | | 0.196 | | ns | OpenROAD flow |
+
+The start-up row is missed at every corner: the detector outputs reach 1 mV of their final level 2.9 to 3.1 us after the gate rise. The decisions are correct from 2.5 us at every corner in the window bench, because the replica's outputs settle with the detector's. The sensitivity row is judged at ss_hot and ss_cold only. The ff_hot and tt figures are printed for reference. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3.
+
+## Typical curves
+
+The plots are drawn by `doc/plots.py` (`make datasheet-plots`) from the tables of the runs named under each.
+
+![RF gain over the band](datasheet_gain.png)
+
+RF voltage gain from the 50 ohm source to the detector's RF gate, referred to 316 uV peak, at each corner (rfgain bench, the CI run of commit ddd61f6 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
+
+![Detector step against carrier amplitude](datasheet_step.png)
+
+Detector step at the detector input against the carrier amplitude at the RF gate, where 31.6 mV stands for −60 dBm. The points are the extracted core (`make step-levels`, trapezoidal carrier runs extrapolated to their settled value as in the offset bench), the lines the model with the slope factor that the model bench took from the core at the same corner (model bench, the CI run of commit ddd61f6 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)). The model reads 6 to 13% above the core over the range, because its ideal subthreshold law leaves out the pair's approach to moderate inversion and the RF model's loss.
+
+| Amplitude at the RF gate (mV) | Level (dBm) | Core, tt (mV) | Model, tt (mV) | Core, ss_hot (mV) | Model, ss_hot (mV) |
+|---|---|---|---|---|---|
+| 10.0 | −70 | 0.563 | 0.600 | 0.497 | 0.525 |
+| 17.8 | −65 | 1.770 | 1.885 | 1.565 | 1.653 |
+| 31.6 | −60 | 5.432 | 5.805 | 4.830 | 5.118 |
+| 56.2 | −55 | 15.92 | 17.19 | 14.38 | 15.36 |
+| 100 | −50 | 41.23 | 46.54 | 38.52 | 42.68 |
+
+![Offset of the 40 samples](datasheet_offset.png)
+
+Offset over the −60 dBm step of the 40 fixed-seed samples at ss_hot on the extracted core (offset bench, the CI run of commit ddd61f6 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
+
+![Bit error rate against input level](datasheet_ber.png)
+
+Bit error rate of the model at zero offset with the threshold at half the step, against the input level through the chain's gain at each corner. The noise is an estimate from .noise of the RF chain and of the detector and preamp, because ngspice's devices are silent in transient. The dotted line is the −66 dBm sensitivity aim, the dashed line the 1e-3 rate (model bench, the CI run of commit ddd61f6 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
+
+## Turn-on
+
+The mirror tree stays on through sleep, so each window starts with every bias line at its level. The comparison runs the same netlist with the reference current switched with EN, as a tree that sleeps with the chain would be. Both cases come from `make turnon`, which runs the startup bench and `benches/turnon.sp` with `gated=0` and `gated=1` at tt, ss_hot and ss_cold. The turn-on bench drives −60 dBm at 915 MHz from the gate rise through the whole chain, strobes the latch at 1.5, 2.5, 3.5, 4.5, 5.0 and 5.5 us in one run with the carrier and one without, and reads the preamp's differential output 5 ns before each strobe.
+
+| Corner | Tree | Start-up criterion (us) | Correct decisions from (us) | Preamp output at 5.5 us, carrier (mV) | Preamp output at 5.5 us, no carrier (mV) | Settled, no carrier (mV) |
+|---|---|---|---|---|---|---|
+| tt | on | 2.91 | 2.5 | +341.7 | −23.6 | −22.2 |
+| tt | gated | 11.3 | never | −0.4 | −0.5 | −21.6 |
+| ss_hot | on | 3.11 | 1.5 | +215.4 | −20.2 | −19.0 |
+| ss_hot | gated | 11.5 | never | −0.3 | −0.4 | −19.1 |
+| ss_cold | on | 3.05 | 1.5 | +371.9 | −25.3 | −24.0 |
+| ss_cold | gated | 12 (end of the run) | never | −0.1 | −0.1 | −23.8 |
+
+With the tree on, every strobe from 2.5 us at tt and from 1.5 us at the slow corners decides right, and the preamp's output without carrier is within 1.5 mV of its settled value by 5.5 us. With the tree gated, the preamp's outputs are still within 0.5 mV of each other at 5.5 us, and every strobe in both runs decides a 1, so no window decides. The gated tree needs 11 to 12 us to meet the start-up criterion. Note that the criterion is missed with the tree on as well (2.9 to 3.1 us against 2 us), because the detector outputs settle last; the decisions are not affected, because the replica's outputs move with the detector's.
+
+![Turn-on with the tree on and gated](datasheet_turnon.png)
+
+VBDET and the detector's output after the gate rise at tt, with the tree on and gated (startup bench, `make turnon`).
+
+## Power
+
+Average power with a 6 us window per 1 ms is the supply voltage times the sleep current plus the window charge over 1 ms. Per block at tt, from `make power-blocks` (`benches/power_blocks.sp`, the same window as the power bench with one supply source per block):
+
+| Block | Sleep current (uA) | Window charge (pC) |
+|---|---|---|
+| bias_tree | 4.785 | −1.3 |
+| input_stage | 0.002 | 945 |
+| gain_stage, first | 0.001 | 599 |
+| gain_stage, second | 0.001 | 597 |
+| gain_stage_out | 0.002 | 1634 |
+| core (detector, replica, preamp, latch) | 0.001 | 114 |
+| switch drivers | 0.002 | 2 |
+| total | 4.793 | 3890 |
+
+That is 5.75 uW in sleep and 4.67 uW for the windows, 10.42 uW in all at 1.2 V and 27 C. The per-block totals equal the power bench's figures. The tree's 4.8 uA excludes the 1 uA reference itself.
+
+## Sequencer timing
+
+`wake_seq` counts SLEEP_LEN cycles asleep (EN low, DIS high) and then WINDOW_LEN cycles awake. With the nominal 6 and 994 cycles at 1 MHz a bit takes 1 ms:
+
+| Time after EN rises | Clock edge | Event |
+|---|---|---|
+| 0 us | rising | EN rises, DIS falls |
+| 5.5 us | falling | SMP rises, the StrongARM resolves |
+| 6.0 us | rising | DOUT captured into BIT_OUT, BIT_VALID rises, EN and SMP fall, DIS rises |
+| 7.0 us | rising | BIT_VALID falls |
+
+When the last eight decisions equal the start frame (1011 0010 by default, a parameter), WAKE rises with BIT_VALID, and EN stays high and DIS low until a rising edge with REARM high. SMP still strobes once a bit period during the hold. A window shorter than two cycles is clamped to two, a sleep of zero cycles to one. The sequencer routes through the stock OpenROAD flow at the slow and fast corners with a 5% derate (`doc/flow.md`).
