@@ -41,8 +41,9 @@ XDOUT dout_analog dout vdd 0 sg13g2_buf_1
 .model logic_low d_pulldown
 
 * At the configuration's reltol of 1e-4 the carrier holds the step near 20 ps, twice the CPU budget.
-* 1e-3 still leaves about 25 points a carrier period. Away from the carrier the step grows to 10 ns.
-.option reltol=1e-3
+* 5e-4 still leaves the steps to the carrier away from the gate rises; at 1e-3 the first gate rise
+* at ff_hot stopped with 'timestep too small'.
+.option reltol=5e-4
 * XSPICE devices drop the truncation tolerance to 1, which held the step near 30 ps
 * through the chain's sleep. 7 is ngspice's own default for the analog devices.
 .option xtrtol=7

@@ -34,8 +34,8 @@ VSMP smp_in 0 pwl(0 0
 XIP vdd 0 rfin iref vbdet vthr en_in dis_in smp_in dout chain
 CDOUT dout 0 5f
 
-* as in the chain bench: about 25 points a carrier period, larger steps asleep
-.option reltol=1e-3
+* as in the chain bench
+.option reltol=5e-4
 
 .control
 set num_threads=1

@@ -19,8 +19,9 @@ XCS source1 vss cap_cmim w=80u l=80u
 * Opens the branch in sleep, so that the upper device's leakage cannot pull the held
 * output down. It sits under the degeneration resistor, out of the RF path.
 XMK foot en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-* 2.0 kohm: 0.2 V at 100 uA
-XRL mid drain1 vss rppd w=1u l=7.42u
+* 2.5 kohm: 0.25 V at 100 uA. At 2.0 kohm the chain fell to 38.1 dB at ff, 1.08 V, 70 C
+* with fast passives; at 2.7 kohm the lower device left saturation at ss_hot.
+XRL mid drain1 vss rppd w=1u l=9.3u
 * 9.6 pF is 18 ohm at 915 MHz
 XCM mid vss cap_cmim w=80u l=80u
 
@@ -29,13 +30,18 @@ XCM mid vss cap_cmim w=80u l=80u
 * and the lower drain follow the threshold rather than the supply.
 XCC drain1 gate2 cap_cmim w=32u l=32u
 XMDS divtop dis rail vdd sg13_lv_pmos w=1u l=0.13u
-XRD divtop gate2 vss rppd w=0.5u l=30u b=3
-XMD1 gate2 gate2 diode vss sg13_lv_nmos w=0.15u l=0.13u
-XMD2 diode diode vss vss sg13_lv_nmos w=0.15u l=0.13u
+* Half the resistance and twice the diodes' width keep the gate's level and halve its
+* impedance, which ends the sections' ring at gate rise (the lower drain reaches the upper
+* gate through the coupling cap, and at a few MHz the upper device follows as a source follower).
+XRD divtop gate2 vss rppd w=0.5u l=15u b=1
+XMD1 gate2 gate2 diode vss sg13_lv_nmos w=0.3u l=0.13u
+XMD2 diode diode vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMDG gate2 dis vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * upper section
-XM2 out gate2 mid vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode={rf}
+* 30 um: less capacitance on the lower drain and the output than 40 um, for 0.5 dB more
+* at the low-supply crossings, at the cost of about 10 mV of the lower device's margin
+XM2 out gate2 mid vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode={rf}
 * 3.6 kohm: 0.35 V at 100 uA, the output level that vhold copies
 XRU rail out vss rppd w=1u l=13.58u
 Cw_out out vss 5f

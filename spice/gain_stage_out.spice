@@ -19,8 +19,8 @@ XCS1 source1 vss cap_cmim w=80u l=80u
 XCS2 source1 vss cap_cmim w=80u l=80u
 * footer, as in gain_stage: in sleep no leakage path pulls the held output down
 XMK foot en vss vss sg13_lv_nmos w=120u l=0.13u ng=24
-* 0.74 kohm: 0.21 V at 290 uA
-XRL mid drain1 vss rppd w=1u l=2.6u
+* 0.86 kohm: 0.25 V at 290 uA; 1.0 kohm left the lower device in triode at ss_hot
+XRL mid drain1 vss rppd w=1u l=3.0u
 XCM mid vss cap_cmim w=80u l=80u
 
 * upper gate bias
@@ -28,9 +28,9 @@ XCM mid vss cap_cmim w=80u l=80u
 * pulled to vss.
 XCC drain1 gate2 cap_cmim w=45u l=45u
 XMDS divtop dis rail vdd sg13_lv_pmos w=1u l=0.13u
-XRD divtop gate2 vss rppd w=0.5u l=30u b=3
-XMD1 gate2 gate2 diode vss sg13_lv_nmos w=0.15u l=0.13u
-XMD2 diode diode vss vss sg13_lv_nmos w=0.15u l=0.13u
+XRD divtop gate2 vss rppd w=0.5u l=15u b=1
+XMD1 gate2 gate2 diode vss sg13_lv_nmos w=0.3u l=0.13u
+XMD2 diode diode vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMDG gate2 dis vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * upper section

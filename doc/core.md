@@ -139,4 +139,14 @@ Window, the CI run of commit e60c19c (`.ci/run` on a clean clone with an empty H
 
 Offset at ss_hot, 40 fixed-seed samples on the extracted core, same run: sigma of offset_per_step 0.135 against 0.1666 (40 samples), mean +0.122. The offset in mV has a sigma of 0.64 mV and a mean of +0.58 mV, the step ranges from 4.65 to 4.84 mV, and the preamp gain from 2.99 to 3.27. The mean is the drawn core's own offset: the schematic core's nominal in-use offset is −0.01 mV, and the extracted one's +0.41 mV (`signoff sim signoff/wake.toml offset --corner ss_hot --samples 0`, with and without `--schematic`, before the preamp and latch changes for the schematic figure), from the remaining differences in the detector's and preamp's output wiring. One sample took about 185 s of CPU at ss_hot on the extracted core (`--out build/signoff/coord_offset_ext3`).
 
-At ff_hot, where the preamp's gain is lowest, `make offset-ffhot` (10 samples on the extracted core, `build/signoff/offset_ffhot`) gave a sigma of offset_per_step of 0.133 (0.62 mV), with the step at 4.59 to 4.77 mV and the preamp gain at 2.98 to 3.18, so the latch's larger share there does not show. `make offset-inuse` has not been rerun on this design; the comparison above is from the schematic core of an earlier step.
+At ff_hot, where the preamp's gain is lowest, `make offset-ffhot` (10 samples on the extracted core, `build/signoff/offset_ffhot`) gave a sigma of offset_per_step of 0.133 (0.62 mV), with the step at 4.59 to 4.77 mV and the preamp gain at 2.98 to 3.18, so the latch's larger share there does not show. On the final core, `make offset-inuse` (five samples at ss_hot on the extracted core, `build/signoff/offset_inuse`, run on commit 6e1d562, whose core and tree are those of the CI run named in the README) gave:
+
+| Seed | in use (mV) | steady (mV) | difference (mV) |
+|---|---|---|---|
+| 1 | +1.15 | +0.81 | 0.34 |
+| 2 | +0.72 | +0.44 | 0.29 |
+| 3 | +0.61 | +0.31 | 0.29 |
+| 4 | +0.49 | +0.19 | 0.30 |
+| 5 | +0.18 | −0.19 | 0.36 |
+
+The in-use trip point sits 0.29 to 0.36 mV above the steady one, about half of the 0.64 mV sigma of the 40 samples, so the offset bench keeps measuring the in-use trip point. The shift is the same for every seed, so it moves the mean of the offset and hardly its sigma.

@@ -25,4 +25,15 @@ The configuration `signoff/crossings/crossings.toml` includes `signoff/wake.toml
 
 Every window decided correctly at the 5.5 us strobe, with the gate amplitude at 31.2 to 31.3 mV. The sleep current stays under 6 uA.
 
-The RF gain misses the specification's 40 dB at ff_hot_low (38.1 dB) and at ss_hot_bcs (39.8 dB). Both are hot, at 1.08 V, where the gain stages' current and gm are lowest, and the fast passives' smaller resistors lower the sections' load. These two cases are not mended yet and stand in `signoff/pending` (`crossing_rf_gain`). The stretch return loss is −9.9 dB at ss_hot_bcs.
+The RF gain missed the specification's 40 dB at ff_hot_low (38.1 dB) and at ss_hot_bcs (39.8 dB) in that run. Both are hot, at 1.08 V, where every section loses about 1 dB against 1.32 V. The gain stages then got larger lower loads, a narrower upper device in `gain_stage` and a stiffer bias on their upper gates (failure note "RF gain under 40 dB at the hot low-supply crossings"), and the RF benches were run again at the crossings on that design:
+
+    signoff sim signoff/crossings/crossings.toml rfgain stability --corner ff_hot_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs -j 1 --out build/signoff/v_cross
+
+| Crossing | rfgain gain_min_db | s11_max_db | stability pm_min_deg |
+|---|---|---|---|
+| ff_hot_low | 40.08 | −10.92 | 94.4 |
+| ss_hot_bcs | 41.04 | −9.88 | 88.1 |
+| ss_cold_bcs | 44.82 | −10.19 | 82.1 |
+| ff_hot_wcs | 44.36 | −10.79 | 99.1 |
+
+Every crossing now meets 40 dB, ff_hot_low by only 0.08 dB. The stretch return loss is −9.9 dB at ss_hot_bcs, as before. The window and sleep columns of the first table were not run again, because the change moved no device of the core and the gain stages are switched off in sleep.

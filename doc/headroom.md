@@ -12,11 +12,11 @@ The margin is |Vds| less the saturation voltage that the PSP model reports (vdss
 | | switch | 10 | | | |
 | | PMOS, NMOS | 314, 566 | 136, 119 | 178, 447 | |
 | | NMOS footer | 3 | | | |
-| gain_stage (each) | lower device (mirror) | 196 | 130 | 66 | 90 |
-| | upper device | 228 | 118 | 110 | 90 |
+| gain_stage (each) | lower device (mirror) | 160 | 130 | 30 | 86 |
+| | upper device | 250 | 121 | 129 | 86 |
 | | switch, footer | 6, 2 | | | |
-| gain_stage_out | lower device (mirror) | 168 | 131 | 38 | 260 |
-| | upper device | 242 | 123 | 119 | 260 |
+| gain_stage_out | lower device (mirror) | 160 | 130 | 31 | 248 |
+| | upper device | 251 | 122 | 129 | 248 |
 | | switch | 6 | | | |
 | detector | tail mirror | 393 | 109 | 284 | 2.14 |
 | | tail switch | 6 | | | |
@@ -34,7 +34,7 @@ The margin is |Vds| less the saturation voltage that the PSP model reports (vdss
 | | gain leg PMOS, cascode, finger | 361, 291, 321 | 117, 101, 128 | 244, 190, 193 | 0.99 |
 | | vhold sink, vhold1 PMOS | 770, 479 | 105, 117 | 664, 362 | 0.21, 0.58 |
 
-Every branch keeps its devices in saturation. The rows of the RF chain and the gain leg come from the run of the degenerated stages and the split-gate input stage (`signoff sim signoff/wake.toml headroom --corner ss_cold --out build/signoff/gain2_headroom_ss_cold`). The gain stages' lower devices sit on 0.1 V of degeneration, which comes out of their margin, and the output stage's lower device keeps the least (38 mV). In the five mismatch samples of `gain_stage` at ss_cold the lower device's margin ranged from 25 to 136 mV (doc/rf_chain.md). The gain stages run at 91% of their tt current at ss_cold, because their lower drains sit about 0.12 V below the tree leg's finger.
+Every branch keeps its devices in saturation. The rows of the RF chain and the gain leg come from the run of the degenerated stages and the split-gate input stage (`signoff sim signoff/wake.toml headroom --corner ss_cold --out build/signoff/gain2_headroom_ss_cold`). The gain stages' lower devices sit on 0.1 V of degeneration, which comes out of their margin. Their rows were run again after the lower loads grew for the RF gain at the crossings (`make headroom`, `build/signoff/wake.sim.headroom`): every gain stage's lower device keeps 30 to 31 mV, the least in the chain, against 66 and 38 mV before. In the five mismatch samples of `gain_stage` at ss_cold the lower device's margin ranged from 25 to 136 mV (doc/rf_chain.md). The gain stages run at 91% of their tt current at ss_cold, because their lower drains sit about 0.12 V below the tree leg's finger.
 
 The input stage's PMOS gate is biased at 0.6 of the NMOS gate, so the pair no longer needs Vgs plus Vsg and the header keeps 70 mV at ss_cold (108 mV at ss_hot). The stage now runs at 143 of its 150 uA at ss_cold.
 

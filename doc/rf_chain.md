@@ -18,7 +18,7 @@ M1 is itself the mirror that sets the stage current. Its gate is biased through 
 
 A single 0.15 by 0.13 um finger has a threshold sigma of about 28 mV, which is about 25% of current at 1 uA. Every stage copies the same finger, so we degenerate it: the leg finger sits on 100 kohm (0.1 V), and each M1 sits on a resistor ratioed to it (1.0 kohm for 96 fingers, 356 ohm for 280), bypassed by 9.6 pF (19 pF in the output stage). This cuts the current sigma to about 10% and also reduces the current's dependence on drain voltage. The price is 0.1 V of headroom, taken from the lower load.
 
-The upper gate is fed from the switched rail through 64 kohm into two diode-connected 0.15 um NMOS of the upper device's length, so its bias is about two Vgs rather than a fraction of the supply. At ss_cold the diodes pull it to within 10 mV of the rail, and the mid node then sits one Vgs below.
+The upper gate is fed from the switched rail through 32 kohm into two diode-connected 0.3 um NMOS of the upper device's length, so its bias is about two Vgs rather than a fraction of the supply. At ss_cold the diodes pull it to within 10 mV of the rail, and the mid node then sits one Vgs below.
 
 The input stage's PMOS gate is split from the NMOS gate by a 3 pF MIM cap and biased at 0.6 of the NMOS gate through a 600 kohm divider. With one gate node the pair needed Vgs plus Vsg, about 1.04 V at ss_cold, and its PMOS mirror header fell into triode. Now the pair needs about 0.3 V less, and the header stays saturated.
 
@@ -40,8 +40,8 @@ The three stage cells also take a parameter `rf`, 1 by default, which sets `rfmo
 | M1 (lower, mirror) | 14.4/0.13 um, 96 fingers | 42/0.13 um, 280 fingers | 1 uA per tree-leg finger |
 | R_s (degeneration) | 1.0 kohm | 356 ohm | 0.1 V, ratioed to the leg's 100 kohm |
 | C_s (source bypass) | 9.6 pF | 19 pF | |
-| M2 (upper) | 40/0.13 um, 8 fingers | 80/0.13 um, 16 fingers | wider costs the lower section's load |
-| R_low | 2.0 kohm | 0.74 kohm | about 0.2 V |
+| M2 (upper) | 30/0.13 um, 6 fingers | 80/0.13 um, 16 fingers | wider costs the lower section's load and the output's |
+| R_low | 2.5 kohm | 0.86 kohm | about 0.25 V |
 | R_up | 3.6 kohm | 1.25 kohm | about 0.35 V |
 | C_in (input coupling) | 2 pF | 4 pF | against M1's gate with the RF model |
 | C_cc (lower drain to upper gate) | 1.5 pF | 3 pF | |
@@ -61,7 +61,7 @@ Each coupling plate must either keep its window level through sleep or come back
 - The two `gain_stage` outputs are tied in sleep to `vhold`, vdd less 0.25 uA through 1.39 Mohm, which is the window level of the stage outputs. Each stage also opens its upper-gate divider and pulls the upper gate to vss, and a footer under R_s opens the branch, so that the upper device's leakage cannot drag the line down (at ff_hot it leaks about 50 nA).
 - `gain_stage_out` drives its output plate through 7.8 pF, and the plate rests at vss through 12.6 kohm in sleep and in the window. The detector's coupling cap therefore sees no DC step, and the stage's own settling reaches the detector only as a derivative with a 100 ns time constant. This costs 0.3 dB of gain. The stage's internal output `drain2` sits at the same window level as the `gain_stage` outputs, so it is held at `vhold` in sleep too, and a footer opens its branch in sleep as in `gain_stage`. `drain2` is the node that the start-up bench follows as rf4.
 
-The mid nodes still discharge in sleep, and the upper gates recharge through 64 kohm at gate rise, which makes the output stage's current the slowest part of the chain (table below).
+The mid nodes still discharge in sleep, and the upper gates recharged through 64 kohm at gate rise in the figures below (32 kohm since), which makes the output stage's current the slowest part of the chain (table below).
 
 ## Figures
 
@@ -74,14 +74,16 @@ Gain, return loss and supply current in the window, with the extracted core, fro
 | ss_cold | 45.5 | -10.2 | 79.7 | 14.7 | 588 |
 | ff_hot | 41.0 | -11.1 | 89.2 | 16.5 | 776 |
 
-Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB), from an earlier run of the same bench (`--out build/signoff/gain2_rfgain`, before the tree took VBDET onto the reference stack, which lowered the stage currents by a few percent):
+Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB), from the stages as built (`signoff sim signoff/wake.toml rfgain stability startup --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/v_rf`):
 
 | Corner | network | input | stage 1 (lower, upper) | stage 2 (lower, upper) | out (lower, upper) |
 |---|---|---|---|---|---|
-| tt | 13.4 | 11.0 | 8.8 (4.2, 4.6) | 3.5 (4.9, -1.5) | 8.7 (5.3, 3.5) |
-| ss_hot | 13.4 | 11.0 | 8.1 (3.7, 4.4) | 2.8 (4.4, -1.6) | 7.9 (4.7, 3.2) |
-| ss_cold | 13.1 | 11.6 | 9.3 (4.2, 5.1) | 4.0 (5.1, -1.1) | 9.4 (5.2, 4.2) |
-| ff_hot | 13.6 | 10.3 | 8.1 (3.6, 4.4) | 2.8 (4.3, -1.6) | 7.7 (4.8, 2.8) |
+| tt | 13.6 | 10.6 | 9.3 (5.3, 4.0) | 3.8 (5.9, -2.1) | 9.0 (5.7, 3.3) |
+| ss_hot | 13.6 | 10.6 | 8.4 (4.6, 3.8) | 2.9 (5.2, -2.3) | 7.9 (4.9, 3.0) |
+| ss_cold | 13.3 | 11.2 | 9.5 (5.1, 4.4) | 3.9 (5.7, -1.8) | 9.3 (5.3, 4.0) |
+| ff_hot | 13.7 | 9.9 | 8.8 (5.0, 3.8) | 3.4 (5.5, -2.1) | 8.1 (5.5, 2.6) |
+
+The second stage's upper section loses gain at every corner, because it drives the output stage's 280-finger mirror through 4 pF.
 
 The specification's 40 dB is met at every corner, but the design target of 43 dB is missed at ss_hot and ff_hot. The same cells with the schematic core gave 45.7, 43.5, 47.6 and 42.9 dB (scratch copies of the bench in `build/gain2`). The extracted detector loads the output stage more, and its upper section lost about 1 dB. Only the input stage has a feedback loop, so the stability bench opens that loop alone.
 
@@ -102,7 +104,7 @@ The spread is about 10% sigma (the same seeds gave 100, 75, 102, 48 and 109 uA b
 
 ## Start-up
 
-The start-up row is still missed, at about 3 us against 2 us. The RF stages' own nodes settle to 2% in 1.3 to 1.5 us, but the output stage rings at gate rise with a period of about 0.25 us, and through its output coupling that ringing moves the RF gate and VBDET (see "Chain start-up still misses 2 us" in doc/failures). The three attempts and their figures are recorded there.
+The start-up row is still missed, at 2.8 to 3.0 us against 2 us. The stages used to ring at gate rise with a period of about 0.25 us, until the upper gate's bias impedance was halved. What keeps the row missed now is the detector's outputs, which the input stage's header kick on vbp and the tails' own kick on vbn set back (see "Chain start-up still misses 2 us" in doc/failures, where the attempts and their figures are recorded).
 
 `gain_stage_out` at ss_cold through a gate rise after 100 us of sleep (`build/gain2/run.sh gr.sp ss_cold`, schematic core, before its output was held in sleep; the branch current is the stage's supply current):
 
@@ -112,7 +114,7 @@ The start-up row is still missed, at about 3 us against 2 us. The RF stages' own
 | vbgain (V) | 0.787 | 0.726 | 0.709 | 0.709 | 0.713 | 0.714 | 0.716 |
 | upper gate (V) | 0.37 | 0.63 | 0.90 | 1.02 | 1.07 | 1.07 | 1.07 |
 
-In the window before sleep the branch drew 260 uA with `vbgain` at 0.719 V. `vbgain` peaks 71 mV high at 0.1 us, is within 10 mV from 0.2 us, and is still 3 mV low at 3 us. The current reaches 2% of its 5.9 us value after 2.3 us, because the upper gate recharges through 64 kohm and 3 pF.
+In the window before sleep the branch drew 260 uA with `vbgain` at 0.719 V. `vbgain` peaks 71 mV high at 0.1 us, is within 10 mV from 0.2 us, and is still 3 mV low at 3 us. The current reaches 2% of its 5.9 us value after 2.3 us, because the upper gate recharged through 64 kohm and 3 pF (32 kohm since).
 
 ## Sleep current
 
@@ -121,4 +123,4 @@ The whole chain sleeps at 4.61 to 5.21 uA over the four corners (the CI run of c
 ## Open points
 
 - The gain is below the 43 dB design target at ss_hot and ff_hot (the row's 40 dB is met).
-- The output stage rings at gate rise, which keeps the start-up row missed.
+- The tree's always-on copies take their gates from vbp, which the input stage's header kicks at gate rise, and this keeps the start-up row missed.

@@ -41,3 +41,7 @@ What these runs show, in order of weight:
 - The ring of the gain stages at gate rise (period about 0.25 us) is a loop inside each stage. The cap between the sections hands the lower drain to the upper gate, and at a few MHz the mid node is no AC ground, so the upper device follows as a source follower. The loop gain is near 0.9 between the upper gate bias's high-pass (about 3 MHz) and the mid node's pole (about 80 MHz). A lower bias impedance on the upper gate ends the ring after about 0.2 us at no cost in gain (row four), but it was not the limit.
 
 The row stays missed. The ways that these runs point to are a copy line for the always-on legs with the unit's own geometry (about 0.5 uA more in sleep), a tail line that takes the tails' kick away from vbn, the split-gate and upper-gate bias changes above, and a hold of the detector's plate until the output stage has settled, which needs a second enable from the sequencer.
+
+## Fourth attempt
+
+Of the edits above, the upper gate's bias at half the resistance with diodes of twice the width went into both gain stages, together with lower loads 1.35 times larger for the RF gain at the crossings (failure note "RF gain under 40 dB at the hot low-supply crossings"). `signoff sim signoff/wake.toml rfgain stability startup --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/v_rf` then gave settle_us 2.84, 3.02, 2.91 and 2.91 (tt, ss_hot, ss_cold, ff_hot), against 2.91, 3.11, 3.05 and 2.93 before, with the detector outputs still the slowest nodes. The ring is gone, and the row is still missed.
