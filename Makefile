@@ -9,7 +9,7 @@ SEQ_RTL           := rtl/wake_seq.sv
 SEQ_COSIM_CHECKS  := smp_delay en_width smp_fall dis_complement bit_out
 
 .PHONY: rtl layout test-seq test-unit test signoff demo headroom offset-inuse offset-ffhot crossings
-.PHONY: xschem flow turnon step-levels datasheet-plots
+.PHONY: xschem flow turnon step-levels power-blocks datasheet-plots
 
 rtl: $(BUILD)/wake_seq_cosim.vvp
 
@@ -79,7 +79,6 @@ offset-ffhot:
 	signoff sim signoff/wake.toml offset --corner ff_hot --samples 10 -j 4 --out build/signoff/offset_ffhot
 
 # Sleep current and window charge of each block, beside the whole-chain power bench
-.PHONY: power-blocks
 power-blocks:
 	signoff sim signoff/wake.toml power_blocks power --corner tt -j 2 --out build/signoff/power_blocks
 

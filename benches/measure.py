@@ -1,4 +1,4 @@
-"""Figures of the startup, chain and offset benches, read from the tables that their decks write."""
+"""Figures of the startup, chain, offset and step-level benches, read from the tables that their decks write."""
 
 import argparse
 import math

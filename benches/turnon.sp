@@ -34,8 +34,8 @@ VSMP smp_in 0 pwl(0 0
 XIP vdd 0 rfin iref vbdet vthr en_in dis_in smp_in dout chain
 CDOUT dout 0 5f
 
-* as in the chain bench
-.option reltol=5e-4
+* tighter than the chain bench: at 5e-4 the tree-on run at tt stopped with 'timestep too small' at gate rise
+.option reltol=3e-4
 
 .control
 set num_threads=1

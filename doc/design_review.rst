@@ -91,7 +91,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The offset bench's CPU figure was ten times short.
      - moderate
      - The offset bench measures the in-use trip point by bisection, which is faster than the ramp, and starts its carrier run from the DC sweep's quiet level. The chain bench sets ``xtrtol=7`` ("Chain bench crawled at 30 ps steps").
-     - On the extracted core at ss_hot, one offset sample took 185 s of CPU (``--out build/signoff/coord_offset_ext3``), and the CI run of commit e60c19c took 43 min 40 s (318 CPU minutes). The offset and window benches' carrier runs then moved to trapezoidal integration at 12 points a period, and the offset's carrier run to 1.52 us with the settled value extrapolated (``doc/core.md``): one sample takes about 105 s, one window run about 5 minutes instead of 10. The CI run of commit ddd61f6 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), with the model, the sequencer bench and the OpenROAD flow added, took 20 min 4 s (146 CPU minutes) on 8 cores.
+     - On the extracted core at ss_hot, one offset sample took 185 s of CPU (``--out build/signoff/coord_offset_ext3``), and the CI run of commit e60c19c took 43 min 40 s (318 CPU minutes). The offset and window benches' carrier runs then moved to trapezoidal integration at 12 points a period, and the offset's carrier run to 1.52 us with the settled value extrapolated (``doc/core.md``): one sample takes about 105 s, one window run about 5 minutes instead of 10. The CI runs of commits ddd61f6 and 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), with the model, the sequencer bench and the OpenROAD flow added, took 20 min 4 s (146 CPU minutes) and 21 min 26 s (135 CPU minutes) on 8 cores.
    * - 17
      - A mirror device with its gate held cannot rest at its window state.
      - moderate
@@ -126,7 +126,7 @@ The changes that the build made to the plan (VBDET carried by the reference stac
      - The CPU budget: 40 offset samples at 185 s are 123 CPU minutes, and with the other benches at four corners, the core's own window row and the faults, CI needs about 260 CPU minutes, over 30 minutes on 8 cores.
      - moderate
      - The two configurations now run side by side, so the core's window runs fill the cores that the chain configuration leaves idle. The reviewer's further cuts (each bisection try started from the sleep operating point, six tries) were not made: the sleep transient is a small part of a sample, and most of it is the carrier run.
-     - The CI run's wall time: 43 min 40 s in the CI run of commit e60c19c, 20 min 4 s in the CI run of commit ddd61f6 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), after the carrier runs' integration changed (row 16). Met against 30 minutes.
+     - The CI run's wall time: 43 min 40 s in the CI run of commit e60c19c, 20 min 4 s and 21 min 26 s in the CI runs of commits ddd61f6 and 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), after the carrier runs' integration changed (row 16). Met against 30 minutes.
    * - 21
      - The offset budget does not close on paper: with the plan's table and the latch's 0.96 mV through a preamp gain of 3.1 and a replica gain of 2.0, the total is 0.76 mV against one sixth of a 4.4 mV step, 0.73 mV.
      - moderate

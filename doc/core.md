@@ -128,16 +128,18 @@ The in-use trip points sit about 0.2 mV above the steady ones, against a sigma o
 
 ## Results
 
-Window, the CI run of commit e60c19c (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) (`window` bench, both configurations gave the same figures):
+Window, the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) (`window` bench, both configurations gave the same figures):
 
 | Corner | window_us | gate_mv | 5.5 us decisions (carrier, quiet) |
 |---|---|---|---|
-| tt | 2.5 | 31.24 | 1, 0 |
-| ss_hot | 2.5 | 31.24 | 1, 0 |
-| ss_cold | 2.5 | 31.25 | 1, 0 |
-| ff_hot | 2.5 | 31.24 | 1, 0 |
+| tt | 2.5 | 31.10 | 1, 0 |
+| ss_hot | 2.5 | 31.11 | 1, 0 |
+| ss_cold | 2.5 | 31.31 | 1, 0 |
+| ff_hot | 2.5 | 31.06 | 1, 0 |
 
-Offset at ss_hot, 40 fixed-seed samples on the extracted core, same run: sigma of offset_per_step 0.135 against 0.1666 (40 samples), mean +0.122. The offset in mV has a sigma of 0.64 mV and a mean of +0.58 mV, the step ranges from 4.65 to 4.84 mV, and the preamp gain from 2.99 to 3.27. The mean is the drawn core's own offset: the schematic core's nominal in-use offset is −0.01 mV, and the extracted one's +0.41 mV (`signoff sim signoff/wake.toml offset --corner ss_hot --samples 0`, with and without `--schematic`, before the preamp and latch changes for the schematic figure), from the remaining differences in the detector's and preamp's output wiring. One sample took about 185 s of CPU at ss_hot on the extracted core (`--out build/signoff/coord_offset_ext3`).
+The gate amplitude is read from the transient's peaks at 12 points a carrier period, which reads up to 3% under the 31.6 mV that the .ac sets.
+
+Offset at ss_hot, 40 fixed-seed samples on the extracted core, same run: sigma of offset_per_step 0.133 against 0.1666 (40 samples), mean +0.121. The offset in mV has a sigma of 0.64 mV and a mean of +0.58 mV, and the step ranges from 4.72 to 4.93 mV. The mean is the drawn core's own offset: the schematic core's nominal in-use offset is −0.01 mV, and the extracted one's +0.41 mV (`signoff sim signoff/wake.toml offset --corner ss_hot --samples 0`, with and without `--schematic`, before the preamp and latch changes for the schematic figure), from the remaining differences in the detector's and preamp's output wiring.
 
 At ff_hot, where the preamp's gain is lowest, `make offset-ffhot` (10 samples on the extracted core, `build/signoff/offset_ffhot`) gave a sigma of offset_per_step of 0.133 (0.62 mV), with the step at 4.59 to 4.77 mV and the preamp gain at 2.98 to 3.18, so the latch's larger share there does not show. On the final core, `make offset-inuse` (five samples at ss_hot on the extracted core, `build/signoff/offset_inuse`, run on commit 6e1d562, whose core and tree are those of the CI run named in the README) gave:
 

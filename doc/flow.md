@@ -45,7 +45,7 @@ The script uses two cores (`--cores`). Three runs of the bench below took 1 min 
 
 ## Results
 
-From `signoff sim signoff/wake.toml flow --corner tt --out build/signoff/flowx_flow`, with the correlator and WAKE in the RTL:
+From `signoff sim signoff/wake.toml flow --corner tt --out build/signoff/flowx_flow`, with the correlator and WAKE in the RTL. The CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), on the final RTL, and `make flow` after it printed the same three figures:
 
 | Figure | Slow | Fast | Reported |
 |---|---|---|---|

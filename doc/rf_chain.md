@@ -65,14 +65,14 @@ The mid nodes still discharge in sleep, and the upper gates recharged through 64
 
 ## Figures
 
-Gain, return loss and supply current in the window, with the extracted core, from the CI run of commit e60c19c (`rfgain` and `stability` of `signoff/wake.toml`, the RF stages with the RF model):
+Gain, return loss and supply current in the window, with the extracted core, from the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) (`rfgain` and `stability` of `signoff/wake.toml`, the RF stages with the RF model):
 
-| Corner | gain_min_db | s11_max_db | pm_min_deg | f_unity (MHz) | Chain supply current (uA) |
-|---|---|---|---|---|---|
-| tt | 43.7 | -12.3 | 85.3 | 15.6 | 666 |
-| ss_hot | 41.5 | -11.3 | 86.4 | 13.1 | 605 |
-| ss_cold | 45.5 | -10.2 | 79.7 | 14.7 | 588 |
-| ff_hot | 41.0 | -11.1 | 89.2 | 16.5 | 776 |
+| Corner | gain_min_db | s11_max_db | pm_min_deg | Chain supply current (uA) |
+|---|---|---|---|---|
+| tt | 45.3 | -12.8 | 88.9 | 670 |
+| ss_hot | 42.3 | -11.6 | 87.8 | 600 |
+| ss_cold | 46.1 | -10.5 | 78.8 | 583 |
+| ff_hot | 43.1 | -11.0 | 97.5 | 798 |
 
 Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB), from the stages as built (`signoff sim signoff/wake.toml rfgain stability startup --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/v_rf`):
 
@@ -85,7 +85,7 @@ Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB), from the stag
 
 The second stage's upper section loses gain at every corner, because it drives the output stage's 280-finger mirror through 4 pF.
 
-The specification's 40 dB is met at every corner, but the design target of 43 dB is missed at ss_hot and ff_hot. The same cells with the schematic core gave 45.7, 43.5, 47.6 and 42.9 dB (scratch copies of the bench in `build/gain2`). The extracted detector loads the output stage more, and its upper section lost about 1 dB. Only the input stage has a feedback loop, so the stability bench opens that loop alone.
+The specification's 40 dB is met at every corner and at the four crossings, but the design target of 43 dB is missed at ss_hot (42.3 dB). With the stages of the first rebuild (lower loads 2.0 and 0.74 kohm, a 40 um upper device) the extracted core gave 43.7, 41.5, 45.5 and 41.0 dB and the schematic core 45.7, 43.5, 47.6 and 42.9 dB (scratch copies of the bench in `build/gain2`): the extracted detector loads the output stage more. Only the input stage has a feedback loop, so the stability bench opens that loop alone.
 
 ## Mismatch
 
@@ -118,9 +118,9 @@ In the window before sleep the branch drew 260 uA with `vbgain` at 0.719 V. `vbg
 
 ## Sleep current
 
-The whole chain sleeps at 4.61 to 5.21 uA over the four corners (the CI run of commit e60c19c (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)) (CI, `sleep` bench). The RF chain's share is the gain leg (1 uA), `vhold` (about 0.25 uA), `vhold1` (0.58 uA) and switch leakage. The tree's reference leg, vbp leg, vbn leg and park leg take 1 uA each, and the reference's own 1 uA is IREF, which the row leaves out.
+The whole chain sleeps at 4.61 to 5.21 uA over the four corners (the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), `sleep` bench). The RF chain's share is the gain leg (1 uA), `vhold` (about 0.25 uA), `vhold1` (0.58 uA) and switch leakage. The tree's reference leg, vbp leg, vbn leg and park leg take 1 uA each, and the reference's own 1 uA is IREF, which the row leaves out.
 
 ## Open points
 
-- The gain is below the 43 dB design target at ss_hot and ff_hot (the row's 40 dB is met).
+- The gain is below the 43 dB design target at ss_hot (the row's 40 dB is met).
 - The tree's always-on copies take their gates from vbp, which the input stage's header kicks at gate rise, and this keeps the start-up row missed.
