@@ -25,7 +25,7 @@ essa-wake is the analog front end of a bit-level duty-cycled on-off-keyed wake-u
 
 ## Results
 
-Figures from the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took 21 min 26 s of wall time (135 CPU minutes) on 8 cores, with one datasheet run beside it for part of the time. It ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF OPEN for `signoff/wake.toml`, whose only failing row, the start-up, stands in `signoff/pending`. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
+Figures from the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took 21 min 26 s of wall time (135 CPU minutes) on 8 cores, with one datasheet run beside it for part of the time. The CI run of commit 3949581, whose circuits and benches are the same, printed the same figures in 16 min 25 s (116 CPU minutes) with nothing beside it. It ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF OPEN for `signoff/wake.toml`, whose only failing row, the start-up, stands in `signoff/pending`. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
