@@ -40,9 +40,11 @@ XMSP loadp enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMSN loadn enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * low-pass
-* 3.0 pF each, inverted at every window level
-XMCP vss outp vss vss sg13_lv_nmos w=14u l=14u
-XMCN vss outn vss vss sg13_lv_nmos w=14u l=14u
+* 1.5 pF each, inverted at every window level. With the loads' gates and the preamp's
+* inputs the outputs carry about 6 pF; 3 pF here left their last approach at gate rise
+* with a 0.4 us time constant, too slow for the start-up budget.
+XMCP vss outp vss vss sg13_lv_nmos w=7u l=14u
+XMCN vss outn vss vss sg13_lv_nmos w=7u l=14u
 
 * discharge to the park level
 * In sleep the pair, its drains and its source all settle at vpark with no current, which

@@ -57,4 +57,16 @@ XMHP drain2 en vhold vdd sg13_lv_pmos w=0.3u l=0.13u
 * slow settling reaches it only as a derivative (100 ns time constant).
 XCX drain2 out cap_cmim w=72u l=72u
 XRX out vss vss rppd w=0.5u l=2.4u b=7
+
+* plate clamp
+* At gate rise the stages' turn-on rings through drain2 for about 0.7 us (0.2 to 0.3 V at
+* 0.2 us), and the plate handed it to the detector's RF gate, which then needed about 2 us
+* to come within 0.3 mV of VBDET. The clamp holds the plate at vss through that time,
+* about 400 ohm against the 12.6 kohm; 4 um keeps its junction off the RF gain (0.04 dB
+* at tt). Its gate follows DIS through 400 kohm and 3 pF (1.2 us at typical passives), so
+* it lets go about 0.8 to 1.5 us after gate rise, slowly enough that its channel charge
+* leaves through the still-falling on-resistance, and it is off in the window.
+XMX out clamp vss vss sg13_lv_nmos w=4u l=0.13u
+XRXD dis clamp vss rppd w=0.5u l=48u b=15
+XCXD clamp vss cap_cmim w=44.72u l=44.72u
 .ends gain_stage_out

@@ -11,6 +11,10 @@ Xfeedback out gate vss input_stage_feedback
 * 50 kohm against the header's 9 pF gate and 0.6 pF to vdd
 XRB vbp vbpf vss rppd w=0.5u l=12u b=7
 XCB vbpf vdd cap_cmim w=20u l=20u
+* 150 fF from EN gives the line at gate rise about the charge that the header's gate
+* gives up when its drain leaves vdd (vbpf fell 32 mV at tt without it), and takes it
+* back at turn-off. It cancels the kick to within about 10 mV from ss_hot to ff_hot.
+XCK en vbpf cap_cmim w=10u l=10u
 
 * header and switch
 * 150 uA: 150 unit headers, kept at the unit's 4 um per finger because wider fingers

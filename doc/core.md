@@ -40,7 +40,7 @@ Start-up of the core and the tree alone, with the last gain stage replaced by a 
 
 The bench now leaves its settling figures to `benches/measure.py`, the startup bench's post script (`gate_us` for VBDET and the RF gate together, `output_us` for the outputs); a run with it at tt and ff_hot (`--out build/signoff/coord_cs_post`) gave the same 1.40 and 1.22 us, and 1.23 and 1.49 us.
 
-In the whole chain the start-up row is still missed, because the last gain stage's own turn-on reaches the RF gate (see "Chain start-up still misses 2 us").
+The core figures above were made with the first low-pass of 3.0 pF per output; the table was not run again after it was halved. In the whole chain the start-up row was missed until the tree's copies got a line apart from the input stage's header, the low-pass was halved and the last stage's plate got a clamp through its turn-on (failure note "Chain start-up missed 2 us").
 
 ## Device models
 
@@ -61,7 +61,7 @@ The layout draws the RF transistor with the kit's plain nmos PCell, split into t
 | detector | cascodes | 10u/1u, two | hold the pair's drains about 0.1 V above vpark |
 | detector | diode loads | 16u/12.5u | 200 um²; w/l 1.3 puts the outputs low enough for the preamp |
 | detector | load switches | 4u/0.13u | |
-| detector | low-pass | NMOS MOS-C 14u/14u, 3.0 pF | inverted at every window level |
+| detector | low-pass | NMOS MOS-C 7u/14u, 1.5 pF | inverted at every window level; with the loads' gates and the preamp's inputs the outputs carry about 6 pF, for a time constant near 0.3 us at gate rise (3 pF here gave 0.4 us and missed the start-up budget) |
 | detector | discharge switches | 0.5u/1u, to vpark | long and narrow to keep their leakage off the outputs |
 | preamp | inputs | 40u/10u, four | 400 um² each; w/l 4 keeps them saturated at ff_hot |
 | preamp | tails | 20u/2u, 5 fingers, two | 5 uA per pair |

@@ -14,7 +14,7 @@ rail --R_up--+-- out                  in --C_in--+-- gate1 --R_tee-- vbf --R_f--
 
 ## Bias
 
-M1 is itself the mirror that sets the stage current. Its gate is biased through an rppd tee from the stage's own filtered copy of `vbgain`. `vbgain` comes from an always-on leg of `bias_tree`: a 1 uA `vbp` unit into one NMOS finger of exactly M1's finger (0.15 um by 0.13 um), with a wide long self-cascode above it that holds the finger's drain near 0.3 V. The stages set their currents by finger count, 96 fingers for `gain_stage` and 280 for `gain_stage_out`, because this kit's current per um changes strongly with finger width.
+M1 is itself the mirror that sets the stage current. Its gate is biased through an rppd tee from the stage's own filtered copy of `vbgain`. `vbgain` comes from an always-on leg of `bias_tree`: a 1 uA `vbpc` unit into one NMOS finger of exactly M1's finger (0.15 um by 0.13 um), with a wide long self-cascode above it that holds the finger's drain near 0.3 V. The stages set their currents by finger count, 96 fingers for `gain_stage` and 280 for `gain_stage_out`, because this kit's current per um changes strongly with finger width.
 
 A single 0.15 by 0.13 um finger has a threshold sigma of about 28 mV, which is about 25% of current at 1 uA. Every stage copies the same finger, so we degenerate it: the leg finger sits on 100 kohm (0.1 V), and each M1 sits on a resistor ratioed to it (1.0 kohm for 96 fingers, 356 ohm for 280), bypassed by 9.6 pF (19 pF in the output stage). This cuts the current sigma to about 10% and also reduces the current's dependence on drain voltage. The price is 0.1 V of headroom, taken from the lower load.
 
@@ -104,7 +104,7 @@ The spread is about 10% sigma (the same seeds gave 100, 75, 102, 48 and 109 uA b
 
 ## Start-up
 
-The start-up row is still missed, at 2.8 to 3.0 us against 2 us. The stages used to ring at gate rise with a period of about 0.25 us, until the upper gate's bias impedance was halved. What keeps the row missed now is the detector's outputs, which the input stage's header kick on vbp and the tails' own kick on vbn set back (see "Chain start-up still misses 2 us" in doc/failures, where the attempts and their figures are recorded).
+The start-up row was missed at 2.8 to 3.0 us against 2 us. The stages used to ring at gate rise with a period of about 0.25 us, until the upper gate's bias impedance was halved. The remaining ring of the stages' turn-on (drain2 moving by 0.1 to 0.3 V for about 0.7 us) reached the detector's RF gate through the plate. `gain_stage_out` now clamps the plate to vss through that time with a 4u/0.13u NMOS whose gate follows DIS through 400 kohm and 3 pF, so it lets go slowly between about 0.8 and 1.5 us after gate rise and is off in the window. Together with the tree's separate line for the input stage's header and the halved detector low-pass, the row is met ("Chain start-up missed 2 us" in doc/failures has the attempts and their figures).
 
 `gain_stage_out` at ss_cold through a gate rise after 100 us of sleep (`build/gain2/run.sh gr.sp ss_cold`, schematic core, before its output was held in sleep; the branch current is the stage's supply current):
 
@@ -118,9 +118,8 @@ In the window before sleep the branch drew 260 uA with `vbgain` at 0.719 V. `vbg
 
 ## Sleep current
 
-The whole chain sleeps at 4.61 to 5.21 uA over the four corners (the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), `sleep` bench). The RF chain's share is the gain leg (1 uA), `vhold` (about 0.25 uA), `vhold1` (0.58 uA) and switch leakage. The tree's reference leg, vbp leg, vbn leg and park leg take 1 uA each, and the reference's own 1 uA is IREF, which the row leaves out.
+The whole chain sleeps at 4.61 to 5.21 uA over the four corners (the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), `sleep` bench). The RF chain's share is the gain leg (1 uA), `vhold` (about 0.25 uA), `vhold1` (0.58 uA) and switch leakage. The tree's reference leg, vbpc leg, vbn leg and park leg take 1 uA each, the input stage's header line vbp 0.5 uA, and the reference's own 1 uA is IREF, which the row leaves out.
 
 ## Open points
 
 - The gain is below the 43 dB design target at ss_hot (the row's 40 dB is met).
-- The tree's always-on copies take their gates from vbp, which the input stage's header kicks at gate rise, and this keeps the start-up row missed.

@@ -1,6 +1,6 @@
-# Chain start-up still misses 2 us
+# Chain start-up missed 2 us
 
-The start-up row asks for every gated node at its window level within 2 us of gate rise after a full sleep. Three fixes have been tried and recorded, each with `signoff sim signoff/wake.toml startup --corner CORNER`:
+The start-up row asks for every gated node at its window level within 2 us of gate rise after a full sleep. Five fixes have been tried and recorded; the fifth meets the row. The first three, each with `signoff sim signoff/wake.toml startup --corner CORNER`:
 
 | Attempt | Change | settle_us (tt, ss_hot, ss_cold, ff_hot) | Slowest |
 |---|---|---|---|
@@ -45,3 +45,33 @@ The row stays missed. The ways that these runs point to are a copy line for the 
 ## Fourth attempt
 
 Of the edits above, the upper gate's bias at half the resistance with diodes of twice the width went into both gain stages, together with lower loads 1.35 times larger for the RF gain at the crossings (failure note "RF gain under 40 dB at the hot low-supply crossings"). `signoff sim signoff/wake.toml rfgain stability startup --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/v_rf` then gave settle_us 2.84, 3.02, 2.91 and 2.91 (tt, ss_hot, ss_cold, ff_hot), against 2.91, 3.11, 3.05 and 2.93 before, with the detector outputs still the slowest nodes. The ring is gone, and the row is still missed.
+
+## Fifth attempt: met
+
+A fifth round started again from the startup deck of the design above (`signoff sim signoff/wake.toml startup --corner tt --out build/signoff/s5_base` and `--corner ss_hot,ss_cold,ff_hot --out build/signoff/s5_base3`: settle_us 2.85, 3.04, 2.93 and 2.92), copied to scratch folders with the cells edited, run with ngspice and read with the bench's own post script, with vbn, vbp, vcas, vbgain, the tails' filter nodes and the header's filter node saved as well. None of the scratch folders is kept.
+
+The saved lines showed three things. vbn rose 23 mV at gate rise and followed vbp's 16 mV dip back over about 1.5 us, so the detector tails ran high for that long. vcas followed vbp through its 225 kohm leg and settled with about a 1.1 us time constant, which moved the pairs' drains by 7 mV at 2 us. Then, once the tree was quiet, the RF gate's last approach at the slow corners came from the output stage's turn-on ringing through the plate (drain2 swings of 0.1 to 0.3 V up to 0.7 us).
+
+| Scratch edit (cumulative where marked +) | settle_us tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| none | 2.85 | 3.04 | 2.93 | 2.92 |
+| detector tails at 4 uA (twin one RF transistor, park level not moved) | 2.50 | | | |
+| low-pass cut to 0.3 of its area | 2.59 | | | |
+| 150 fF from EN to the header's filter node | 2.20 | | | |
+| always-on copies on a second PMOS line (stacked unit diode at 0.5 uA) | 1.96 | | | |
+| + 150 fF from EN | 1.95 | | | |
+| + low-pass at half its area | 1.69 | 2.03 | 2.02 | 1.63 |
+| + plate clamp released through 400 kohm and 2 pF | 1.15 | 1.51 | 1.72 | 1.51 |
+| the same with 3 pF | 1.17 | 1.48 | 1.33 | 1.51 |
+| the same without the 150 fF (2 pF clamp) | 1.73 | 1.60 | 1.80 | |
+| the same with the low-pass kept at 3 pF (3 pF clamp) | 1.73 | 1.80 | 1.63 | |
+
+The second line cost 0.3 dB of RF gain at tt, because the stacked leg's copies ran about 1% low (rfgain deck of `signoff sim signoff/wake.toml rfgain --corner tt`, edited the same way: 44.91 dB against 45.22 with the copies on the unit line), and that took the ff_hot_low crossing to 39.94 dB. Moving only the gain stages' copy back to the shared line kept the gain but left rf2 to rf4 settling to 2% only after 2.66 us at ss_cold. So the lines were swapped: the exact unit leg feeds the copies, and the stacked leg feeds the header alone, whose 150 uA then reads about 1.5% low (45.22 dB at tt with a 4 um clamp). That version gave settle_us 1.21, 1.52, 1.56 and 1.51.
+
+What went into the design:
+- `bias_tree`: the always-on copies (the tails' leg, the gain leg, the park and cascode leg, the input hold line) take vbpc from the unit leg; a second leg of two stacked unit diodes at 0.5 uA makes vbp for the input stage's header alone. Sleep current rises by 0.5 uA.
+- `input_stage`: 150 fF from EN to the header's filter node returns the charge that the header's gate gives up at gate rise (vbpf 32 mV low at tt without it, within about 10 mV from ss_hot to ff_hot with it).
+- `detector`: the MOS-C low-pass at 7u/14u, 1.5 pF each, for an output time constant of about 0.3 us instead of 0.4 us. The plan allows up to 3.5 pF.
+- `gain_stage_out`: a 4u/0.13u clamp from the plate to vss whose gate follows DIS through 400 kohm and 3 pF, so the plate is held through the stage's turn-on ring and let go slowly between about 0.8 and 1.5 us.
+
+`signoff sim signoff/wake.toml startup sleep --corner tt,ss_hot,ss_cold,ff_hot -j 4 --out build/signoff/s5_final` on the design as committed: settle_us 1.21, 1.52, 1.56 and 1.51 (tt, ss_hot, ss_cold, ff_hot), the gated nodes last at every corner but ff_hot (the outputs there); sleep 5.27, 5.16, 5.07 and 5.71 uA. The CI figures are in the README.
