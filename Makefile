@@ -9,7 +9,7 @@ SEQ_RTL           := rtl/wake_seq.sv
 SEQ_COSIM_CHECKS  := smp_delay en_width smp_fall dis_complement bit_out
 
 .PHONY: rtl layout test-seq test-unit test signoff demo headroom offset-inuse offset-ffhot crossings
-.PHONY: xschem flow turnon step-levels power-blocks datasheet-plots
+.PHONY: xschem flow turnon startup-gaps step-levels power-blocks datasheet-plots
 
 rtl: $(BUILD)/wake_seq_cosim.vvp
 
@@ -114,6 +114,10 @@ flow:
 # Turn-on of the whole chain with the mirror tree on and gated with EN, for the datasheet
 turnon:
 	signoff sim signoff/wake.toml startup turnon --corner tt,ss_hot,ss_cold --at gated=0,1 -j 4 --out build/signoff/turnon
+
+# Start-up after a sleep of one and two cycles instead of a full one, at every corner
+startup-gaps:
+	signoff sim signoff/wake.toml startup --corner tt,ss_hot,ss_cold,ff_hot --at sleep_us=1,2 -j 4 --out build/signoff/startup_gaps
 
 # Detector step against the carrier amplitude at the RF gate (-70 to -50 dBm), for the datasheet
 step-levels:

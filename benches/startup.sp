@@ -1,4 +1,4 @@
-* startup: gate rise after a full 994-cycle sleep, mirror tree on
+* startup: gate rise after a full 994-cycle sleep (or sleep_us), mirror tree on
 .include spice/core.spice
 .include spice/chain.spice
 .include benches/rf_source.inc
@@ -8,17 +8,20 @@ VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
 * gated=1 runs the reference only while EN is high, for the datasheet's comparison
 .param gated=0
-IREF vref iref pwl(0 {1u*(1-gated)} 1u {1u*(1-gated)} 1.02u 1u 7u 1u 7.02u {1u*(1-gated)}
-+ 1001u {1u*(1-gated)} 1001.02u 1u)
+* sleep_us sets the sleep before the measured gate rise (make startup-gaps)
+.param sleep_us=994
+.param t_on={(995-sleep_us)*1u} t_off={(1001-sleep_us)*1u}
+IREF vref iref pwl(0 {1u*(1-gated)} {t_on} {1u*(1-gated)} {t_on+20n} 1u {t_off} 1u
++ {t_off+20n} {1u*(1-gated)} 1001u {1u*(1-gated)} 1001.02u 1u)
 VTH vthr vbdet 3m
 
 * quiet RF port
 VRF emf 0 0
 XSRC emf rfin rf_source
 
-* a window at 1 us, 994 us asleep, then a long window from 1001 us
-VEN en_in 0 pwl(0 0 1u 0 1.001u {vdd} 7u {vdd} 7.001u 0 1001u 0 1001.001u {vdd})
-VDIS dis_in 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 7u 0 7.001u {vdd} 1001u {vdd} 1001.001u 0)
+* a 6 us window, sleep_us asleep (a full 994 by default), then a long window from 1001 us
+VEN en_in 0 pwl(0 0 {t_on} 0 {t_on+1n} {vdd} {t_off} {vdd} {t_off+1n} 0 1001u 0 1001.001u {vdd})
+VDIS dis_in 0 pwl(0 {vdd} {t_on} {vdd} {t_on+1n} 0 {t_off} 0 {t_off+1n} {vdd} 1001u {vdd} 1001.001u 0)
 VSMP smp_in 0 0
 
 XIP vdd 0 rfin iref vbdet vthr en_in dis_in smp_in dout chain

@@ -56,7 +56,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The start-up row misses by five times: the pairs' channels invert in sleep under VBDET and about 3 pC returns at gate rise.
      - serious
      - The detector's outputs park at vpark, about 30 mV above the pair's window source, so the pair rests at its window charge, and VBDET is the top of the reference stack, which only IREF sets (failure notes "VBDET moves by 0.2 V at gate rise" and "VBDET followed the gated stages' kicks on vbp and vbn").
-     - ``core_startup`` (core and tree, ``--schematic --out build/signoff/coord_cs_final``): VBDET within 0.3 mV after 1.10 to 1.43 us, outputs within 1 mV after 1.05 to 1.49 us at the four corners. ``startup`` of the whole chain in CI: settle_us 2.91 / 3.11 / 3.06 / 2.95, still missed, listed in the pending list with three recorded attempts ("Chain start-up still misses 2 us").
+     - ``core_startup`` (core and tree, ``--schematic --out build/signoff/coord_cs_final``): VBDET within 0.3 mV after 1.10 to 1.43 us, outputs within 1 mV after 1.05 to 1.49 us at the four corners. ``startup`` of the whole chain in CI: settle_us CI_STARTUP, met after the fifth attempt of "Chain start-up missed 2 us" (rows 23 and 25).
    * - 10
      - The gain stages were self-biased inverters, not the specification's current-reused stages, and their headers fell into triode at ss_cold.
      - serious
@@ -76,7 +76,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The RF coupling capacitor returns its charge into VBDET.
      - serious
      - The plan's holder for the driving plate was replaced: ``gain_stage_out`` drives the detector through 7.8 pF, and the detector's plate rests at vss through 12.6 kohm in sleep and in the window, so the detector's coupling cap sees no DC step. The stage's own output is held at ``vhold`` in sleep. This departs from "within 7 mV of its window level", because a replica line held the plate only within about 50 mV across corners and mismatch.
-     - ``startup`` in CI. The output stage's own turn-on still reaches the RF gate as a derivative (about ±0.1 V for 0.5 us), which is what keeps the start-up row missed.
+     - ``startup`` in CI: settle_us CI_STARTUP. The output stage's own turn-on reached the RF gate as a derivative (about ±0.1 V for 0.5 us) and kept the row missed, until the plate got a clamp through the stage's turn-on (row 23).
    * - 14
      - The offset budget used a step that the circuit does not reach.
      - serious
@@ -140,10 +140,30 @@ The changes that the build made to the plan (VBDET carried by the reference stac
    * - 23
      - The output stage rings at gate rise, and 78% of the ring reaches the RF gate through the 1.5 MHz high-pass of its output coupling, which is what keeps the start-up row missed; its internal loop is outside the stability bench.
      - serious
-     - Not fixed; the same cause is recorded in "Chain start-up still misses 2 us". A loop-gain probe of the output stage's internal loop and a damped version are the next step.
-     - ``startup`` in CI: settle_us 2.91 / 3.11 / 3.06 / 2.95.
+     - The upper gate's bias impedance was halved, which ended the stage's own ring, and the plate now has a 4u/0.13u clamp to vss whose gate follows DIS through 400 kohm and 3 pF, so it holds the plate through the stages' turn-on and lets go between about 0.8 and 1.5 us after gate rise (failure note "Chain start-up missed 2 us"). The internal loop is still outside the stability bench.
+     - ``startup`` in CI: settle_us CI_STARTUP (tt / ss_hot / ss_cold / ff_hot), against 2.91 / 3.11 / 3.06 / 2.95 before.
    * - 24
      - A lower w/l of the preamp inputs was said to keep them saturated, but in weak inversion a lower Vgs reduces the margin.
      - minor
      - No change. The inputs went from w/l 25 to w/l 4, which raises Vgs and lowers the common source, so the margin grew: from −36 to −49 mV at ff_hot to +22 to +40 mV (operating points of the scratch decks in ``build/core2``).
      - ``make headroom`` lists the preamp inputs at ss_cold; ff_hot from the scratch decks only.
+
+Fourth round, the start-up change
+---------------------------------
+
+The start-up row was met by four changes to the cells (failure note "Chain start-up missed 2 us"): the tree's always-on copies on a PMOS line apart from the input stage's header, 150 fF from EN to the header's filter node, the detector's low-pass halved, and a clamp on the last stage's plate released through an RC from DIS. The changes, with the specification and the plan, were given to one fresh reviewer, who worked cases by hand and simulated nothing. It found one fault, and worked the sleep current, the average power, the header line's headroom and recovery, the EN cap at the hot fast crossing at 1.08 V, the clamp's on-resistance, release kick, leakage and RF load, the halved low-pass and the detector outputs in a 1 us gap, and found them to hold. It also noted that the park leg's comment named 40 kohm where the resistor is 13 kohm; the comment was corrected (the measured park level is 50 mV above the pair's window source, as the comment says).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, present result
+   * - 25
+     - The clamp's gate charged from DIS through the same 400 kohm that releases it, so a sleep of one cycle left it at about half the supply at the slow corners (0.53 V at ss_hot), and the clamp let go almost at once in the second and third windows of the 0,1,0 sequence.
+     - moderate
+     - A 0.5u/0.13u PMOS from vdd to the clamp's gate, on EN, charges it within about 20 ns of turn-off; the resistor to DIS still sets the slow release.
+     - ``make startup-gaps`` (the startup bench after 1 and 2 us of sleep instead of 994, at the four corners, ``--out build/signoff/startup_gaps``): the detector outputs within 1 mV after 0.64 to 2.14 us (1.50 us at tt after 1 us of sleep, 1.01 us at ss_cold after 2 us), and the RF gate and VBDET within 0.3 mV after 1.66 to 3.11 us; the same two decks without the PMOS (scratch copies, not kept) gave 1.93 and 2.03 us for the outputs. The target's start-up figure stays over 2 us (2.88 to 5.27 us), because after a short sleep the gain stages' outputs need 2.4 to 5.3 us to come within 2% and VBDET 2.4 to 3.1 us to come within 0.3 mV: their lines still carry the last turn-off. The start-up row is defined after a full sleep, and the decode rows, whose windows follow 1 us gaps, decide every bit at every corner in CI.

@@ -81,7 +81,7 @@ XMN9 hdiode hdiode vss vss sg13_lv_nmos w=0.15u l=0.13u
 XCH1 vhold1 vss cap_cmim w=20u l=20u
 
 * detector park and cascode leg
-* A copy of the vbdet leg's diode under 40 kohm, so vpark sits about 50 mV above the pair's
+* A copy of the vbdet leg's diode under 13 kohm, so vpark sits about 50 mV above the pair's
 * window source and the sleeping pair holds about its window channel charge. The leg is kept
 * apart from the vbdet leg because the outputs dump about 10 pC into vpark at every turn-off.
 XMP3 vcas vbpc vdd vdd sg13_lv_pmos w=4u l=1u

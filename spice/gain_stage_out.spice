@@ -69,4 +69,9 @@ XRX out vss vss rppd w=0.5u l=2.4u b=7
 XMX out clamp vss vss sg13_lv_nmos w=4u l=0.13u
 XRXD dis clamp vss rppd w=0.5u l=48u b=15
 XCXD clamp vss cap_cmim w=44.72u l=44.72u
+* re-arm: pulls the clamp's gate to vdd within about 20 ns of turn-off, so that a sleep of
+* one cycle leaves the same release as a full one (through the resistor alone, 1 us of
+* sleep left the gate at half the supply at the slow corners) and the turn-off step on
+* drain2 stays off the plate
+XMXR clamp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends gain_stage_out
