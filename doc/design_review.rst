@@ -56,7 +56,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The start-up row misses by five times: the pairs' channels invert in sleep under VBDET and about 3 pC returns at gate rise.
      - serious
      - The detector's outputs park at vpark, about 30 mV above the pair's window source, so the pair rests at its window charge, and VBDET is the top of the reference stack, which only IREF sets (failure notes "VBDET moves by 0.2 V at gate rise" and "VBDET followed the gated stages' kicks on vbp and vbn").
-     - ``core_startup`` (core and tree, ``--schematic --out build/signoff/coord_cs_final``): VBDET within 0.3 mV after 1.10 to 1.43 us, outputs within 1 mV after 1.05 to 1.49 us at the four corners. ``startup`` of the whole chain in CI: settle_us CI_STARTUP, met after the fifth attempt of "Chain start-up missed 2 us" (rows 23 and 25).
+     - ``core_startup`` (core and tree, ``--schematic --out build/signoff/coord_cs_final``): VBDET within 0.3 mV after 1.10 to 1.43 us, outputs within 1 mV after 1.05 to 1.49 us at the four corners. ``startup`` of the whole chain in CI (commit fab7d14): settle_us 1.21 / 1.52 / 1.56 / 1.51, met after the fifth attempt of "Chain start-up missed 2 us" (rows 23 and 25).
    * - 10
      - The gain stages were self-biased inverters, not the specification's current-reused stages, and their headers fell into triode at ss_cold.
      - serious
@@ -76,12 +76,12 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The RF coupling capacitor returns its charge into VBDET.
      - serious
      - The plan's holder for the driving plate was replaced: ``gain_stage_out`` drives the detector through 7.8 pF, and the detector's plate rests at vss through 12.6 kohm in sleep and in the window, so the detector's coupling cap sees no DC step. The stage's own output is held at ``vhold`` in sleep. This departs from "within 7 mV of its window level", because a replica line held the plate only within about 50 mV across corners and mismatch.
-     - ``startup`` in CI: settle_us CI_STARTUP. The output stage's own turn-on reached the RF gate as a derivative (about ±0.1 V for 0.5 us) and kept the row missed, until the plate got a clamp through the stage's turn-on (row 23).
+     - ``startup`` in CI: settle_us 1.21 / 1.52 / 1.56 / 1.51. The output stage's own turn-on reached the RF gate as a derivative (about ±0.1 V for 0.5 us) and kept the row missed, until the plate got a clamp through the stage's turn-on (row 23).
    * - 14
      - The offset budget used a step that the circuit does not reach.
      - serious
      - The step grew from 4.4 to 4.8 mV at ss_hot with the lower VBDET (the pair's source at about 0.22 V instead of 0.40 V above the substrate) and the RF model. The areas of the pairs are unchanged, the preamp inputs keep 400 um², and the latch's offset was halved.
-     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: sigma of offset_per_step 0.135 against 0.1666, mean +0.122.
+     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: sigma of offset_per_step 0.135 against 0.1666, mean +0.122, before the start-up change; 0.156, mean +0.040, in the CI run of commit fab7d14 (offset sigma 0.75 mV against steps of 4.70 to 4.98 mV). The same samples with the low-pass put back at 3.0 pF gave 0.156 too (``--out build/signoff/diag_offset`` on a copy of that commit), so the rise comes with the tree's new devices, which also shift the fixed seeds' draws.
    * - 15
      - A stacked stage cannot have a saturated mirror and two working sections unless the lower device is the mirror.
      - serious
@@ -126,12 +126,12 @@ The changes that the build made to the plan (VBDET carried by the reference stac
      - The CPU budget: 40 offset samples at 185 s are 123 CPU minutes, and with the other benches at four corners, the core's own window row and the faults, CI needs about 260 CPU minutes, over 30 minutes on 8 cores.
      - moderate
      - The two configurations now run side by side, so the core's window runs fill the cores that the chain configuration leaves idle. The reviewer's further cuts (each bisection try started from the sleep operating point, six tries) were not made: the sleep transient is a small part of a sample, and most of it is the carrier run.
-     - The CI run's wall time: 43 min 40 s in the CI run of commit e60c19c, 20 min 4 s and 21 min 26 s in the CI runs of commits ddd61f6 and 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), after the carrier runs' integration changed (row 16). Met against 30 minutes.
+     - The CI run's wall time: 43 min 40 s in the CI run of commit e60c19c, 20 min 4 s and 21 min 26 s in the CI runs of commits ddd61f6 and 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), after the carrier runs' integration changed (row 16). After the start-up change the CI runs of commits 0006dcc and fab7d14 took 33 min 7 s and 26 min 30 s (186 CPU minutes), on a machine that ran the same chain deck about 1.3 times slower than in the morning (README, "Results"). Met against 30 minutes in the last run, with little margin.
    * - 21
      - The offset budget does not close on paper: with the plan's table and the latch's 0.96 mV through a preamp gain of 3.1 and a replica gain of 2.0, the total is 0.76 mV against one sixth of a 4.4 mV step, 0.73 mV.
      - moderate
      - None yet. The step is now 4.8 mV, which allows 0.79 mV, and the 40 samples are the judge. Growing the DC transistors, the loads and the preamp inputs 2.5 times in area is the next step if the row comes close.
-     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: sigma of offset_per_step 0.135 against 0.1666, mean +0.122.
+     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: sigma of offset_per_step 0.135 against 0.1666, mean +0.122, before the start-up change; 0.156, mean +0.040, in the CI run of commit fab7d14 (offset sigma 0.75 mV against steps of 4.70 to 4.98 mV). The same samples with the low-pass put back at 3.0 pF gave 0.156 too (``--out build/signoff/diag_offset`` on a copy of that commit), so the rise comes with the tree's new devices, which also shift the fixed seeds' draws.
    * - 22
      - The detector's plate loads the 7.8 pF output coupling with about 0.67 pF, a loss of 0.7 dB, and the bond pad's capacitance at RFIN is in no bench, so the 43 dB aim that was to absorb both is missed at ss_hot and ff_hot.
      - moderate
@@ -141,7 +141,7 @@ The changes that the build made to the plan (VBDET carried by the reference stac
      - The output stage rings at gate rise, and 78% of the ring reaches the RF gate through the 1.5 MHz high-pass of its output coupling, which is what keeps the start-up row missed; its internal loop is outside the stability bench.
      - serious
      - The upper gate's bias impedance was halved, which ended the stage's own ring, and the plate now has a 4u/0.13u clamp to vss whose gate follows DIS through 400 kohm and 3 pF, so it holds the plate through the stages' turn-on and lets go between about 0.8 and 1.5 us after gate rise (failure note "Chain start-up missed 2 us"). The internal loop is still outside the stability bench.
-     - ``startup`` in CI: settle_us CI_STARTUP (tt / ss_hot / ss_cold / ff_hot), against 2.91 / 3.11 / 3.06 / 2.95 before.
+     - ``startup`` in CI: settle_us 1.21 / 1.52 / 1.56 / 1.51 (tt / ss_hot / ss_cold / ff_hot), against 2.91 / 3.11 / 3.06 / 2.95 before.
    * - 24
      - A lower w/l of the preamp inputs was said to keep them saturated, but in weak inversion a lower Vgs reduces the margin.
      - minor

@@ -25,23 +25,23 @@ essa-wake is the analog front end of a bit-level duty-cycled on-off-keyed wake-u
 
 ## Results
 
-Figures from the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took 21 min 26 s of wall time (135 CPU minutes) on 8 cores, with one datasheet run beside it for part of the time. The CI run of commit 3949581, whose circuits and benches are the same, printed the same figures in 16 min 25 s (116 CPU minutes) with nothing beside it. It ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF OPEN for `signoff/wake.toml`, whose only failing row, the start-up, stands in `signoff/pending`. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
+Figures from the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took 26 min 30 s of wall time (186 CPU minutes) on 8 cores with nothing beside it. The CI run of commit 0006dcc, the same design without the clamp's re-arm device, printed the same figures in 33 min 7 s. The machine ran slower than earlier that day: the chain deck of one earlier run (`build/signoff/v_chain`, tt) took 10.8 min of wall time beside three others in the morning and 13.7 min of CPU time alone at noon. CI ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF PASS for `signoff/wake.toml`, with `signoff/pending` empty. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| RF voltage gain to the detector input, 902 to 928 MHz | at least 40 dB | 42.33 dB | ss_hot | RF stages with the RF model, extracted core | met |
-| Return loss (stretch) | at most -10 dB | -10.50 dB | ss_cold | same | met, gates nothing |
-| Loop phase margin, input stage | at least 45 deg | 78.84 deg | ss_cold | same | met |
-| Start-up after a full sleep | at most 2 us | 3.037 us | ss_hot | whole chain, quasi-static RF stages, extracted core | missed, pending |
+| RF voltage gain to the detector input, 902 to 928 MHz | at least 40 dB | 42.22 dB | ss_hot | RF stages with the RF model, extracted core | met |
+| Return loss (stretch) | at most -10 dB | -10.72 dB | ss_cold | same | met, gates nothing |
+| Loop phase margin, input stage | at least 45 deg | 82.48 deg | ss_cold | same | met |
+| Start-up after a full sleep | at most 2 us | 1.557 us | ss_cold | whole chain, quasi-static RF stages, extracted core | met |
 | 0,1,0 at -60 dBm decoded, typical | 3 bits | 3 | tt | same | met |
 | 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all corners | same | met |
 | Window, gate rise to a correct decision | at most 6 us | 2.5 us | all corners | extracted core | met |
 | Window, the core configuration | at most 6 us | 2.5 us | all corners | extracted core | met |
-| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.133 | ss_hot | extracted core | met |
-| Sleep current, reference excluded | at most 6 uA | 5.213 uA | ff_hot | whole chain, quasi-static RF stages, extracted core | met |
-| Average power, 6 us per 1 ms | at most 12 uW | 10.53 uW | tt | same | met |
-| Model against the core, detector step at -60 dBm | at most 15% | 7.08% | ss_cold | model and extracted core | met |
-| Sensitivity at a 1e-3 bit error rate (stretch) | at most -66 dBm | -74.27 dBm | ss_hot | model, noise from .noise | met, gates nothing |
+| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.156 | ss_hot | extracted core | met |
+| Sleep current, reference excluded | at most 6 uA | 5.710 uA | ff_hot | whole chain, quasi-static RF stages, extracted core | met |
+| Average power, 6 us per 1 ms | at most 12 uW | 10.94 uW | tt | same | met |
+| Model against the core, detector step at -60 dBm | at most 15% | 7.11% | ss_cold | model and extracted core | met |
+| Sensitivity at a 1e-3 bit error rate (stretch) | at most -66 dBm | -73.90 dBm | ss_hot | model, noise from .noise | met, gates nothing |
 | Sequencer bench, failed checks | 0 | 0 | | cocotb on Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | Icarus | met |
 | Route violations | 0 | 0 | | OpenROAD flow | met |
@@ -50,7 +50,7 @@ Figures from the CI run of commit 136fae9 (`.ci/run` on a clean clone with an em
 
 Every bench that includes the core simulates its extracted netlist (capacitance only, from Magic through signoff). signoff labels the chain configuration's rows "schematic", because the tree, the RF stages and the kit buffers around the core are not drawn. The RF stages take the kit's RF model (`rfmode=1`) in the AC benches and the quasi-static model inside the chain-level transients, because the RF model stopped chain-level transients at turn-off (failure note "RF model stopped the chain's transients at turn-off"). The three planted faults of this configuration were caught in the same run: the input stage's series switch on the wrong phase (sleep current), the detector's source-hold capacitor left out (model against the core) and the correlator comparing seven bits (sequencer bench).
 
-The start-up row is missed at 2.8 to 3.0 us, because the detector's outputs settle last: the input stage's header kicks vbp at gate rise, every always-on copy in the tree takes its gate from vbp, and the tails' own turn-on kicks vbn ("Chain start-up still misses 2 us" in `doc/failures/`). The decisions are correct from 2.5 us at every corner. The RF gain also meets 40 dB at the four crossings of the specification's ranges that the locked corners leave out, by 0.08 dB at the fast process at 1.08 V and 70 C (`make crossings`, `doc/crossings.md`). `signoff/pending` lists every row, block, crossing and planted fault that is not met or not built yet, with its reason. The datasheet is `doc/datasheet.md`.
+The start-up row was missed at 2.8 to 3.0 us until the fifth attempt of the failure note "Chain start-up missed 2 us": the tree's always-on copies now take a PMOS line apart from the input stage's header, 150 fF from EN returns the header's gate charge at gate rise, the detector's low-pass is halved to 1.5 pF, and the last stage's plate is clamped to vss through the stages' turn-on and let go slowly. The offset sigma rose from 0.133 to 0.156 with this change. The same 40 samples with the low-pass put back at 3.0 pF gave 0.156 as well (`signoff sim signoff/wake.toml offset --corner ss_hot -j 4 --out build/signoff/diag_offset` on a copy of commit fab7d14 with the low-pass restored in the cell and the layout script), so the low-pass does not move it; the rest is the tree's five new devices, which the offset bench includes and which also shift the fixed seeds' draws. The two were not separated. The decisions are correct from 2.5 us at every corner in the window bench, and from 1.5 us in the whole chain with the tree on (`make turnon`). The RF gain meets 40 dB at the four crossings of the specification's ranges that the locked corners leave out, by 0.03 dB at the fast process at 1.08 V and 70 C (`make crossings`, `doc/crossings.md`). `signoff/pending` is empty: every row, block and planted fault is built and met. The datasheet is `doc/datasheet.md`.
 
 ## Use
 
@@ -65,6 +65,7 @@ Longer runs are make targets, run outside CI and recorded in `doc/`:
 | `make crossings` | rfgain, stability, window and sleep at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`) |
 | `make headroom` | the branch headroom table at ss_cold, on the schematic core |
 | `make turnon` | the startup and turn-on benches with the tree on and gated with EN, at tt, ss_hot and ss_cold |
+| `make startup-gaps` | the startup bench after one and two cycles of sleep instead of a full one, at every corner |
 | `make step-levels` | the detector step at five carrier amplitudes on the extracted core, at tt and ss_hot |
 | `make power-blocks` | sleep current and window charge of each block at tt |
 | `make datasheet-plots` | the datasheet's plots from a whole run and the two targets above |

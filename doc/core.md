@@ -128,7 +128,7 @@ The in-use trip points sit about 0.2 mV above the steady ones, against a sigma o
 
 ## Results
 
-Window, the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) (`window` bench, both configurations gave the same figures):
+Window, the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) (`window` bench, both configurations gave the same figures; the CI run of commit 136fae9, with the 3.0 pF low-pass, gave the same to 0.01 mV):
 
 | Corner | window_us | gate_mv | 5.5 us decisions (carrier, quiet) |
 |---|---|---|---|

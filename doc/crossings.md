@@ -37,3 +37,15 @@ The RF gain missed the specification's 40 dB at ff_hot_low (38.1 dB) and at ss_h
 | ff_hot_wcs | 44.36 | −10.79 | 99.1 |
 
 Every crossing now meets 40 dB, ff_hot_low by only 0.08 dB. The stretch return loss is −9.9 dB at ss_hot_bcs, as before. The window and sleep columns of the first table were not run again, because the change moved no device of the core and the gain stages are switched off in sleep.
+After the start-up change (the tree's second line, the charge return on the input stage's header line, the halved detector low-pass and the last stage's plate clamp; failure note "Chain start-up missed 2 us"), every column was run again on commit fab7d14:
+
+    make crossings     (--out build/signoff/crossings)
+
+| Crossing | rfgain gain_min_db | s11_max_db | stability pm_min_deg | window_us (extracted core) | sleep i_sleep_ua |
+|---|---|---|---|---|---|
+| ff_hot_low | 40.03 | −10.90 | 92.5 | 2.5 | 5.60 |
+| ss_hot_bcs | 40.92 | −9.80 | 88.5 | 2.5 | 5.18 |
+| ss_cold_bcs | 44.68 | −10.11 | 84.0 | 2.5 | 5.09 |
+| ff_hot_wcs | 44.31 | −10.83 | 97.5 | 3.5 | 5.69 |
+
+Every crossing meets 40 dB, ff_hot_low by 0.03 dB: the input stage's header now runs about 1.5% low on its own stacked line. Every window decided correctly at the 5.5 us strobe, with the gate amplitude at 30.9 to 31.3 mV, and the sleep current stays under 6 uA. The stretch return loss is −9.8 dB at ss_hot_bcs, as before.

@@ -33,32 +33,32 @@ The input stage is a shunt-feedback inverter behind the off-chip series inductor
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every bench that includes the core simulates its extracted netlist (capacitance only). The RF stages, the tree and the switch drivers are schematics with the kit's devices; the RF stages take the kit's RF model in the AC benches and the quasi-static model in the chain-level transients.
+Every figure below comes from the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every bench that includes the core simulates its extracted netlist (capacitance only). The RF stages, the tree and the switch drivers are schematics with the kit's devices; the RF stages take the kit's RF model in the AC benches and the quasi-static model in the chain-level transients.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| RF voltage gain to the detector gate, worst over 902 to 928 MHz, re 316 uV | at least 40 | 42.33 (ss_hot) | 45.32 | 46.07 (ss_cold) | dB | schematic, extracted core |
-| Input return loss, worst in band (stretch) | at most −10 | −12.76 (tt) | −12.76 | −10.50 (ss_cold) | dB | schematic |
-| Loop phase margin, input stage | at least 45 | 78.8 (ss_cold) | 88.9 | 97.5 (ff_hot) | deg | schematic |
-| Start-up after a full sleep, mirror tree on | at most 2 | 2.85 (tt) | 2.85 | 3.04 (ss_hot) | us | whole chain, extracted core; missed |
+| RF voltage gain to the detector gate, worst over 902 to 928 MHz, re 316 uV | at least 40 | 42.22 (ss_hot) | 45.22 | 45.95 (ss_cold) | dB | schematic, extracted core |
+| Input return loss, worst in band (stretch) | at most −10 | −12.90 (tt) | −12.90 | −10.72 (ss_cold) | dB | schematic |
+| Loop phase margin, input stage | at least 45 | 82.5 (ss_cold) | 89.1 | 94.1 (ff_hot) | deg | schematic |
+| Start-up after a full sleep, mirror tree on | at most 2 | 1.21 (tt) | 1.21 | 1.56 (ss_cold) | us | whole chain, extracted core |
 | 0,1,0 at −60 dBm decoded by the whole chain with the sequencer | 3 | 3 | 3 | 3 | bits | whole chain, extracted core |
 | Window, gate rise to a correct decision, 31.6 mV at the RF gate | at most 6 | 2.5 | 2.5 | 2.5 | us | extracted core, both configurations |
-| Offset sigma over the −60 dBm step, 40 samples at ss_hot | at most 0.1666 | | 0.133 | | | extracted core |
-| Offset sigma and mean at the detector input, same samples | | | 0.64, +0.58 | | mV | extracted core |
-| Detector step at −60 dBm, same samples | | 4.72 | | 4.93 | mV | extracted core |
-| Sleep current, reference excluded | at most 6 | 4.61 (ss_cold) | 4.80 | 5.21 (ff_hot) | uA | whole chain, extracted core |
-| Supply current in the window | | 583 (ss_cold) | 670 | 798 (ff_hot) | uA | rfgain bench's operating point |
-| Average power, 6 us window per 1 ms, 1.2 V, 27 C | at most 12 | | 10.53 | | uW | whole chain, extracted core |
-| Model against the core, detector step at −60 dBm | at most 15 | 6.18 (ss_hot) | 7.05 | 7.08 (ss_cold) | % | model and extracted core |
-| Sensitivity at a 1e-3 bit error rate, zero offset (stretch, ss_hot and ss_cold) | at most −66 | −79.8 (ss_cold) | −78.3 | −74.3 (ss_hot) | dBm | model, noise estimated from .noise |
-| Yield at −66 dBm (Monte Carlo over the offset) | | 0.83 (ss_hot) | 1.00 | 1.00 (ss_cold) | | model |
+| Offset sigma over the −60 dBm step, 40 samples at ss_hot | at most 0.1666 | | 0.156 | | | extracted core |
+| Offset sigma and mean at the detector input, same samples | | | 0.75, +0.20 | | mV | extracted core |
+| Detector step at −60 dBm, same samples | | 4.70 | | 4.98 | mV | extracted core |
+| Sleep current, reference excluded | at most 6 | 5.07 (ss_cold) | 5.27 | 5.71 (ff_hot) | uA | whole chain, extracted core |
+| Supply current in the window | | 579 (ss_cold) | 668 | 797 (ff_hot) | uA | rfgain bench's operating point |
+| Average power, 6 us window per 1 ms, 1.2 V, 27 C | at most 12 | | 10.94 | | uW | whole chain, extracted core |
+| Model against the core, detector step at −60 dBm | at most 15 | 6.22 (ss_hot) | 7.07 | 7.11 (ss_cold) | % | model and extracted core |
+| Sensitivity at a 1e-3 bit error rate, zero offset (stretch, ss_hot and ss_cold) | at most −66 | −79.4 (ss_cold) | −77.9 | −73.9 (ss_hot) | dBm | model, noise estimated from .noise |
+| Yield at −66 dBm (Monte Carlo over the offset) | | 0.81 (ss_hot) | 1.00 | 1.00 (ss_cold) | | model |
 | Sequencer bench, failed checks | 0 | | 0 | | | cocotb on Icarus |
 | Sequencer outputs unknown after reset | 0 | | 0 | | | Icarus |
 | Route violations after detailed routing | 0 | | 0 | | | OpenROAD flow |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | | 297.1 | | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | | 0.196 | | ns | OpenROAD flow |
 
-The start-up row is missed at every corner: the detector outputs reach 1 mV of their final level 2.8 to 3.0 us after the gate rise. The decisions are correct from 2.5 us at every corner in the window bench, because the replica's outputs settle with the detector's. The sensitivity row is judged at ss_hot and ss_cold only; the model prints −78.3 dBm at tt and −74.7 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3.
+The start-up row is met at every corner: the slowest gated node is within 2% after 1.21 to 1.56 us, the RF gate within 0.3 mV of VBDET and the detector outputs within 1 mV before that. The sensitivity row is judged at ss_hot and ss_cold only; the model prints −77.9 dBm at tt and −74.5 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3.
 
 ## Typical curves
 
@@ -66,27 +66,27 @@ The plots are drawn by `doc/plots.py` (`make datasheet-plots`) from the tables o
 
 ![RF gain over the band](datasheet_gain.png)
 
-RF voltage gain from the 50 ohm source to the detector's RF gate, referred to 316 uV peak, at each corner (rfgain bench, the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
+RF voltage gain from the 50 ohm source to the detector's RF gate, referred to 316 uV peak, at each corner (rfgain bench, the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
 
 ![Detector step against carrier amplitude](datasheet_step.png)
 
-Detector step at the detector input against the carrier amplitude at the RF gate, where 31.6 mV stands for −60 dBm. The points are the extracted core (`make step-levels`, trapezoidal carrier runs extrapolated to their settled value as in the offset bench), the lines the model with the slope factor that the model bench took from the core at the same corner (model bench, the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)). The model reads 6 to 13% above the core over the range, because its ideal subthreshold law leaves out the pair's approach to moderate inversion and the RF model's loss.
+Detector step at the detector input against the carrier amplitude at the RF gate, where 31.6 mV stands for −60 dBm. The points are the extracted core (`make step-levels` on commit fab7d14, trapezoidal carrier runs extrapolated to their settled value as in the offset bench), the lines the model with the slope factor that the model bench took from the core at the same corner (model bench, the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)). The model reads 6 to 13% above the core over the range, because its ideal subthreshold law leaves out the pair's approach to moderate inversion and the RF model's loss.
 
 | Amplitude at the RF gate (mV) | Level (dBm) | Core, tt (mV) | Model, tt (mV) | Core, ss_hot (mV) | Model, ss_hot (mV) |
 |---|---|---|---|---|---|
 | 10.0 | −70 | 0.563 | 0.600 | 0.497 | 0.525 |
 | 17.8 | −65 | 1.770 | 1.885 | 1.565 | 1.653 |
-| 31.6 | −60 | 5.432 | 5.805 | 4.830 | 5.118 |
-| 56.2 | −55 | 15.92 | 17.19 | 14.38 | 15.36 |
-| 100 | −50 | 41.23 | 46.54 | 38.52 | 42.68 |
+| 31.6 | −60 | 5.432 | 5.805 | 4.829 | 5.118 |
+| 56.2 | −55 | 15.93 | 17.19 | 14.38 | 15.36 |
+| 100 | −50 | 41.37 | 46.54 | 38.59 | 42.68 |
 
 ![Offset of the 40 samples](datasheet_offset.png)
 
-Offset over the −60 dBm step of the 40 fixed-seed samples at ss_hot on the extracted core (offset bench, the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
+Offset over the −60 dBm step of the 40 fixed-seed samples at ss_hot on the extracted core (offset bench, the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
 
 ![Bit error rate against input level](datasheet_ber.png)
 
-Bit error rate of the model at zero offset with the threshold at half the step, against the input level through the chain's gain at each corner. The noise is an estimate from .noise of the RF chain and of the detector and preamp, because ngspice's devices are silent in transient. The dotted line is the −66 dBm sensitivity aim, the dashed line the 1e-3 rate (model bench, the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
+Bit error rate of the model at zero offset with the threshold at half the step, against the input level through the chain's gain at each corner. The noise is an estimate from .noise of the RF chain and of the detector and preamp, because ngspice's devices are silent in transient. The dotted line is the −66 dBm sensitivity aim, the dashed line the 1e-3 rate (model bench, the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
 
 ## Turn-on
 
@@ -94,16 +94,16 @@ The mirror tree stays on through sleep, so each window starts with every bias li
 
 | Corner | Tree | Start-up criterion (us) | Correct decisions from (us) | Preamp output at 5.5 us, carrier (mV) | Preamp output at 5.5 us, no carrier (mV) | Settled, no carrier (mV) |
 |---|---|---|---|---|---|---|
-| tt | on | 2.85 | 2.5 | +373.9 | −23.6 | −22.2 |
-| tt | gated | 11.3 | never | −0.4 | −0.5 | −21.6 |
-| ss_hot | on | 3.04 | 1.5 | +305.3 | −20.2 | −19.0 |
-| ss_hot | gated | 11.5 | never | −0.3 | −0.3 | −19.0 |
-| ss_cold | on | 2.93 | 1.5 | +382.9 | −25.2 | −24.0 |
-| ss_cold | gated | 12 (end of the run) | never | −0.1 | −0.1 | −23.7 |
+| tt | on | 1.21 | 1.5 | +370.9 | −23.7 | −22.3 |
+| tt | gated | 11.3 | never | +1.8 | +1.8 | −21.7 |
+| ss_hot | on | 1.52 | 1.5 | +297.2 | −20.2 | −19.0 |
+| ss_hot | gated | 11.4 | never | +0.1 | +0.1 | −18.5 |
+| ss_cold | on | 1.56 | 1.5 | +387.7 | −25.3 | −24.0 |
+| ss_cold | gated | 11.4 | never | −0.3 | −0.3 | −23.0 |
 
-The turn-on bench runs at a relative tolerance of 3e-4. At ss_cold with the tree on, its run without carrier stopped there with 'timestep too small' just after the gate rise, so that row comes from the run of `make turnon` at 1e-3 on the same design, where the bench ran through (failure note "Turn-on bench stopped at the gate rise").
+The figures come from `signoff sim signoff/wake.toml startup turnon --corner tt,ss_hot,ss_cold --at gated=0,1 -j 8 --out build/signoff/turnon` (the runs of `make turnon`, with more jobs) on commit fab7d14. The turn-on bench runs at a relative tolerance of 3e-4; every run ran through.
 
-With the tree on, every strobe from 2.5 us at tt and from 1.5 us at the slow corners decides right, and the preamp's output without carrier is within 1.5 mV of its settled value by 5.5 us. With the tree gated, the preamp's outputs are still within 0.5 mV of each other at 5.5 us, and every strobe in both runs decides a 1, so no window decides. The gated tree needs 11 to 12 us to meet the start-up criterion. Note that the criterion is missed with the tree on as well (2.8 to 3.0 us against 2 us), because the detector outputs settle last. The decisions are right from 2.5 us all the same, because the replica's outputs settle together with the detector's.
+With the tree on, every strobe from 1.5 us decides right at all three corners, and the preamp's output without carrier is within 1.5 mV of its settled value by 5.5 us. With the tree gated, the preamp's outputs are still within 0.5 mV of each other at 5.5 us and far above their settled level, and every strobe in both runs decides a 1, so no window decides. The gated tree needs 11.3 to 11.4 us to meet the start-up criterion, against 1.2 to 1.6 us with the tree on.
 
 ![Turn-on with the tree on and gated](datasheet_turnon.png)
 
@@ -115,16 +115,16 @@ Average power with a 6 us window per 1 ms is the supply voltage times the sleep 
 
 | Block | Sleep current (uA) | Window charge (pC) |
 |---|---|---|
-| bias_tree | 4.785 | −1.3 |
-| input_stage | 0.002 | 945 |
-| gain_stage, first | 0.001 | 608 |
-| gain_stage, second | 0.001 | 610 |
-| gain_stage_out | 0.002 | 1702 |
-| core (detector, replica, preamp, latch) | 0.001 | 114 |
+| bias_tree | 5.258 | −1.4 |
+| input_stage | 0.002 | 878 |
+| gain_stage, first | 0.001 | 596 |
+| gain_stage, second | 0.001 | 597 |
+| gain_stage_out | 0.002 | 1671 |
+| core (detector, replica, preamp, latch) | 0.001 | 109 |
 | switch drivers | 0.002 | 2 |
-| total | 4.793 | 3979 |
+| total | 5.266 | 3852 |
 
-That is 5.75 uW in sleep and 4.77 uW for the windows, 10.53 uW in all at 1.2 V and 27 C. The per-block totals equal the power bench's figures. The tree's 4.8 uA excludes the 1 uA reference itself.
+That is 6.32 uW in sleep and 4.62 uW for the windows, 10.94 uW in all at 1.2 V and 27 C (`signoff sim signoff/wake.toml power_blocks power --corner tt -j 2 --out build/signoff/power_blocks`, the run of `make power-blocks`, on commit fab7d14). The per-block totals equal the power bench's figures. The tree's 5.26 uA excludes the 1 uA reference itself; 0.5 uA of it is the input stage's own header line, which keeps the header's kick at gate rise off the other copies.
 
 ## Sequencer timing
 

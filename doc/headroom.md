@@ -4,7 +4,7 @@ The headroom of every branch was checked once at ss_cold (ss, 1.08 V, 0 C) with 
 
     make headroom     (signoff sim signoff/wake.toml headroom --corner ss_cold)
 
-The margin is |Vds| less the saturation voltage that the PSP model reports (vdss). Switches are meant to sit in triode, so only their drop matters.
+The table was made before the tree's second PMOS line and the last stage's plate clamp were added, and was not run again; its "vbp leg" is the unit leg that now makes vbpc for the copies. The stacked leg that makes vbp for the input stage's header has two devices at a few UT of drain voltage by design. The margin is |Vds| less the saturation voltage that the PSP model reports (vdss). Switches are meant to sit in triode, so only their drop matters.
 
 | Branch | Device | Vds (mV) | Vdsat (mV) | Margin (mV) | Current (uA) |
 |---|---|---|---|---|---|

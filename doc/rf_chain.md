@@ -59,20 +59,20 @@ Each coupling plate must either keep its window level through sleep or come back
 
 - The input stage's output (stage 1's coupling plate) is tied in sleep to `vhold1`, a 0.56 uA line in which one 0.15 um finger runs at the input NMOS's current density. A footer switch under the input NMOS keeps the stage from drawing on the held output, and the divider's lower end opens in sleep.
 - The two `gain_stage` outputs are tied in sleep to `vhold`, vdd less 0.25 uA through 1.39 Mohm, which is the window level of the stage outputs. Each stage also opens its upper-gate divider and pulls the upper gate to vss, and a footer under R_s opens the branch, so that the upper device's leakage cannot drag the line down (at ff_hot it leaks about 50 nA).
-- `gain_stage_out` drives its output plate through 7.8 pF, and the plate rests at vss through 12.6 kohm in sleep and in the window. The detector's coupling cap therefore sees no DC step, and the stage's own settling reaches the detector only as a derivative with a 100 ns time constant. This costs 0.3 dB of gain. The stage's internal output `drain2` sits at the same window level as the `gain_stage` outputs, so it is held at `vhold` in sleep too, and a footer opens its branch in sleep as in `gain_stage`. `drain2` is the node that the start-up bench follows as rf4.
+- `gain_stage_out` drives its output plate through 7.8 pF, and the plate rests at vss through 12.6 kohm in sleep and in the window, and through a clamp for the first 0.8 to 1.5 us after gate rise (see "Start-up" below). The detector's coupling cap therefore sees no DC step, and the stage's own settling reaches the detector only as a derivative with a 100 ns time constant. This costs 0.3 dB of gain. The stage's internal output `drain2` sits at the same window level as the `gain_stage` outputs, so it is held at `vhold` in sleep too, and a footer opens its branch in sleep as in `gain_stage`. `drain2` is the node that the start-up bench follows as rf4.
 
 The mid nodes still discharge in sleep, and the upper gates recharged through 64 kohm at gate rise in the figures below (32 kohm since), which makes the output stage's current the slowest part of the chain (table below).
 
 ## Figures
 
-Gain, return loss and supply current in the window, with the extracted core, from the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) (`rfgain` and `stability` of `signoff/wake.toml`, the RF stages with the RF model):
+Gain, return loss and supply current in the window, with the extracted core, from the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) (`rfgain` and `stability` of `signoff/wake.toml`, the RF stages with the RF model):
 
 | Corner | gain_min_db | s11_max_db | pm_min_deg | Chain supply current (uA) |
 |---|---|---|---|---|
-| tt | 45.3 | -12.8 | 88.9 | 670 |
-| ss_hot | 42.3 | -11.6 | 87.8 | 600 |
-| ss_cold | 46.1 | -10.5 | 78.8 | 583 |
-| ff_hot | 43.1 | -11.0 | 97.5 | 798 |
+| tt | 45.2 | -12.9 | 89.1 | 668 |
+| ss_hot | 42.2 | -11.8 | 88.6 | 598 |
+| ss_cold | 45.9 | -10.7 | 82.5 | 579 |
+| ff_hot | 43.1 | -11.0 | 94.1 | 797 |
 
 Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB), from the stages as built (`signoff sim signoff/wake.toml rfgain stability startup --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/v_rf`):
 
@@ -85,7 +85,7 @@ Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB), from the stag
 
 The second stage's upper section loses gain at every corner, because it drives the output stage's 280-finger mirror through 4 pF.
 
-The specification's 40 dB is met at every corner and at the four crossings, but the design target of 43 dB is missed at ss_hot (42.3 dB). With the stages of the first rebuild (lower loads 2.0 and 0.74 kohm, a 40 um upper device) the extracted core gave 43.7, 41.5, 45.5 and 41.0 dB and the schematic core 45.7, 43.5, 47.6 and 42.9 dB (scratch copies of the bench in `build/gain2`): the extracted detector loads the output stage more. Only the input stage has a feedback loop, so the stability bench opens that loop alone.
+The specification's 40 dB is met at every corner and at the four crossings, but the design target of 43 dB is missed at ss_hot (42.2 dB). The input stage's header line reads about 1.5% low since the tree's second line (failure note "Chain start-up missed 2 us"), which costs about 0.05 dB. With the stages of the first rebuild (lower loads 2.0 and 0.74 kohm, a 40 um upper device) the extracted core gave 43.7, 41.5, 45.5 and 41.0 dB and the schematic core 45.7, 43.5, 47.6 and 42.9 dB (scratch copies of the bench in `build/gain2`): the extracted detector loads the output stage more. Only the input stage has a feedback loop, so the stability bench opens that loop alone.
 
 ## Mismatch
 
@@ -118,7 +118,7 @@ In the window before sleep the branch drew 260 uA with `vbgain` at 0.719 V. `vbg
 
 ## Sleep current
 
-The whole chain sleeps at 4.61 to 5.21 uA over the four corners (the CI run of commit 136fae9 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), `sleep` bench). The RF chain's share is the gain leg (1 uA), `vhold` (about 0.25 uA), `vhold1` (0.58 uA) and switch leakage. The tree's reference leg, vbpc leg, vbn leg and park leg take 1 uA each, the input stage's header line vbp 0.5 uA, and the reference's own 1 uA is IREF, which the row leaves out.
+The whole chain sleeps at 5.07 to 5.71 uA over the four corners (the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), `sleep` bench). The RF chain's share is the gain leg (1 uA), `vhold` (about 0.25 uA), `vhold1` (0.58 uA) and switch leakage. The tree's reference leg, vbpc leg, vbn leg and park leg take 1 uA each, the input stage's header line vbp 0.5 uA, and the reference's own 1 uA is IREF, which the row leaves out.
 
 ## Open points
 

@@ -75,3 +75,5 @@ What went into the design:
 - `gain_stage_out`: a 4u/0.13u clamp from the plate to vss whose gate follows DIS through 400 kohm and 3 pF, so the plate is held through the stage's turn-on ring and let go slowly between about 0.8 and 1.5 us.
 
 `signoff sim signoff/wake.toml startup sleep --corner tt,ss_hot,ss_cold,ff_hot -j 4 --out build/signoff/s5_final` on the design as committed: settle_us 1.21, 1.52, 1.56 and 1.51 (tt, ss_hot, ss_cold, ff_hot), the gated nodes last at every corner but ff_hot (the outputs there); sleep 5.27, 5.16, 5.07 and 5.71 uA. The CI figures are in the README.
+
+A fresh review of the change found that the clamp's gate charged through the same 400 kohm that releases it, so after a sleep of one cycle it sat at about half the supply at the slow corners and let go almost at once in the second and third windows of the chain's 0,1,0 sequence. A 0.5u/0.13u PMOS from vdd on EN now charges it within about 20 ns of turn-off. `make startup-gaps` (the startup bench after 1 and 2 us of sleep) gives the detector outputs within 1 mV after 0.64 to 2.14 us, where the same decks without the PMOS gave 1.93 us (tt, 1 us) and 2.03 us (ss_cold, 2 us). After such short sleeps the gain stages' outputs and VBDET still need 2.4 to 5.3 us and 2.4 to 3.1 us, because their lines still carry the last turn-off; the start-up row is defined after a full sleep, and the decode rows, whose windows follow 1 us gaps, decide every bit (design review, row 25).
