@@ -85,7 +85,7 @@ Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB), from the stag
 
 The second stage's upper section loses gain at every corner, because it drives the output stage's 280-finger mirror through 4 pF.
 
-The specification's 40 dB is met at every corner and at the four crossings, but the design target of 43 dB is missed at ss_hot (42.2 dB). The input stage's header line reads about 1.5% low since the tree's second line (failure note "Chain start-up missed 2 us"), which costs about 0.05 dB. With the stages of the first rebuild (lower loads 2.0 and 0.74 kohm, a 40 um upper device) the extracted core gave 43.7, 41.5, 45.5 and 41.0 dB and the schematic core 45.7, 43.5, 47.6 and 42.9 dB (scratch copies of the bench in `build/gain2`): the extracted detector loads the output stage more. Only the input stage has a feedback loop, so the stability bench opens that loop alone.
+The specification's 40 dB is met at every corner and at the four crossings, but the design target of 43 dB is missed at ss_hot (42.2 dB). The input stage's header line reads about 1.5% low since the tree's second line (failure note "Chain start-up missed 2 us"), which costs about 0.05 dB (scratch copies of the rfgain deck of `signoff sim signoff/wake.toml rfgain --corner tt`, not kept: 45.27 dB with the header on the unit line, 45.22 dB on its own line, both with the 4 um plate clamp). With the stages of the first rebuild (lower loads 2.0 and 0.74 kohm, a 40 um upper device) the extracted core gave 43.7, 41.5, 45.5 and 41.0 dB and the schematic core 45.7, 43.5, 47.6 and 42.9 dB (scratch copies of the bench in `build/gain2`): the extracted detector loads the output stage more. Only the input stage has a feedback loop, so the stability bench opens that loop alone.
 
 ## Mismatch
 
