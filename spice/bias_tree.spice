@@ -58,10 +58,10 @@ XCN vbn vss cap_cmim w=20u l=20u
 * stages' lower drain level, because at this length the current moves about 8% per 0.1 V.
 XMP5 vbgain vbpc vdd vdd sg13_lv_pmos w=4u l=1u
 XMN5 vbgain vbgain gleg vss sg13_lv_nmos w=10u l=1u
-XMN6 gleg vbgain sleg vss sg13_lv_nmos w=0.15u l=0.13u
+XMN6 gleg vbgain sleg vss sg13_lv_nmos w=1u l=0.13u
 * 100 kohm: 0.1 V of degeneration, which cuts the finger's 28 mV threshold sigma from
 * about 25% of current to about 10%; every stage copies it with a resistor ratioed to it
-XRS6 sleg vss vss rppd w=0.5u l=23.66u b=7
+XRS6 sleg vss vss rppd w=0.5u l=47.3u b=7
 * 3 pF: the line's own recovery is slow (about 150 kohm), so it is kept stiff
 XCG vbgain vss cap_cmim w=45u l=45u
 

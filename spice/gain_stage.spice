@@ -1,5 +1,5 @@
 * gain_stage: current-reused stage, two common-source sections on one branch current
-.subckt gain_stage vdd vss in out en enb vbgain dis vhold rf=1
+.subckt gain_stage vdd vss in out en enb vbgain dis vhold
 
 * bias filter and tee
 XRB vbgain vbf vss rppd w=0.5u l=10u b=3
@@ -12,7 +12,7 @@ XCI in gate1 cap_cmim w=37u l=37u
 
 * lower section
 * mirror device: 96 fingers of the tree leg's 0.15 um finger, 1 uA each
-XM1 drain1 gate1 source1 vss sg13_lv_nmos w=14.4u l=0.13u ng=96 rfmode={rf}
+XM1 drain1 gate1 source1 vss sg13_lv_nmos w=14u l=0.13u ng=14 rfmode=1
 * 1.0 kohm, 1/96 of the leg's: 0.1 V of degeneration cuts the mirror's mismatch by 2.5
 XRS source1 foot vss rppd w=2u l=7.6u
 XCS source1 vss cap_cmim w=80u l=80u
@@ -41,7 +41,7 @@ XMDG gate2 dis vss vss sg13_lv_nmos w=0.3u l=0.13u
 * upper section
 * 30 um: less capacitance on the lower drain and the output than 40 um, for 0.5 dB more
 * at the low-supply crossings, at the cost of about 10 mV of the lower device's margin
-XM2 out gate2 mid vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode={rf}
+XM2 out gate2 mid vss sg13_lv_nmos w=30u l=0.13u ng=6 rfmode=1
 * 3.6 kohm: 0.35 V at 100 uA, the output level that vhold copies
 XRU rail out vss rppd w=1u l=13.58u
 Cw_out out vss 5f

@@ -1,5 +1,5 @@
 * gain_stage_out: last current-reused stage, sized for the detector's gate
-.subckt gain_stage_out vdd vss in out en enb vbgain dis vhold rf=1
+.subckt gain_stage_out vdd vss in out en enb vbgain dis vhold
 
 * bias filter and tee
 XRB vbgain vbf vss rppd w=0.5u l=10u b=3
@@ -12,7 +12,7 @@ XCI in gate1 cap_cmim w=52u l=52u
 
 * lower section
 * mirror device: 280 fingers of the tree leg's 0.15 um finger, 1 uA each
-XM1 drain1 gate1 source1 vss sg13_lv_nmos w=42u l=0.13u ng=280 rfmode={rf}
+XM1 drain1 gate1 source1 vss sg13_lv_nmos w=42u l=0.13u ng=42 rfmode=1
 * 356 ohm, 1/280 of the leg's degeneration
 XRS source1 foot vss rppd w=4u l=5.22u
 XCS1 source1 vss cap_cmim w=80u l=80u
@@ -35,7 +35,7 @@ XMDG gate2 dis vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * upper section
 * 80 um: gm near 5 mS at 290 uA against the detector's gate through its coupling cap
-XM2 drain2 gate2 mid vss sg13_lv_nmos w=80u l=0.13u ng=16 rfmode={rf}
+XM2 drain2 gate2 mid vss sg13_lv_nmos w=80u l=0.13u ng=16 rfmode=1
 * 1.25 kohm: 0.36 V at 290 uA
 XRU rail drain2 vss rppd w=1u l=4.58u
 Cw_out drain2 vss 10f

@@ -1,11 +1,11 @@
 * input_stage: shunt-feedback inverter behind the RFIN DC block
-.subckt input_stage vdd vss in out en enb vbp dis vhold1 rf=1
-Xcore vdd vss in gate out en enb vbp dis vhold1 input_stage_core rf={rf}
+.subckt input_stage vdd vss in out en enb vbp dis vhold1
+Xcore vdd vss in gate out en enb vbp dis vhold1 input_stage_core
 Xfeedback out gate vss input_stage_feedback
 .ends input_stage
 
 * everything but the feedback resistor, so that the stability bench can break the loop
-.subckt input_stage_core vdd vss in gate out en enb vbp dis vhold1 rf=1
+.subckt input_stage_core vdd vss in gate out en enb vbp dis vhold1
 
 * bias filter
 * 50 kohm against the header's 9 pF gate and 0.6 pF to vdd
@@ -31,8 +31,8 @@ XCI in gate cap_cmim w=37u l=37u
 XCS in vss cap_cmim w=15u l=15u
 
 * inverter
-XMP out pgate rail rail sg13_lv_pmos w=60u l=0.13u ng=12 rfmode={rf}
-XMN out gate nsource vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode={rf}
+XMP out pgate rail rail sg13_lv_pmos w=60u l=0.13u ng=12 rfmode=1
+XMN out gate nsource vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 * footer: no current in sleep, so the held output does not feed the NMOS
 XMF nsource en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 Cw_out out vss 5f
