@@ -18,13 +18,18 @@ XCI iref vss cap_cmim w=20u l=20u
 XCD1 vbdet vss cap_cmim w=50u l=50u
 
 * pmos line for the always-on copies
-* The cascode holds the mirror's drain near the reference's level. Without it the leg ran 36% high,
-* because drain voltage and channel length both move the weak-inversion current here. Its gate
+* The copies take no current from this line, so it runs at half the unit current. The cascode
+* holds the sink's drain near the reference's level (without it the leg ran 36% high). Its gate
 * sits on the twin, below two unit diodes, so it is 8 units wide to lift the drain back up.
 XMC1 vbpc iref nleg vss sg13_lv_nmos w=32u l=2u ng=4
-XMN1 nleg nref vss vss sg13_lv_nmos w=4u l=2u
-* unit pmos for every copy and header: w=4u l=1u per 1 uA, weak inversion keeps the headers' drop near 0.1 V
-XMP1 vbpc vbpc vdd vdd sg13_lv_pmos w=4u l=1u
+* two unit nmos in series: about 0.47 uA, and they track the unit over the corners far better
+* than one 2 um device, which ran 14 to 27% under half
+XMN1 nleg nref nlegs vss sg13_lv_nmos w=4u l=2u
+XMN1S nlegs nref vss vss sg13_lv_nmos w=4u l=2u
+* unit pmos for every copy and header: w=4u l=1u per 1 uA, weak inversion keeps the headers' drop
+* near 0.1 V. The diode is 1.8 um rather than 2 um, because this PMOS carries about 5% more
+* current per um at 2 um than at 4 um, and the stack's 0.47 uA must give the copies 1 uA.
+XMP1 vbpc vbpc vdd vdd sg13_lv_pmos w=1.8u l=1u
 * 0.6 pF to vdd, so vbpc follows supply steps
 XCP vdd vbpc cap_cmim w=20u l=20u
 
@@ -45,7 +50,8 @@ XMP1C pstack vbp vdd vdd sg13_lv_pmos w=4u l=1u
 XCPC vdd vbp cap_cmim w=20u l=20u
 
 * nmos line for the gated tails
-* a unit copy of the reference, kept apart from it because the tails kick it at every gate rise
+* A unit copy of the reference, kept apart from it because the tails kick it at every gate
+* rise. It feeds the tails' mirrors, so it keeps the full 1 uA.
 XMP2 nbias vbpc vdd vdd sg13_lv_pmos w=4u l=1u
 XMN2 nbias nbias vss vss sg13_lv_nmos w=4u l=2u
 * 10 kohm and 0.6 pF
@@ -53,43 +59,83 @@ XRN nbias vbn vss rppd w=0.5u l=20u
 XCN vbn vss cap_cmim w=20u l=20u
 
 * gain stage leg
-* One unit finger of the gain stages' mirror devices (0.15 um, l=0.13u) at 1 uA. The wide
-* long device above it is a self-cascode that holds the finger's drain near 0.3 V, the
-* stages' lower drain level, because at this length the current moves about 8% per 0.1 V.
+* One finger of the gain stages' mirror devices (1 um, l=0.13u) at 1 uA. The wide long device
+* above it is a self-cascode that holds the finger about 0.23 V from drain to source, close to
+* the stages' lower devices (0.28 V at tt), because on its own the finger's current moves
+* about 20% per 0.1 V of drain voltage.
 XMP5 vbgain vbpc vdd vdd sg13_lv_pmos w=4u l=1u
 XMN5 vbgain vbgain gleg vss sg13_lv_nmos w=10u l=1u
 XMN6 gleg vbgain sleg vss sg13_lv_nmos w=1u l=0.13u
-* 100 kohm: 0.1 V of degeneration, which cuts the finger's 28 mV threshold sigma from
-* about 25% of current to about 10%; every stage copies it with a resistor ratioed to it
+* 200 kohm: 0.2 V of degeneration, so a one-sigma threshold shift of the finger (about 11 mV)
+* moves the stages' currents by about 4%; every stage copies it with a resistor ratioed to it
 XRS6 sleg vss vss rppd w=0.5u l=47.3u b=7
-* 3 pF: the line's own recovery is slow (about 150 kohm), so it is kept stiff
+* 3 pF: the line's own recovery is slow (about 250 kohm), so it is kept stiff
 XCG vbgain vss cap_cmim w=45u l=45u
 
 * gain stage output hold line
-* vdd less 0.35 V from an IREF copy through a replica resistor, the window level of the
-* gain_stage outputs; it holds them in sleep through their dis switches
-XMN8 vhold vbn vss vss sg13_lv_nmos w=1u l=2u
-XRH vdd vhold vss rppd w=0.5u l=83.6u b=31
+* vdd less 0.35 V, the window level of the gain_stage outputs, which it holds in sleep through
+* their dis switches. A 0.2 uA sink pulls it through a replica resistor, and a PMOS follower
+* drives the line. At ff_hot the sleeping stages' switches leak about 0.1 uA into vhold, which
+* lifted a resistor-fed line by 120 mV and lifts the follower by about 20 mV.
+* 1.7 Mohm: 0.35 V at 0.2 uA
+XRH vdd hreplica vss rppd w=0.5u l=104.6u b=31
+* 4 um fingers, because a single 32 um finger of this PMOS carries far less current per um
+XMPA hgate hgate hreplica vdd sg13_lv_pmos w=32u l=1u ng=8
+* Four unit widths of 3 um in series on vbn, about 0.2 uA. The stages' current falls by about
+* 5% at ss and rises by 3% at ff_hot, and of the stacks tried this one follows it best: a 1 um
+* sink was 22% low at ss_cold and 24% high at ff_hot, which held the outputs 57 mV off their
+* window level at ss_cold.
+XMN8 hgate vbn hs1 vss sg13_lv_nmos w=4u l=3u
+XMN8A hs1 vbn hs2 vss sg13_lv_nmos w=4u l=3u
+XMN8B hs2 vbn hs3 vss sg13_lv_nmos w=4u l=3u
+XMN8C hs3 vbn vss vss sg13_lv_nmos w=4u l=3u
+* follower and its 0.1 uA pull-up, at half the replica's current in half its width
+XMPB vhold vbpc vdd vdd sg13_lv_pmos w=0.35u l=1u
+XMPF vss hgate vhold vdd sg13_lv_pmos w=16u l=1u ng=4
 XCH vhold vss cap_cmim w=20u l=20u
 
 * input stage output hold line
-* A 0.15 um finger at the input NMOS's current density gives its gate level, and 62 kohm
-* adds the 35 mV that the split-gate divider puts across the feedback resistor.
-XMP9 vhold1 vbpc vdd vdd sg13_lv_pmos w=2.25u l=1u
-XRH1 vhold1 hdiode vss rppd w=0.5u l=14.45u b=7
-XMN9 hdiode hdiode vss vss sg13_lv_nmos w=0.15u l=0.13u
+* A 1 um finger at 0.2 uA, a nineteenth of the input NMOS's current density, with 0.65 Mohm
+* above it for the difference in gate voltage and the 35 mV that the split-gate divider puts
+* across the feedback resistor. The minimum finger at the input NMOS's own density needed
+* 0.56 uA and tracked the 5 um fingers badly (33 mV high at the ss corners).
+XMP9 vhold1 vbpc vdd vdd sg13_lv_pmos w=0.7u l=1u
+XRH1 vhold1 hdiode vss rppd w=0.5u l=76.5u b=15
+XMN9 hdiode hdiode vss vss sg13_lv_nmos w=1u l=0.13u
 XCH1 vhold1 vss cap_cmim w=20u l=20u
 
-* detector park and cascode leg
-* A copy of the vbdet leg's diode under 13 kohm, so vpark sits about 50 mV above the pair's
-* window source and the sleeping pair holds about its window channel charge. The leg is kept
-* apart from the vbdet leg because the outputs dump about 10 pC into vpark at every turn-off.
-XMP3 vcas vbpc vdd vdd sg13_lv_pmos w=4u l=1u
-XMK0 vcas vcas vcs vss sg13_lv_nmos w=10u l=1u
-* 95 kohm: the pair's drains 0.1 V above vpark in the window, which leaves the
-* cascodes saturated at ss_cold
-XRC1 vcs vpark vss rppd w=0.5u l=19u b=8
-XRC2 vpark vs7 vss rppd w=0.5u l=26u
-XMN7 vs7 vs7 vss vss sg13_lv_nmos w=4u l=2u
+* detector cascode line
+* vcas sits a cascode's vgs and 0.1 V above vpark, so the pair's drains stay 0.1 V above the
+* park level in the window and the cascodes stay saturated at ss_cold. It has a leg of its own
+* at 0.23 uA, apart from vpark: on one leg the leakage into vpark at ff_hot and the dis switches'
+* charge at gate rise reached vcas through 0.66 Mohm, and at ff_hot vcas then took 1.8 us to
+* come within 2%.
+XMP3 vcas vbpc vdd vdd sg13_lv_pmos w=0.8u l=1u
+* the cascodes' density (10 um at 1 uA)
+XMK0 vcas vcas vcs vss sg13_lv_nmos w=2.5u l=1u
+* 0.36 Mohm
+XRC1 vcs vs7 vss rppd w=0.5u l=41.5u b=15
+* four unit diodes in series at a quarter of the unit current stand for one unit at 1 uA
+XMN7 vs7 vs7 vs7a vss sg13_lv_nmos w=4u l=2u
+XMN7A vs7a vs7 vs7b vss sg13_lv_nmos w=4u l=2u
+XMN7B vs7b vs7 vs7c vss sg13_lv_nmos w=4u l=2u
+XMN7C vs7c vs7 vss vss sg13_lv_nmos w=4u l=2u
 XCK vcas vss cap_cmim w=50u l=50u
+
+* detector park line
+* Seven unit diodes in series at 0.15 uA stand for the vbdet leg's unit diode at 1 uA, and
+* 37 kohm adds 5 mV, so vpark sits about 50 mV above the pair's window source and the sleeping
+* pair holds about its window channel charge. The line is kept apart from the vbdet leg because
+* the outputs dump about 10 pC into vpark at every turn-off.
+XMPP vpark vbpc vdd vdd sg13_lv_pmos w=0.5u l=1u
+XRP vpark vp0 vss rppd w=0.5u l=17.5u b=3
+XMN10 vp0 vp0 vp1 vss sg13_lv_nmos w=4u l=2u
+XMN11 vp1 vp0 vp2 vss sg13_lv_nmos w=4u l=2u
+XMN12 vp2 vp0 vp3 vss sg13_lv_nmos w=4u l=2u
+XMN13 vp3 vp0 vp4 vss sg13_lv_nmos w=4u l=2u
+XMN14 vp4 vp0 vp5 vss sg13_lv_nmos w=4u l=2u
+XMN15 vp5 vp0 vp6 vss sg13_lv_nmos w=4u l=2u
+XMN16 vp6 vp0 vss vss sg13_lv_nmos w=4u l=2u
+* 2 pF takes the dis switches' charge at gate rise, which moved the line by 110 mV without it
+XCV vpark vss cap_cmim w=36u l=36u
 .ends bias_tree
