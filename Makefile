@@ -9,7 +9,7 @@ SEQ_RTL           := rtl/wake_seq.sv
 SEQ_COSIM_CHECKS  := smp_delay en_width smp_fall dis_complement bit_out
 
 .PHONY: rtl layout test-seq test-unit test signoff demo headroom offset-inuse offset-ffhot crossings
-.PHONY: xschem flow turnon startup-gaps step-levels power-blocks datasheet-plots
+.PHONY: xschem flow turnon startup-gaps step-levels power-blocks datasheet-plots prelayout
 
 rtl: $(BUILD)/wake_seq_cosim.vvp
 
@@ -77,6 +77,11 @@ offset-inuse:
 # Offset at the corner of lowest preamp gain
 offset-ffhot:
 	signoff sim signoff/wake.toml offset --corner ff_hot --samples 10 -j 4 --out build/signoff/offset_ffhot
+
+# RF gain of the pre-layout chain beside the schematic's, at the corners and the crossings
+prelayout:
+	signoff sim signoff/wake.toml rfgain --corner tt,ss_hot,ss_cold,ff_hot --at prelayout=0,1 -j 4 --out build/signoff/prelayout
+	signoff sim signoff/crossings/crossings.toml rfgain --corner $(CROSSINGS) --at prelayout=0,1 -j 4 --out build/signoff/prelayout_crossings
 
 # Sleep current and window charge of each block, beside the whole-chain power bench
 power-blocks:

@@ -22,10 +22,12 @@ Xdisinv dis en vdd 0 sg13g2_inv_1
 Vstrobe strobectl 0 pwl(0 0 {tsleep+5.5u} 0 {tsleep+5.502u} {vdd*(1-awake)})
 Xsmpbuf smp strobectl vdd 0 sg13g2_buf_1
 
-* last gain stage: 500 ohm at 0.55 V, carrier from t=0
-Vcarrier source level dc 0 ac 1 sin(0 {drive*carrier} 915meg 0 0)
-Vlevel level 0 0.55
-Rsource source rf 500
+* last gain stage as the core sees it: its 1.25 kohm load behind the 7.8 pF output coupling,
+* onto a plate that rests at vss through 12.6 kohm
+Vcarrier source 0 dc 0 ac 1 sin(0 {drive*carrier} 915meg 0 0)
+Rsource source drain 1.25k
+Ccouple drain rf 7.8p
+Rplate rf 0 12.6k
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 
@@ -57,14 +59,14 @@ ac lin 1 915meg 915meg
 let drive = 31.6m/mag(v(xcore.xdet.gate))
 set drivevalue = "$&drive"
 
-* trip point in use: bisection of the threshold between +5 and -5 mV, each try a gate
+* trip point in use: bisection of the threshold between +4 and -4 mV, each try a gate
 * rise after a full sleep with the strobe at 5.5 us; a 1 is a decision for the carrier.
 * The bounds are kept in shell variables, because each run opens a new plot.
 alterparam carrier=0
 alterparam awake=0
-set lowvalue = -5m
-set highvalue = 5m
-repeat 8
+set lowvalue = -4m
+set highvalue = 4m
+repeat 7
   let low = $lowvalue
   let high = $highvalue
   let middle = (low+high)/2
@@ -100,7 +102,7 @@ let low = $lowvalue
 let high = $highvalue
 let offsetmv = 500*(low+high)
 set offsetvalue = "$&offsetmv"
-if low > -5m & high < 5m
+if low > -4m & high < 4m
   echo "offset_mv = $&offsetmv"
 else
   echo "error: trip point at the end of the search range"
@@ -108,7 +110,7 @@ else
 end
 
 * step: the carrier's shift of the comparison over the replica gain, from one carrier run
-* started at the quiet operating point of the DC sweep's 3 mV point. The run stops at 1.5 us
+* started at the quiet operating point of the DC sweep's 3 mV point. The run stops at 1.1 us
 * and the post script extrapolates the single-pole settling from three window averages.
 * Trapezoidal integration at 12 points a period keeps the carrier's amplitude that gear
 * needs 25 points for (gear damps it by about 1%), at 40% of the CPU.
@@ -119,12 +121,12 @@ alterparam drive=$drivevalue
 reset
 option method=trap
 let tstep = 1/(12*915e6)
-tran $&tstep 1.52u 0 $&tstep
+tran $&tstep 1.12u 0 $&tstep
 let comparison = v(xcore.dp)-v(xcore.dn)-v(xcore.rp)+v(xcore.rn)
 let gatemax = 0
 let gatemin = 0
-meas tran gatemax max v(xcore.xdet.gate) from=1.4u to=1.45u
-meas tran gatemin min v(xcore.xdet.gate) from=1.4u to=1.45u
+meas tran gatemax max v(xcore.xdet.gate) from=1.0u to=1.05u
+meas tran gatemin min v(xcore.xdet.gate) from=1.0u to=1.05u
 let gatemv = 500*(gatemax-gatemin)
 let quiet = comparison*0+$quietvalue
 let replica_gain = comparison*0+$replicagainvalue

@@ -21,8 +21,8 @@ Xdisinv dis en vdd 0 sg13g2_inv_1
 Vstrobe strobectl 0 pulse(0 {vdd} 2u 2n 2n 0.2u 0.5u)
 Xsmpbuf smp strobectl vdd 0 sg13g2_buf_1
 
-* last gain stage, quiet
-Vlevel rf 0 0.55
+* last gain stage, quiet: the plate rests at vss through 12.6 kohm
+Rplate rf 0 12.6k
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 

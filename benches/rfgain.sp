@@ -27,13 +27,93 @@ Cw_rf2 rf2 0 5f
 Cw_rf3 rf3 0 5f
 Cw_rf4 rf4 0 10f
 
+* pre-layout chain (prelayout=1)
+* Every RF device of the stages gets 20% more gate capacitance, gate to source, and every
+* coupling MIM the parasitic of its bottom plate on its driving side. The values are set in
+* the control section from each device's size and each MIM's capacitance.
+.param prelayout=0
+Vprelayout prelayout 0 {prelayout}
+Cpl_in_p xin.xcore.pgate xin.xcore.rail 1e-21
+Cpl_in_n xin.gate xin.xcore.nsource 1e-21
+Cpl_g1_m1 xg1.gate1 xg1.source1 1e-21
+Cpl_g1_m2 xg1.gate2 xg1.mid 1e-21
+Cpl_g2_m1 xg2.gate1 xg2.source1 1e-21
+Cpl_g2_m2 xg2.gate2 xg2.mid 1e-21
+Cpl_g3_m1 xg3.gate1 xg3.source1 1e-21
+Cpl_g3_m2 xg3.gate2 xg3.mid 1e-21
+Cbp_in_block rfin 0 1e-21
+Cbp_in_split xin.gate 0 1e-21
+Cbp_g1_in rf1 0 1e-21
+Cbp_g1_cc xg1.drain1 0 1e-21
+Cbp_g2_in rf2 0 1e-21
+Cbp_g2_cc xg2.drain1 0 1e-21
+Cbp_g3_in rf3 0 1e-21
+Cbp_g3_cc xg3.drain1 0 1e-21
+Cbp_g3_out xg3.drain2 0 1e-21
+
 .control
 set num_threads=1
-save emf xsource.port rfin rf1 rf2 rf3 rf4 xg1.drain1 xg2.drain1 xg3.drain1 xcore.xdet.gate i(vdd)
+save prelayout emf xsource.port rfin rf1 rf2 rf3 rf4 xg1.drain1 xg2.drain1 xg3.drain1 xcore.xdet.gate i(vdd)
 
 op
 let i_supply_ua = -i(vdd)*1e6
 echo "i_supply_ua = $&i_supply_ua"
+
+* pre-layout loads
+* Gate capacitance under the RF model is about 1.05 fF per um of charge width at l=0.13u,
+* which the kit takes as the drawn width plus 0.48 um a finger. A bottom plate on Metal5
+* carries 7.14 aF/um2 and 27.5 aF/um of edge to the substrate, for a square MIM of
+* 1.5 fF/um2.
+if v(prelayout) > 0.5
+  let gate_cap = 1.05e-9
+  let extra = 0.2*gate_cap*(@n.xin.xcore.xmp.nsg13_lv_pmos[w] + 0.48e-6*@n.xin.xcore.xmp.nsg13_lv_pmos[nf])
+  alter cpl_in_p $&extra
+  let extra = 0.2*gate_cap*(@n.xin.xcore.xmn.nsg13_lv_nmos[w] + 0.48e-6*@n.xin.xcore.xmn.nsg13_lv_nmos[nf])
+  alter cpl_in_n $&extra
+  let extra = 0.2*gate_cap*(@n.xg1.xm1.nsg13_lv_nmos[w] + 0.48e-6*@n.xg1.xm1.nsg13_lv_nmos[nf])
+  alter cpl_g1_m1 $&extra
+  let extra = 0.2*gate_cap*(@n.xg1.xm2.nsg13_lv_nmos[w] + 0.48e-6*@n.xg1.xm2.nsg13_lv_nmos[nf])
+  alter cpl_g1_m2 $&extra
+  let extra = 0.2*gate_cap*(@n.xg2.xm1.nsg13_lv_nmos[w] + 0.48e-6*@n.xg2.xm1.nsg13_lv_nmos[nf])
+  alter cpl_g2_m1 $&extra
+  let extra = 0.2*gate_cap*(@n.xg2.xm2.nsg13_lv_nmos[w] + 0.48e-6*@n.xg2.xm2.nsg13_lv_nmos[nf])
+  alter cpl_g2_m2 $&extra
+  let extra = 0.2*gate_cap*(@n.xg3.xm1.nsg13_lv_nmos[w] + 0.48e-6*@n.xg3.xm1.nsg13_lv_nmos[nf])
+  alter cpl_g3_m1 $&extra
+  let extra = 0.2*gate_cap*(@n.xg3.xm2.nsg13_lv_nmos[w] + 0.48e-6*@n.xg3.xm2.nsg13_lv_nmos[nf])
+  alter cpl_g3_m2 $&extra
+  let area = @c.xin.xcore.xci.c1[capacitance]/1.5e-3
+  let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
+  alter cbp_in_block $&plate
+  let area = @c.xin.xcore.xcg.c1[capacitance]/1.5e-3
+  let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
+  alter cbp_in_split $&plate
+  let area = @c.xg1.xci.c1[capacitance]/1.5e-3
+  let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
+  alter cbp_g1_in $&plate
+  let area = @c.xg1.xcc.c1[capacitance]/1.5e-3
+  let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
+  alter cbp_g1_cc $&plate
+  let area = @c.xg2.xci.c1[capacitance]/1.5e-3
+  let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
+  alter cbp_g2_in $&plate
+  let area = @c.xg2.xcc.c1[capacitance]/1.5e-3
+  let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
+  alter cbp_g2_cc $&plate
+  let area = @c.xg3.xci.c1[capacitance]/1.5e-3
+  let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
+  alter cbp_g3_in $&plate
+  let area = @c.xg3.xcc.c1[capacitance]/1.5e-3
+  let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
+  alter cbp_g3_cc $&plate
+  let area = @c.xg3.xcx.c1[capacitance]/1.5e-3
+  let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
+  alter cbp_g3_out $&plate
+  let added_ff = 1e15*(@cpl_in_p[capacitance] + @cpl_in_n[capacitance] + @cpl_g1_m1[capacitance] + @cpl_g1_m2[capacitance] + @cpl_g2_m1[capacitance] + @cpl_g2_m2[capacitance] + @cpl_g3_m1[capacitance] + @cpl_g3_m2[capacitance])
+  echo "prelayout_gate_ff = $&added_ff"
+  let added_ff = 1e15*(@cbp_in_block[capacitance] + @cbp_in_split[capacitance] + @cbp_g1_in[capacitance] + @cbp_g1_cc[capacitance] + @cbp_g2_in[capacitance] + @cbp_g2_cc[capacitance] + @cbp_g3_in[capacitance] + @cbp_g3_cc[capacitance] + @cbp_g3_out[capacitance])
+  echo "prelayout_plate_ff = $&added_ff"
+end
 
 * band edges first and last, 1 MHz steps
 ac lin 27 902meg 928meg

@@ -19,10 +19,12 @@ Vstrobe smp 0 0
 * the chosen amplitude as a node voltage, read by the control block
 Vamplitude amplitude 0 {gate_mv*1m}
 
-* last gain stage: 500 ohm at 0.55 V
-Vcarrier source level dc 0 ac 1 sin(0 {drive*carrier} 915meg 0 0)
-Vlevel level 0 0.55
-Rsource source rf 500
+* last gain stage as the core sees it: its 1.25 kohm load behind the 7.8 pF output coupling,
+* onto a plate that rests at vss through 12.6 kohm
+Vcarrier source 0 dc 0 ac 1 sin(0 {drive*carrier} 915meg 0 0)
+Rsource source drain 1.25k
+Ccouple drain rf 7.8p
+Rplate rf 0 12.6k
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 .nodeset v(q)=0 v(qb)={vdd}

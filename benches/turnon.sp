@@ -39,7 +39,7 @@ CDOUT dout 0 5f
 
 .control
 set num_threads=1
-save v(xip.q) v(xip.qb) v(xip.xcore.ap) v(xip.xcore.an) v(vdd)
+save v(xip.q) v(xip.qb) v(xip.xcore.ap) v(xip.xcore.an) v(vdd) v(xip.xcore.xdet_gate)
 
 * run 1 with the carrier, run 2 without, which goes on to 12 us for the settled preamp level
 foreach run 1 2
@@ -76,6 +76,13 @@ foreach run 1 2
     let preamp[k] = 1e3*(apbefore-anbefore)
     let k = k+1
   end
+  if $run = 1
+    let gatemax = 0
+    let gatemin = 0
+    meas tran gatemax max v(xip.xcore.xdet_gate) from=1006.3u to=1006.35u
+    meas tran gatemin min v(xip.xcore.xdet_gate) from=1006.3u to=1006.35u
+    let gatemv = 500*(gatemax-gatemin)
+  end
   if $run = 2
     let apsettled = 0
     let ansettled = 0
@@ -104,6 +111,8 @@ end
 let carrierlast = tran1.preamp[5]
 let quietlast = tran2.preamp[5]
 let quietsettled = tran2.settled
+let gateamplitude = tran1.gatemv
+echo "gate_mv = $&gateamplitude"
 echo "preamp_carrier_5p5_mv = $&carrierlast"
 echo "preamp_quiet_5p5_mv = $&quietlast"
 echo "preamp_quiet_settled_mv = $&quietsettled"

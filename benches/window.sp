@@ -6,6 +6,9 @@ window: gate rise to a latched decision, core behind the last gain stage
 .param fullsleep=0
 .param tsleep={fullsleep ? 994u : 0.2u}
 .param carrier=1 awake=0 drive=30m multistrobe=1
+* gate_mv sets the carrier's amplitude at the RF gate (31.6 mV by default)
+.param gate_mv=31.6
+Vtarget target 0 {gate_mv*1m}
 .param period={1/915meg}
 .param tstep={carrier ? period/12 : 2n}
 .param tmax={fullsleep ? 1u : tstep}
@@ -35,11 +38,12 @@ Vstrobe strobectl 0 pwl(0 0
 + {tsleep+5.5u} 0 {tsleep+5.502u} {vdd})
 Xsmpbuf smp strobectl vdd 0 sg13g2_buf_1
 
-* last gain stage: 500 ohm at 0.55 V
-* Its output sags 0.45 V while asleep and steps back at gate rise, which kicks the RF gate.
-Vlevel level 0 pwl(0 {0.55-0.45*(1-awake)} {tsleep} {0.55-0.45*(1-awake)} {tsleep+20n} 0.55)
-Vcarrier source level dc 0 ac 1 sin(0 {drive*carrier} 915meg {tsleep} 0)
-Rsource source rf 500
+* last gain stage as the core sees it: its 1.25 kohm load behind the 7.8 pF output coupling,
+* onto a plate that rests at vss through 12.6 kohm
+Vcarrier source 0 dc 0 ac 1 sin(0 {drive*carrier} 915meg {tsleep} 0)
+Rsource source drain 1.25k
+Ccouple drain rf 7.8p
+Rplate rf 0 12.6k
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 
@@ -48,13 +52,16 @@ Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 .control
 set num_threads=1
 option noinit
-save v(q) v(qb) v(vdd) v(en) v(xcore.xdet.gate) v(xcore.ap) v(xcore.an)
+save v(q) v(qb) v(vdd) v(en) v(xcore.xdet.gate) v(xcore.ap) v(xcore.an) v(target)
 
 * drive level from the window's operating point
 alterparam awake=1
 reset
+op
+let target = v(target)
+set targetvalue = "$&target"
 ac lin 1 915meg 915meg
-let drive = 31.6m/mag(v(xcore.xdet.gate))
+let drive = $targetvalue/mag(v(xcore.xdet.gate))
 set drivevalue = "$&drive"
 alterparam awake=0
 alterparam drive=$drivevalue

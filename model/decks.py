@@ -35,11 +35,13 @@ Vdis dis 0 0
 Vsmp smp 0 0
 """
 
-# last gain stage: 500 ohm at 0.55 V
+# last gain stage as the core sees it: its 1.25 kohm load behind the 7.8 pF output coupling,
+# onto a plate that rests at vss through 12.6 kohm
 LAST_STAGE = """
-Vcarrier source level dc 0 ac 1 sin(0 {drive*carrier} 915meg 0 0)
-Vlevel level 0 0.55
-Rsource source rf 500
+Vcarrier source 0 dc 0 ac 1 sin(0 {drive*carrier} 915meg 0 0)
+Rsource source drain 1.25k
+Ccouple drain rf 7.8p
+Rplate rf 0 12.6k
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 """
 
