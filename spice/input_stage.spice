@@ -25,16 +25,20 @@ XMS rail enb head vdd sg13_lv_pmos w=60u l=0.13u ng=12
 XCR rail vss cap_cmim w=58u l=58u
 
 * dc block and matching shunt
-XCI in gate cap_cmim w=37u l=37u
-* 0.34 pF shunt: with the 52 nH series coil it forms an L match from 50 ohm
-* to the stage's 1.6 kohm input (Miller loss and feedback)
-XCS in vss cap_cmim w=15u l=15u
+* The gate node looks like 0.77 kohm (mostly Miller loss) and 0.28 pF at 915 MHz.
+* A 0.6 pF block against it taps that up to about 1.8 kohm at RFIN, near the
+* 2.3 kohm that the 52 nH coil transforms to 50 ohm. A 2 pF block left 1 kohm.
+XCI in gate cap_cmim w=20u l=20u
+* 0.35 pF centres the match on 915 MHz at tt. The MIM's 10% area corner moves the
+* resonance by about 40 MHz either way, which sets the worst return loss.
+XCS in vss cap_cmim w=15.3u l=15.3u
 
 * inverter
 XMP out pgate rail rail sg13_lv_pmos w=60u l=0.13u ng=12 rfmode=1
 XMN out gate nsource vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
-* footer: no current in sleep, so the held output does not feed the NMOS
-XMF nsource en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+* footer: no current in sleep, so the held output does not feed the NMOS.
+* It carries the NMOS's carrier current, so it takes the RF model too.
+XMF nsource en vss vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 Cw_out out vss 5f
 
 * split gate
@@ -49,6 +53,8 @@ XMPB pbottom en vss vss sg13_lv_nmos w=1u l=0.13u
 
 * sleep hold
 * The output is the first gain stage's coupling plate, held at its window level.
+* Both switches are off through the window and carry no carrier, so they keep the
+* quasi-static model and the narrowest finger.
 XMHN out dis vhold1 vss sg13_lv_nmos w=0.3u l=0.13u
 XMHP out en vhold1 vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends input_stage_core

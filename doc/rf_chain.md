@@ -22,6 +22,27 @@ The upper gate is fed from the switched rail through 32 kohm into two diode-conn
 
 The input stage's PMOS gate is split from the NMOS gate by a 3 pF MIM cap and biased at 0.6 of the NMOS gate through a 600 kohm divider. With one gate node the pair needed Vgs plus Vsg, about 1.04 V at ss_cold, and its PMOS mirror header fell into triode. Now the pair needs about 0.3 V less, and the header stays saturated.
 
+## Input match
+
+At 915 MHz the input stage's gate node looks like about 0.77 kohm in parallel with 0.28 pF at tt. Most of that loss is Miller current through the inverter's gate-drain overlap, because the output pole puts about 60 degrees of lag on the stage's gain of 5.5. The 52 nH coil with its Q of 30 matches 50 ohm to about 2.3 kohm in parallel with 0.57 pF, so the DC block doubles as a capacitive tap. Its 0.6 pF in series with the gate node raises the input to about 1.8 kohm at RFIN, and the 0.35 pF shunt MIM brings the total capacitance to resonance at 915 MHz. With the earlier 2 pF block the input read about 1 kohm, which no shunt value matches better than about -9.5 dB at 915 MHz, and the return loss was lowest at about 860 MHz at tt, so both the gain and the return loss were worst at the upper band edge.
+
+The MIM's area corner sets the worst case. About three quarters of the 0.57 pF is MIM, so the 10% area corner moves the resonance from about 878 MHz with slow passives to about 958 MHz with fast ones, while -11 dB over the whole band allows only about 7% of capacitance either way. We centred the match between slow and fast passives, with and without 20% more gate capacitance on the inverter, so the slow process with fast passives (ss_hot_bcs) and ss_cold sit near -10 dB and tt sits at -17 dB.
+
+| Corner | gain_min_db | s11_max_db | pm_min_deg |
+|---|---|---|---|
+| tt | 54.0 | -17.2 | 91.6 |
+| ss_hot | 51.3 | -12.1 | 92.0 |
+| ss_cold | 54.9 | -10.9 | 90.4 |
+| ff_hot | 49.5 | -11.1 | 92.2 |
+| ff_hot_low | 46.5 | -10.9 | 92.3 |
+| ss_hot_bcs | 48.3 | -10.2 | 91.7 |
+| ss_cold_bcs | 53.4 | -11.2 | 90.2 |
+| ff_hot_wcs | 53.4 | -11.1 | 92.1 |
+
+The locked corners come from `signoff sim signoff/wake.toml rfgain stability --corner tt,ss_hot,ss_cold,ff_hot -j 2` and the crossings from the same benches in `signoff/crossings/crossings.toml`, with the extracted core and the gain stages as they stand. Note that the match depends on the first gain stage's input, so a change to that stage moves the gate node's loss and capacitance and the two MIMs should be checked again.
+
+A drawn stage will have more gate capacitance. In a scratch copy of the rfgain deck (not kept) with capacitors of 20% of each inverter device's Cgg added from gate to source (8.8 fF on the NMOS and 13.5 fF on the PMOS), the gate node gains about 20 fF and the resonance drops by about 4 MHz. The gain is then 54.0 dB at tt and 54.8 dB at ss_cold, with return losses of -16.8 dB and -10.3 dB.
+
 ## Ports
 
 The three stage cells also take a parameter `rf`, 1 by default, which sets `rfmode` on the devices that carry the carrier. The `chain` level sets it to 0 (see "RF model stopped the chain's transients at turn-off" in doc/failures), while the AC benches build the chain from the cells and keep the RF model.
