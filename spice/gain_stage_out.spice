@@ -1,43 +1,47 @@
 * gain_stage_out: last current-reused stage, sized for the detector's gate
 .subckt gain_stage_out vdd vss in out en enb vbgain dis vhold
 
+* cap_cmim: the first terminal is the top plate, the second the Metal5 bottom plate
+
 * bias filter and tee
 XRB vbgain vbf vss rppd w=0.5u l=10u b=3
-XCB vbf vss cap_cmim w=20u l=20u
+* 5 pF, as in gain_stage: this stage's coupling cap is the largest on the line
+XCB vbf vss cap_cmim w=58u l=58u
 XRT vbf gate1 vss rppd w=0.5u l=25u b=3
 
 * coupling
-* 4 pF, about 9 times the lower gate's capacitance with the RF model
-XCI in gate1 cap_cmim w=52u l=52u
+* 1.45 pF, about 15 times the lower gate with the RF model
+XCI in gate1 cap_cmim w=31u l=31u
 
 * lower section
-* mirror device: 280 fingers of the tree leg's 0.15 um finger, 1 uA each
-XM1 drain1 gate1 source1 vss sg13_lv_nmos w=42u l=0.13u ng=42 rfmode=1
-* 356 ohm, 1/280 of the leg's degeneration
-XRS source1 foot vss rppd w=4u l=5.22u
+* mirror device: fourteen 2 um fingers, the density of gain_stage's M1
+XM1 drain1 gate1 source1 vss sg13_lv_nmos w=28u l=0.13u ng=14 rfmode=1
+* 0.28 kohm: the gain_stage resistor scaled for 300 uA at tt
+XRS source1 foot vss rppd w=4u l=4.13u
 XCS1 source1 vss cap_cmim w=80u l=80u
 XCS2 source1 vss cap_cmim w=80u l=80u
 * footer, as in gain_stage: in sleep no leakage path pulls the held output down
 XMK foot en vss vss sg13_lv_nmos w=120u l=0.13u ng=24
-* 0.86 kohm: 0.25 V at 290 uA; 1.0 kohm left the lower device in triode at ss_hot
-XRL mid drain1 vss rppd w=1u l=3.0u
+* 0.55 kohm: M1 keeps 60 mV out of triode at ss_cold
+XRL mid drain1 vss rppd w=1u l=1.87u
 XCM mid vss cap_cmim w=80u l=80u
 
 * upper gate bias
 * Diodes as in gain_stage. In sleep the divider is opened at the top and the gate is
 * pulled to vss.
-XCC drain1 gate2 cap_cmim w=45u l=45u
+XCC drain1 gate2 cap_cmim w=60u l=60u
 XMDS divtop dis rail vdd sg13_lv_pmos w=1u l=0.13u
-XRD divtop gate2 vss rppd w=0.5u l=15u b=1
+XRD divtop gate2 vss rppd w=0.5u l=30u b=1
 XMD1 gate2 gate2 diode vss sg13_lv_nmos w=0.3u l=0.13u
 XMD2 diode diode vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMDG gate2 dis vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * upper section
-* 80 um: gm near 5 mS at 290 uA against the detector's gate through its coupling cap
-XM2 drain2 gate2 mid vss sg13_lv_nmos w=80u l=0.13u ng=16 rfmode=1
-* 1.25 kohm: 0.36 V at 290 uA
-XRU rail drain2 vss rppd w=1u l=4.58u
+* 72 um in four 18 um fingers: gm against the detector's gate, and the wide
+* fingers' lower threshold keeps the mid node up as in gain_stage
+XM2 drain2 gate2 mid vss sg13_lv_nmos w=72u l=0.13u ng=4 rfmode=1
+* 1.08 kohm: 0.32 V at 300 uA, which leaves M2 about 60 mV out of triode at ss_hot
+XRU rail drain2 vss rppd w=1u l=3.93u
 Cw_out drain2 vss 10f
 
 * switch and rail
@@ -46,8 +50,8 @@ XCR1 rail vss cap_cmim w=58u l=58u
 XCR2 rail vss cap_cmim w=58u l=58u
 
 * sleep hold
-* drain2 sits at the gain stages' window level, so vhold holds it in sleep and the
-* output coupling below sees a step of a few mV at gate rise instead of about 0.4 V
+* drain2 sits near the gain stages' window level, so vhold holds it in sleep and the
+* output coupling below sees a step of a few tens of mV at gate rise instead of about 0.4 V
 XMHN drain2 dis vhold vss sg13_lv_nmos w=0.3u l=0.13u
 XMHP drain2 en vhold vdd sg13_lv_pmos w=0.3u l=0.13u
 

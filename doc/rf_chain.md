@@ -5,7 +5,7 @@ The chain between RFIN and the detector's RF gate is the input stage (a shunt-fe
 ```
 rail --R_up--+-- out                  in --C_in--+-- gate1 --R_tee-- vbf --R_f-- vbgain
              |                                   |
-           M2 (gate2) <--C_cc-- drain1         M1 (mirror, 1 uA per finger)
+           M2 (gate2) <--C_cc-- drain1         M1 (mirror, 2 um fingers)
              |                    |              |
             mid ----- R_low ------+           source1 --R_s--(footer)-- vss
             (MIM)                                |
@@ -14,11 +14,13 @@ rail --R_up--+-- out                  in --C_in--+-- gate1 --R_tee-- vbf --R_f--
 
 ## Bias
 
-M1 is itself the mirror that sets the stage current. Its gate is biased through an rppd tee from the stage's own filtered copy of `vbgain`. `vbgain` comes from an always-on leg of `bias_tree`: a 1 uA `vbpc` unit into one NMOS finger of exactly M1's finger (0.15 um by 0.13 um), with a wide long self-cascode above it that holds the finger's drain near 0.3 V. The stages set their currents by finger count, 96 fingers for `gain_stage` and 280 for `gain_stage_out`, because this kit's current per um changes strongly with finger width.
+M1 is itself the mirror that sets the stage current. Its gate is biased through an rppd tee from the stage's own filtered copy of `vbgain`. `vbgain` comes from an always-on leg of `bias_tree`: a 1 uA `vbpc` unit into one 1 um by 0.13 um NMOS finger on 195 kohm of rppd, with a wide long self-cascode above it that holds the finger's drain near 0.3 V. So `vbgain` is the finger's Vgs at 1 uA/um plus 0.2 V.
 
-A single 0.15 by 0.13 um finger has a threshold sigma of about 28 mV, which is about 25% of current at 1 uA. Every stage copies the same finger, so we degenerate it: the leg finger sits on 100 kohm (0.1 V), and each M1 sits on a resistor ratioed to it (1.0 kohm for 96 fingers, 356 ohm for 280), bypassed by 9.6 pF (19 pF in the output stage). This cuts the current sigma to about 10% and also reduces the current's dependence on drain voltage. The price is 0.1 V of headroom, taken from the lower load.
+M1 copies the leg by width rather than by current density. It is built from 2 um fingers (10 um in `gain_stage`, 28 um in `gain_stage_out`) and runs at about 10 uA/um, so its Vgs is about 0.1 V above the leg's, and its degeneration resistor drops the remaining 0.09 V (0.9 kohm at 100 uA, 0.28 kohm at 300 uA). A copy at the leg's density would need a 100 um M1, whose gate would load the previous stage about ten times as much. Over the four corners the branch currents stay within 3.5% of their typical values (table under "Figures"). The resistor is bypassed by 9.6 pF (19 pF in the output stage).
 
-The upper gate is fed from the switched rail through 32 kohm into two diode-connected 0.3 um NMOS of the upper device's length, so its bias is about two Vgs rather than a fraction of the supply. At ss_cold the diodes pull it to within 10 mV of the rail, and the mid node then sits one Vgs below.
+The headroom of the lower section is set by the upper device, not by the supply. At the slow corners the upper gate sits within 12 mV of the rail, so the mid node is one upper Vgs below the rail, and M1 needs its drain about Vdsat above its source. We therefore build M2 from wide fingers (two 13 um fingers in `gain_stage`, four 18 um fingers in `gain_stage_out`). This kit's wide fingers have a lower threshold, and going from 5 um to 13 um fingers lifted the mid node by about 20 mV, which bought a larger lower load. The lower loads (1.62 and 0.55 kohm) are the largest that leave M1 60 mV out of triode at ss_cold.
+
+The upper gate is fed from the switched rail through 39 kohm (31 kohm in the output stage) into two diode-connected 0.3 um NMOS of the upper device's length, so its bias is about two Vgs rather than a fraction of the supply. The divider's resistance appears across the lower section's load at RF, so it is kept high.
 
 The input stage's PMOS gate is split from the NMOS gate by a 3 pF MIM cap and biased at 0.6 of the NMOS gate through a 600 kohm divider. With one gate node the pair needed Vgs plus Vsg, about 1.04 V at ss_cold, and its PMOS mirror header fell into triode. Now the pair needs about 0.3 V less, and the header stays saturated.
 
@@ -45,7 +47,7 @@ A drawn stage will have more gate capacitance. In a scratch copy of the rfgain d
 
 ## Ports
 
-The three stage cells also take a parameter `rf`, 1 by default, which sets `rfmode` on the devices that carry the carrier. The `chain` level sets it to 0 (see "RF model stopped the chain's transients at turn-off" in doc/failures), while the AC benches build the chain from the cells and keep the RF model.
+Every device that carries the carrier uses the kit's RF model (`rfmode=1`), in the AC benches and in the chain-level transients alike. The sleep-hold switches, the upper-gate diodes and pull-down and the plate clamp stay on the quasi-static model. They are off or carry only bias current in the window, and the RF model on them moved the gain by less than 0.1 dB. With the RF model on these switches, the startup transient stopped with 'timestep too small' at turn-off (tt, ff_hot).
 
 | Cell | Ports |
 |---|---|
@@ -58,31 +60,35 @@ The three stage cells also take a parameter `rf`, 1 by default, which sets `rfmo
 
 | Device | gain_stage | gain_stage_out | Reason |
 |---|---|---|---|
-| M1 (lower, mirror) | 14.4/0.13 um, 96 fingers | 42/0.13 um, 280 fingers | 1 uA per tree-leg finger |
-| R_s (degeneration) | 1.0 kohm | 356 ohm | 0.1 V, ratioed to the leg's 100 kohm |
+| M1 (lower, mirror) | 10/0.13 um, 5 fingers | 28/0.13 um, 14 fingers | 2 um fingers at about 10 uA/um |
+| R_s (degeneration) | 0.90 kohm | 0.28 kohm | 100 and 300 uA at tt against the leg |
 | C_s (source bypass) | 9.6 pF | 19 pF | |
-| M2 (upper) | 30/0.13 um, 6 fingers | 80/0.13 um, 16 fingers | wider costs the lower section's load and the output's |
-| R_low | 2.5 kohm | 0.86 kohm | about 0.25 V |
-| R_up | 3.6 kohm | 1.25 kohm | about 0.35 V |
-| C_in (input coupling) | 2 pF | 4 pF | against M1's gate with the RF model |
-| C_cc (lower drain to upper gate) | 1.5 pF | 3 pF | |
+| M2 (upper) | 26/0.13 um, 2 fingers | 72/0.13 um, 4 fingers | wide fingers lift the mid node |
+| R_low | 1.62 kohm | 0.55 kohm | M1 60 mV out of triode at ss_cold |
+| R_up | 3.26 kohm | 1.08 kohm | M2 about 60 mV out of triode at ss_hot |
+| C_in (input coupling) | 0.73 pF | 1.45 pF | 15 to 20 times M1's gate with the RF model |
+| bias filter at vbf | 21.6 kohm, 5 pF | 21.6 kohm, 5 pF | holds the gate-rise charge step (see below) |
+| tee to the gate | 52 kohm | 52 kohm | |
+| C_cc (lower drain to upper gate) | 3.0 pF | 5.4 pF | |
+| upper-gate divider | 39 kohm | 31 kohm | |
 | mid bypass | 9.6 pF | 9.6 pF | 18 ohm at 915 MHz |
 | output coupling C_x, R_x | none | 7.8 pF, 12.6 kohm to vss | see below |
 | rail switch | PMOS 40 um | PMOS 120 um | about 6 mV |
 | footer under R_s | NMOS 40 um | NMOS 120 um | opens the branch in sleep |
-| sleep hold of the output | switches to `vhold` | switches to `vhold` on `drain2` | about 0.35 V below vdd, the window level of both |
+| sleep hold of the output | switches to `vhold` | switches to `vhold` on `drain2` | vhold is vdd less about 0.35 V |
 
-With `rfmode=1` the kit adds 0.48 um to every finger's width in the charge model, so M1's narrow fingers load the previous stage like a much wider device. This is why stage 2's upper section has a gain below 0 dB (see doc/failures/rf-model-finger-capacitance.md).
+The MIM caps are connected with the top plate first and the Metal5 bottom plate second, so the coupling caps have their bottom plate on the gate side.
 
 ## Sleep and gate rise
 
 Each coupling plate must either keep its window level through sleep or come back from its turn-on kick well inside the 2 us start-up budget. The gain leg with its degeneration recovers from a charge kick with a time constant of about 2 us, so the plates that feed the stages' tees are held, and the detector's plate is decoupled.
 
 - The input stage's output (stage 1's coupling plate) is tied in sleep to `vhold1`, a 0.56 uA line in which one 0.15 um finger runs at the input NMOS's current density. A footer switch under the input NMOS keeps the stage from drawing on the held output, and the divider's lower end opens in sleep.
-- The two `gain_stage` outputs are tied in sleep to `vhold`, vdd less 0.25 uA through 1.39 Mohm, which is the window level of the stage outputs. Each stage also opens its upper-gate divider and pulls the upper gate to vss, and a footer under R_s opens the branch, so that the upper device's leakage cannot drag the line down (at ff_hot it leaks about 50 nA).
+- The two `gain_stage` outputs are tied in sleep to `vhold`, vdd less 0.25 uA through 1.39 Mohm, which is close to the window level of the stage outputs. Each stage also opens its upper-gate divider and pulls the upper gate to vss, and a footer under R_s opens the branch, so that the upper device's leakage cannot drag the line down (at ff_hot it leaks about 50 nA).
+- `vhold` tracks the stage outputs only roughly. At ss_cold it sits about 50 mV above their window level, and at gate rise each coupling cap then moves C_in times that step into its stage's bias filter. The gain leg takes such a charge back with a time constant of 3 to 5 us at ss_cold (about 0.4 Mohm against about 10 pF of line), and with a 0.6 pF filter cap the charge spread over the whole line, so every stage current crept for several us. Each stage's filter now has 5 pF, which holds the charge locally and makes the remaining drift slow enough to stay inside the 2% band. Smaller coupling caps, sized for the 2 um M1 fingers, also cut the charge.
 - `gain_stage_out` drives its output plate through 7.8 pF, and the plate rests at vss through 12.6 kohm in sleep and in the window, and through a clamp for the first 0.8 to 1.5 us after gate rise (see "Start-up" below). The detector's coupling cap therefore sees no DC step, and the stage's own settling reaches the detector only as a derivative with a 100 ns time constant. This costs 0.3 dB of gain. The stage's internal output `drain2` sits at the same window level as the `gain_stage` outputs, so it is held at `vhold` in sleep too, and a footer opens its branch in sleep as in `gain_stage`. `drain2` is the node that the start-up bench follows as rf4.
 
-The mid nodes still discharge in sleep, and the upper gates recharged through 64 kohm at gate rise in the figures below (32 kohm since), which makes the output stage's current the slowest part of the chain (table below).
+The mid nodes still discharge in sleep, and the upper gates recharge through the divider at gate rise. The stage outputs reach 2% of their final values 0.2 to 0.7 us after gate rise (table under "Start-up").
 
 ## Figures
 
@@ -95,47 +101,61 @@ Gain, return loss and supply current in the window, with the extracted core, fro
 | ss_cold | 45.9 | -10.7 | 82.5 | 579 |
 | ff_hot | 43.1 | -11.0 | 94.1 | 797 |
 
-Stage and section gains at 902 MHz (dB; 928 MHz is within 0.3 dB), from the stages as built (`signoff sim signoff/wake.toml rfgain stability startup --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/v_rf`):
+The table above predates the stages' resizing for the RF model. With the stages as they are now, on the schematic core (`signoff sim signoff/wake.toml rfgain --corner tt,ss_hot,ss_cold,ff_hot -j 2 --schematic --out build/signoff/k_rf_sch`), gains at 902 MHz in dB (928 MHz is within 0.2 dB; "out" runs from rf3 to the detector's gate):
 
-| Corner | network | input | stage 1 (lower, upper) | stage 2 (lower, upper) | out (lower, upper) |
-|---|---|---|---|---|---|
-| tt | 13.6 | 10.6 | 9.3 (5.3, 4.0) | 3.8 (5.9, -2.1) | 9.0 (5.7, 3.3) |
-| ss_hot | 13.6 | 10.6 | 8.4 (4.6, 3.8) | 2.9 (5.2, -2.3) | 7.9 (4.9, 3.0) |
-| ss_cold | 13.3 | 11.2 | 9.5 (5.1, 4.4) | 3.9 (5.7, -1.8) | 9.3 (5.3, 4.0) |
-| ff_hot | 13.7 | 9.9 | 8.8 (5.0, 3.8) | 3.4 (5.5, -2.1) | 8.1 (5.5, 2.6) |
+| Corner | gain_min_db | network | input | stage 1 (lower, upper) | stage 2 (lower, upper) | out (lower, upper) |
+|---|---|---|---|---|---|---|
+| tt | 54.2 | 11.6 | 14.6 | 11.2 (2.3, 9.0) | 9.5 (2.4, 7.1) | 8.2 (3.0, 5.2) |
+| ss_hot | 53.9 | 11.5 | 14.5 | 11.3 (2.3, 9.0) | 9.5 (2.5, 7.0) | 8.2 (3.0, 5.2) |
+| ss_cold | 59.2 | 11.0 | 15.2 | 13.0 (2.8, 10.1) | 11.1 (3.1, 8.0) | 10.0 (3.6, 6.4) |
+| ff_hot | 48.3 | 12.2 | 13.7 | 9.4 (1.3, 8.1) | 7.8 (1.4, 6.4) | 6.0 (2.0, 4.0) |
 
-The second stage's upper section loses gain at every corner, because it drives the output stage's 280-finger mirror through 4 pF.
+The same bench with the extracted core (`--out build/signoff/k2_rf`, without `--schematic`) gives 52.9, 52.6, 57.9 and 47.0 dB, and the four crossings (`signoff sim signoff/crossings/crossings.toml rfgain stability --corner ff_hot_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs -j 2 --out build/signoff/k_cross`) give 44.3, 46.4, 52.0 and 53.1 dB, with a phase margin of at least 89.5 deg. The lower sections are weak at ff_hot, where the fast passives shrink their loads. Their loads are fixed by M1's headroom at the slow corners, so ff_hot is the corner with the least gain. The return loss (a stretch row) moved from -7.1 to -6.3 dB at ss_cold, because the first stage's smaller gate raises the input stage's gain.
 
-The specification's 40 dB is met at every corner and at the four crossings, but the design target of 43 dB is missed at ss_hot (42.2 dB). The input stage's header line reads about 1.5% low since the tree's second line (failure note "Chain start-up missed 2 us"), which costs about 0.05 dB (scratch copies of the rfgain deck of `signoff sim signoff/wake.toml rfgain --corner tt`, not kept: 45.27 dB with the header on the unit line, 45.22 dB on its own line, both with the 4 um plate clamp). With the stages of the first rebuild (lower loads 2.0 and 0.74 kohm, a 40 um upper device) the extracted core gave 43.7, 41.5, 45.5 and 41.0 dB and the schematic core 45.7, 43.5, 47.6 and 42.9 dB (scratch copies of the bench in `build/gain2`): the extracted detector loads the output stage more. Only the input stage has a feedback loop, so the stability bench opens that loop alone.
+Window currents of the stages (`op` of the same decks; the footer and rail switch carry the same current):
+
+| Corner | gain_stage (uA) | gain_stage_out (uA) | chain supply (uA) |
+|---|---|---|---|
+| tt | 100.2 | 301.3 | 704 |
+| ss_hot | 96.7 | 291.5 | 656 |
+| ss_cold | 99.3 | 299.4 | 657 |
+| ff_hot | 98.7 | 296.4 | 781 |
+
+At the crossings the resistor corner moves the copy more: 88 uA at ss_hot_bcs and 107 uA at ff_hot_wcs.
+
+Before the resizing, the specification's 40 dB was met at every corner and at the four crossings, but the design target of 43 dB was missed at ss_hot (42.2 dB). The input stage's header line reads about 1.5% low since the tree's second line (failure note "Chain start-up missed 2 us"), which costs about 0.05 dB (scratch copies of the rfgain deck of `signoff sim signoff/wake.toml rfgain --corner tt`, not kept: 45.27 dB with the header on the unit line, 45.22 dB on its own line, both with the 4 um plate clamp). With the stages of the first rebuild (lower loads 2.0 and 0.74 kohm, a 40 um upper device) the extracted core gave 43.7, 41.5, 45.5 and 41.0 dB and the schematic core 45.7, 43.5, 47.6 and 42.9 dB (scratch copies of the bench in `build/gain2`): the extracted detector loads the output stage more. Only the input stage has a feedback loop, so the stability bench opens that loop alone.
 
 ## Mismatch
 
-`gain_stage` alone at ss_cold, driven through 300 ohm and loaded by a second stage, with `mos_ss_mismatch` and seeds 1 to 5 (`build/gain2/mc/run.sh final`, decks in `build/gain2/mc/final_s*`; seed 0 is the nominal `mos_ss`):
+The whole chain at ss_hot and ss_cold with the kit's mismatch libraries, seeds 1 to 5 (`signoff sim signoff/wake.toml rfgain --corner ss_hot --schematic --samples 5 -j 2 --out build/signoff/k_mc_ss_hot`, and the same at ss_cold into `k_mc_ss_cold`; currents and margins from an `op` of each deck). Margins are Vds - Vdsat, the lowest of the three stages:
 
-| Seed | Branch current (uA) | M1 Vds - Vdsat (mV) | M2 Vds - Vdsat (mV) | mid (V) | lower, upper, stage gain (dB) |
+| Seed | ss_hot currents (uA) | ss_hot M1, M2 margin (mV) | ss_cold currents (uA) | ss_cold M1, M2 margin (mV) | gain ss_hot, ss_cold (dB) |
 |---|---|---|---|---|---|
-| nominal | 90.6 | 66 | 110 | 0.49 | 4.4, 5.8, 9.8 |
-| 1 | 95.7 | 42 | 95 | 0.49 | 4.5, 6.0, 10.1 |
-| 2 | 85.7 | 81 | 135 | 0.49 | 4.3, 5.5, 9.4 |
-| 3 | 94.8 | 51 | 91 | 0.49 | 4.5, 6.0, 10.1 |
-| 4 | 73.9 | 136 | 172 | 0.50 | 3.9, 4.8, 8.4 |
-| 5 | 100.5 | 25 | 73 | 0.49 | 4.5, 6.3, 10.4 |
+| nominal | 96.7, 96.7, 291.5 | 73, 59 | 99.3, 99.3, 299.4 | 62, 96 | 53.9, 59.2 |
+| 1 | 88.9, 89.2, 267.5 | 103, 79 | 89.7, 90.3, 270.6 | 99, 122 | 52.1, 57.2 |
+| 2 | 102.1, 100.2, 306.3 | 50, 42 | 105.7, 103.7, 317.5 | 37, 74 | 54.9, 60.2 |
+| 3 | 103.8, 105.0, 318.2 | 39, 27 | 108.8, 109.9, 333.3 | 18, 58 | 55.2, 60.4 |
+| 4 | 98.2, 99.8, 299.3 | 52, 49 | 100.5, 102.4, 306.6 | 44, 88 | 54.5, 59.6 |
+| 5 | 93.1, 94.9, 274.4 | 77, 70 | 95.3, 97.2, 281.2 | 68, 107 | 53.2, 58.4 |
 
-The spread is about 10% sigma (the same seeds gave 100, 75, 102, 48 and 109 uA before the degeneration). Every device stays saturated. Resistor mismatch was not included, because the stock corner libraries carry none.
+The three stages move together, because most of the spread comes from the shared gain leg (its finger and its PMOS unit), and the current sigma is about 6%. Seed 3 draws 10% more current than nominal, and at ss_cold it leaves M1 only 18 to 28 mV out of triode. Every device is saturated in every seed.
 
 ## Start-up
 
-The start-up row was missed at 2.8 to 3.0 us against 2 us. The stages used to ring at gate rise with a period of about 0.25 us, until the upper gate's bias impedance was halved. The remaining ring of the stages' turn-on (drain2 moving by 0.1 to 0.3 V for about 0.7 us) reached the detector's RF gate through the plate. `gain_stage_out` now clamps the plate to vss through that time with a 4u/0.13u NMOS whose gate follows DIS through 400 kohm and 3 pF, so it lets go slowly between about 0.8 and 1.5 us after gate rise and is off in the window. Together with the tree's separate line for the input stage's header and the halved detector low-pass, the row is met ("Chain start-up missed 2 us" in doc/failures has the attempts and their figures).
+The start-up bench after a full sleep (`signoff sim signoff/wake.toml startup --corner tt,ss_cold -j 2 --out build/signoff/k2_su`, and ss_hot, ff_hot into `k2_su2`):
 
-`gain_stage_out` at ss_cold through a gate rise after 100 us of sleep (`build/gain2/run.sh gr.sp ss_cold`, schematic core, before its output was held in sleep; the branch current is the stage's supply current):
+| Corner | settle_us | gated_us | gate_us | output_us | slowest stage output (us) |
+|---|---|---|---|---|---|
+| tt | 1.22 | 1.20 | 1.22 | 0.58 | 0.40 |
+| ss_hot | 1.84 | 1.34 | 1.84 | 1.22 | |
+| ss_cold | 1.32 | 1.30 | 1.32 | 1.12 | 0.68 |
+| ff_hot | 1.51 | 1.23 | 0.89 | 1.51 | |
 
-| Time after gate rise (us) | 0.1 | 0.2 | 0.5 | 1 | 2 | 3 | 5.9 |
-|---|---|---|---|---|---|---|---|
-| branch current (uA) | 20 | 121 | 160 | 232 | 250 | 252 | 256 |
-| vbgain (V) | 0.787 | 0.726 | 0.709 | 0.709 | 0.713 | 0.714 | 0.716 |
-| upper gate (V) | 0.37 | 0.63 | 0.90 | 1.02 | 1.07 | 1.07 | 1.07 |
+The gated group's slowest node is now the input stage's rail, and the stage outputs settle within 0.7 us. At ss_hot the figure is VBDET's own return to 0.3 mV of its final value after the detector pair's turn-on. It did not move when `vbgain` was made ideal or the plate clamp was doubled in scratch runs. Before the stages' filters were enlarged, the gated group took 3.47 us at ss_cold (see "Sleep and gate rise").
 
-In the window before sleep the branch drew 260 uA with `vbgain` at 0.719 V. `vbgain` peaks 71 mV high at 0.1 us, is within 10 mV from 0.2 us, and is still 3 mV low at 3 us. The current reaches 2% of its 5.9 us value after 2.3 us, because the upper gate recharged through 64 kohm and 3 pF (32 kohm since).
+A sleep of one cycle (`--at sleep_us=1`) gives 1.36 us at ss_cold and 2.51 us at ff_hot, against 2.61 us for the stages before the resizing at ff_hot. The row is judged after a full sleep.
+
+The plate clamp of `gain_stage_out` holds the plate to vss through the stages' turn-on with a 4u/0.13u NMOS whose gate follows DIS through 400 kohm and 3 pF, so it lets go slowly between about 0.8 and 1.5 us after gate rise and is off in the window.
 
 ## Sleep current
 
@@ -143,4 +163,6 @@ The whole chain sleeps at 5.07 to 5.71 uA over the four corners (the CI run of c
 
 ## Open points
 
-- The gain is below the 43 dB design target at ss_hot (the row's 40 dB is met).
+- At ff_hot the schematic gain is 48.3 dB and the extracted core gives 47.0 dB, with little left for drawing the stages.
+- The worst mismatch seed leaves M1 about 20 mV out of triode at ss_cold.
+- `vhold` is about 50 mV above the stage outputs' window level at ss_cold and 25 mV below at tt. A hold line that follows the gain leg would remove most of the gate-rise charge step.
