@@ -9,7 +9,7 @@ SEQ_RTL           := rtl/wake_seq.sv
 SEQ_COSIM_CHECKS  := smp_delay en_width smp_fall dis_complement bit_out
 
 .PHONY: rtl layout test-seq test-unit test signoff demo headroom offset-inuse offset-ffhot crossings
-.PHONY: xschem flow turnon startup-gaps step-levels power-blocks datasheet-plots prelayout
+.PHONY: xschem flow turnon startup-gaps step-levels power-blocks datasheet-plots prelayout gain-models
 
 rtl: $(BUILD)/wake_seq_cosim.vvp
 
@@ -78,6 +78,10 @@ offset-inuse:
 offset-ffhot:
 	signoff sim signoff/wake.toml offset --corner ff_hot --samples 10 -j 4 --out build/signoff/offset_ffhot
 
+# RF gain with the kit's RF model and with the quasi-static model of the chain-level transients
+gain-models:
+	signoff sim signoff/wake.toml rfgain --corner tt,ss_hot,ss_cold,ff_hot --at rf=0,1 -j 4 --out build/signoff/gain_models
+
 # RF gain of the pre-layout chain beside the schematic's, at the corners and the crossings
 prelayout:
 	signoff sim signoff/wake.toml rfgain --corner tt,ss_hot,ss_cold,ff_hot --at prelayout=0,1 -j 4 --out build/signoff/prelayout
@@ -120,9 +124,10 @@ flow:
 turnon:
 	signoff sim signoff/wake.toml startup turnon --corner tt,ss_hot,ss_cold --at gated=0,1 -j 4 --out build/signoff/turnon
 
-# Start-up after a sleep of one and two cycles instead of a full one, at every corner
+# Start-up after shorter sleeps than a full one, at every corner, for the shortest SLEEP_LEN
+# after which the start-up figure holds
 startup-gaps:
-	signoff sim signoff/wake.toml startup --corner tt,ss_hot,ss_cold,ff_hot --at sleep_us=1,2 -j 4 --out build/signoff/startup_gaps
+	signoff sim signoff/wake.toml startup --corner tt,ss_hot,ss_cold,ff_hot --at sleep_us=1,2,3,5,10,20 -j 6 --out build/signoff/startup_gaps
 
 # Detector step against the carrier amplitude at the RF gate (-70 to -50 dBm), for the datasheet
 step-levels:

@@ -16,11 +16,13 @@ Vemf emf 0 dc 0 ac 632.5u
 Xsource emf rfin rf_source
 
 * chain as the IP wires it
+* rf=0 puts the stages on the quasi-static model of the chain-level transients
+.param rf=1
 Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
-Xin vdd 0 rfin rf1 en enb vbp dis vhold1 input_stage
-Xg1 vdd 0 rf1 rf2 en enb vbgain dis vhold gain_stage
-Xg2 vdd 0 rf2 rf3 en enb vbgain dis vhold gain_stage
-Xg3 vdd 0 rf3 rf4 en enb vbgain dis vhold gain_stage_out
+Xin vdd 0 rfin rf1 en enb vbp dis vhold1 input_stage rf={rf}
+Xg1 vdd 0 rf1 rf2 en enb vbgain dis vhold gain_stage rf={rf}
+Xg2 vdd 0 rf2 rf3 en enb vbgain dis vhold gain_stage rf={rf}
+Xg3 vdd 0 rf3 rf4 en enb vbgain dis vhold gain_stage_out rf={rf}
 Xcore vdd 0 rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core
 Cw_rf1 rf1 0 5f
 Cw_rf2 rf2 0 5f

@@ -1,11 +1,11 @@
 * input_stage: shunt-feedback inverter behind the RFIN DC block
-.subckt input_stage vdd vss in out en enb vbp dis vhold1
-Xcore vdd vss in gate out en enb vbp dis vhold1 input_stage_core
+.subckt input_stage vdd vss in out en enb vbp dis vhold1 rf=1
+Xcore vdd vss in gate out en enb vbp dis vhold1 input_stage_core rf={rf}
 Xfeedback out gate vss input_stage_feedback
 .ends input_stage
 
 * everything but the feedback resistor, so that the stability bench can break the loop
-.subckt input_stage_core vdd vss in gate out en enb vbp dis vhold1
+.subckt input_stage_core vdd vss in gate out en enb vbp dis vhold1 rf=1
 
 * bias filter
 * 50 kohm against the header's 9 pF gate and 0.6 pF to vdd
@@ -34,11 +34,11 @@ XCI in gate cap_cmim w=20u l=20u
 XCS in vss cap_cmim w=15.3u l=15.3u
 
 * inverter
-XMP out pgate rail rail sg13_lv_pmos w=60u l=0.13u ng=12 rfmode=1
-XMN out gate nsource vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
+XMP out pgate rail rail sg13_lv_pmos w=60u l=0.13u ng=12 rfmode={rf}
+XMN out gate nsource vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode={rf}
 * footer: no current in sleep, so the held output does not feed the NMOS.
 * It carries the NMOS's carrier current, so it takes the RF model too.
-XMF nsource en vss vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
+XMF nsource en vss vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode={rf}
 Cw_out out vss 5f
 
 * split gate
