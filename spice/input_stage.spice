@@ -25,13 +25,16 @@ XMS rail enb head vdd sg13_lv_pmos w=60u l=0.13u ng=12
 XCR rail vss cap_cmim w=58u l=58u
 
 * dc block and matching shunt
-* The gate node looks like 0.77 kohm (mostly Miller loss) and 0.28 pF at 915 MHz.
-* A 0.6 pF block against it taps that up to about 1.8 kohm at RFIN, near the
-* 2.3 kohm that the 52 nH coil transforms to 50 ohm. A 2 pF block left 1 kohm.
-XCI in gate cap_cmim w=20u l=20u
-* 0.35 pF centres the match on 915 MHz at tt. The MIM's 10% area corner moves the
-* resonance by about 40 MHz either way, which sets the worst return loss.
-XCS in vss cap_cmim w=15.3u l=15.3u
+* The gate node looks like 0.7 kohm (mostly Miller loss) and 0.3 pF at 915 MHz.
+* A 0.57 pF block against it taps that up to about 1.7 kohm at RFIN, near the
+* 2.3 kohm that the 52 nH coil transforms to 50 ohm.
+XCI in gate cap_cmim w=19.5u l=19.5u
+* The shunt is a PMOS inversion cap to vdd rather than a MIM. Its 4% oxide corner
+* moves the resonance far less than the MIM's 10% area corner, which no shunt
+* value could centre (-10.3 dB at best). RFIN sits at 0 V, so the channel is held
+* inverted by the whole supply. Nine devices of ten 2 um fingers keep the kit's
+* fixed gate resistance per device off the Q (23 with one 90-finger device, 170 now).
+XCS vdd in vdd vdd sg13_lv_pmos w=20u l=0.15u ng=10 m=9 rfmode=1
 
 * inverter
 XMP out pgate rail rail sg13_lv_pmos w=60u l=0.13u ng=12 rfmode={rf}
