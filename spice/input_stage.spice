@@ -34,7 +34,7 @@ XCI in gate cap_cmim w=19.5u l=19.5u
 * value could centre (-10.3 dB at best). RFIN sits at 0 V, so the channel is held
 * inverted by the whole supply. Nine devices of ten 2 um fingers keep the kit's
 * fixed gate resistance per device off the Q (23 with one 90-finger device, 170 now).
-XCS vdd in vdd vdd sg13_lv_pmos w=20u l=0.15u ng=10 m=9 rfmode=1
+XCS vdd in vdd vdd sg13_lv_pmos w=20u l=0.15u ng=10 m=9 rfmode={rf}
 
 * inverter
 XMP out pgate rail rail sg13_lv_pmos w=60u l=0.13u ng=12 rfmode={rf}

@@ -1,7 +1,15 @@
 # RF model stopped the chain's transients at turn-off
 
-The first CI run with the RF model (`rfmode=1`) on every device that carries the carrier stopped three of its thirteen chain-level runs with 'timestep too small': the chain bench at tt and ss_cold (8.5 us, the first window's turn-off, at the output stage's and the first stage's lower gates) and the sleep bench at ff_hot (7.0 us, its window's turn-off). Copies of the failing decks, run on their own, failed the same way with more Newton iterations (`itl4=100`), a node shunt (`rshunt`), larger gmin, abstol, chgtol or vntol, 10 ns bridge edges, a weaker pull-down of the upper gates, and without the output stage's sleep hold; trapezoidal integration passed the sleep case but stopped the chain bench at 2.5 us in the source's coil. With `rfmode=1` taken off the RF stages' devices alone, the sleep case at ff_hot ran through (5.21 uA).
+The chain-level transients (chain, startup, sleep, power, turnon, power_blocks) were to run the RF stages on the kit's RF model (`rfmode=1`), the model of the gain row, so that the decode rows see the gain that the gain row measures. The first build could not, because three of thirteen chain-level runs of one CI run stopped with 'timestep too small' at a turn-off, and the chain level took the stages quasi-static (`rf=0`). Those stages had fingers of 0.15 um, and the quasi-static stages gave 16 dB more gain than the RF model. The re-sized stages (2 um mirror fingers, wide upper fingers) give only about 1 dB more, so the question was tried again on them, in three recorded attempts. The runs below are scratch copies of the bench decks with the integration edited, not kept. "Perturbed runs" are one deck run with the window start (sleep bench) or the clock's phase (chain bench) moved in five steps at each of the four corners, which moves the time points without changing the circuit.
 
-Fix: the stage cells take a parameter `rf` (default 1, the RF model), and `chain` instantiates them with `rf=0`. The AC benches (rfgain, stability) build the chain from the cells themselves and keep the RF model, so the gain row is judged with it. The transient benches through `chain` (chain, startup, sleep, power) see quasi-static RF stages, which give more gain at 915 MHz than the RF model, because the model's extra capacitance per finger is left out. The decode rows are therefore judged with more gain ahead of the detector than the AC figure says. The detector's RF transistor keeps the RF model everywhere.
+| Attempt | Integration | Result |
+|---|---|---|
+| 1 | the configuration's gear, reltol 1e-4 (5e-4 in the chain bench) | sleep at ff_hot stopped at its window's turn-off (7.0013 us, node xip.vhold) on the first cut of the stages; 4 of 20 perturbed sleep runs stopped, all at ff_hot. The chain at ss_cold did not finish in signoff's 30 minutes: one copy of the deck advanced 0.12 us in 11 minutes, and 5 of 5 perturbed runs of the deck's first 9.25 us were still running after 15 minutes. On the final stages sleep, startup and the chain ran through at tt, ss_hot and ff_hot, the chain at ss_cold again did not finish in 30 minutes, and power at ff_hot stopped at its turn-off (11.0 us, xsrc.coil). |
+| 2 | trapezoidal, reltol 1e-4 and 5e-4 | no perturbed sleep run stopped (0 of 20). The chain stopped at tt (9.50 us, the second gate rise, xip.xg3.gate1), at ss_cold (9.00 us, xip.vhold) and at ff_hot (2.55 us, the first gate rise, in the source's coil), and decoded 0, 1, 0 at ss_hot. With xmu=0.45 the chain stopped at tt at 8.50 us; with gear of first order (maxord=1) it stopped at 0.1 ns. |
+| 3 | a larger charge tolerance (chgtol 5e-14 and 1e-13 instead of 1e-14), with gear and with the trapezoidal rule | the crawl went away: the first 9.25 us of the chain deck at ss_cold took 8 to 13 s. With gear the whole chain ran through and decoded 0, 1, 0 at tt and ss_cold on the first cut (14 and 16 CPU minutes), but the deck's first 9.25 us stopped at the first turn-off in 5 of 5 perturbed runs at ss_hot, on the final stages the chain stopped at tt at the first turn-off (8.50 us, xip.xg3.gate1), and 4 of 20 perturbed sleep runs still stopped at ff_hot. With the trapezoidal rule every one of 20 perturbed chain runs stopped before 9.25 us. |
 
-One offset sample (seed 11) stopped the same way at 6 ns of a bisection try, started from the latch's metastable operating point. A nodeset that starts the set-reset latch decided let the same sample run through (offset_per_step 0.166, copy of the CI run's deck).
+A reltol of 1e-5 with gear let every perturbed sleep run through, but it would take the chain bench several times over the CI budget. A node shunt (`rshunt` 1e9 and 1e12) and a larger gmin (1e-10) left 4 or 5 of 20 perturbed sleep runs stopping.
+
+Cause: the RF card's compiled model, in this ngspice. In the stops the internal states of the non-quasi-static model (the spline and implicit-equation nodes that ngspice saves with the device) of the output stage's lower device and the second stage's upper device swing first, within a few picoseconds of the step falling at a turn-off or gate-rise edge. A copy of the model files with the RF card's non-quasi-static switch, gate, bulk and junction resistances and its extra charge width set to the quasi-static card's values still stopped 4 of 20 perturbed sleep runs, while the quasi-static card stopped none. With only the upper devices quasi-static no perturbed sleep run stopped, and with only the lower devices quasi-static 4 of 20 did. The charge tolerance points at the same states: under the default 1e-14 C their truncation error holds the step far below the circuit's own time constants at ss_cold, and 5e-14 C lifts it.
+
+Fix: the chain level instantiates the RF stages with `rf=0` again, so every chain-level transient runs them quasi-static, and the AC benches keep the RF model. The stages take `rf` as a parameter, `rfgain` passes its own `rf` to them, and `make gain-models` prints the gain with both models. The quasi-static stages give 1.08, 0.99, 1.02 and 1.08 dB more gain than the RF model at tt, ss_hot, ss_cold and ff_hot (54.62 against 53.54, 54.50 against 53.51, 59.22 against 58.20 and 48.71 against 47.63 dB, `make gain-models`, `build/signoff/gain_models`), and the README and the datasheet print that difference beside every decode figure. The detector's RF transistor, inside the drawn core, keeps the RF model everywhere.
