@@ -26,24 +26,43 @@ The input stage's PMOS gate is split from the NMOS gate by a 3 pF MIM cap and bi
 
 ## Input match
 
-At 915 MHz the input stage's gate node looks like about 0.77 kohm in parallel with 0.28 pF at tt. Most of that loss is Miller current through the inverter's gate-drain overlap, because the output pole puts about 60 degrees of lag on the stage's gain of 5.5. The 52 nH coil with its Q of 30 matches 50 ohm to about 2.3 kohm in parallel with 0.57 pF, so the DC block doubles as a capacitive tap. Its 0.6 pF in series with the gate node raises the input to about 1.8 kohm at RFIN, and the 0.35 pF shunt MIM brings the total capacitance to resonance at 915 MHz. With the earlier 2 pF block the input read about 1 kohm, which no shunt value matches better than about -9.5 dB at 915 MHz, and the return loss was lowest at about 860 MHz at tt, so both the gain and the return loss were worst at the upper band edge.
+At 915 MHz the input stage's gate node looks like about 0.7 kohm in parallel with 0.3 pF at tt. Most of that loss is Miller current through the inverter's gate-drain overlap. The 52 nH coil with its Q of 30 matches 50 ohm to about 2.3 kohm in parallel with 0.57 pF, so the DC block doubles as a capacitive tap. Its 0.57 pF in series with the gate node raises the input to about 1.7 kohm in parallel with 0.23 pF, and a 0.35 pF shunt at RFIN brings the total to resonance.
 
-The MIM's area corner sets the worst case. About three quarters of the 0.57 pF is MIM, so the 10% area corner moves the resonance from about 878 MHz with slow passives to about 958 MHz with fast ones, while -11 dB over the whole band allows only about 7% of capacitance either way. We centred the match between slow and fast passives, with and without 20% more gate capacitance on the inverter, so the slow process with fast passives (ss_hot_bcs) and ss_cold sit near -10 dB and tt sits at -17 dB.
+The shunt is a PMOS inversion capacitor rather than a MIM. Its gate is RFIN, and its source, drain and well are tied to vdd. RFIN sits at 0 V through the coil, so the channel is held in strong inversion by the whole supply, and the capacitance moves by less than 0.1% between 1.08 and 1.32 V. The kit's RF model gives every PMOS instance a fixed gate resistance of 22 ohm, so one 90-finger device has a Q of only 23. We therefore use nine devices of ten 2 um fingers, with a Q of about 170. The gate leakage is about 3 nA at tt and 18 nA at ff_hot.
 
-| Corner | gain_min_db | s11_max_db | pm_min_deg |
-|---|---|---|---|
-| tt | 54.0 | -17.2 | 91.6 |
-| ss_hot | 51.3 | -12.1 | 92.0 |
-| ss_cold | 54.9 | -10.9 | 90.4 |
-| ff_hot | 49.5 | -11.1 | 92.2 |
-| ff_hot_low | 46.5 | -10.9 | 92.3 |
-| ss_hot_bcs | 48.3 | -10.2 | 91.7 |
-| ss_cold_bcs | 53.4 | -11.2 | 90.2 |
-| ff_hot_wcs | 53.4 | -11.1 | 92.1 |
+A MIM shunt cannot be centred well enough. The -10 dB circle leaves the loop reactance about ±35 ohm around resonance, and the band itself takes about ±8 ohm of that. With a MIM shunt about three quarters of the input capacitance was MIM, and the 10% area corner moved the chip's reactance from -269 ohm (wcs) to -318 ohm (bcs) against the coil's 299 ohm. No pair of MIM values did better than -10.3 dB over the four corners and four crossings. The oxide corner moves the PMOS by -3 to -4% at ss and +2.5% at ff. At the locked corners it partly cancels the MIM's (slow transistors come with wcs passives), and at the crossings it adds to the block's share only. The chip's reactance now stays between -288 and -313 ohm.
 
-The locked corners come from `signoff sim signoff/wake.toml rfgain stability --corner tt,ss_hot,ss_cold,ff_hot -j 2` and the crossings from the same benches in `signoff/crossings/crossings.toml`, with the extracted core and the gain stages as they stand. Note that the match depends on the first gain stage's input, so a change to that stage moves the gate node's loss and capacitance and the two MIMs should be checked again.
+Lowering the match's Q does not widen it. Each of these, with the best MIM pair for it, left the worst return loss between -8.6 and -10.3 dB: a resistor from the gate to ground (0.5 to 3 kohm) or at RFIN (2 to 5 kohm), which cost 0.8 to 4.2 dB of gain at ff_hot, and a feedback resistor of 26, 11 or 3 kohm instead of 47 kohm, which cost 0.1, 0.8 and 4.8 dB. The bandwidth is set by the coil's 299 ohm against the 100 ohm of the loop, and none of these changes the capacitance spread that detunes it.
 
-A drawn stage will have more gate capacitance. In a scratch copy of the rfgain deck (not kept) with capacitors of 20% of each inverter device's Cgg added from gate to source (8.8 fF on the NMOS and 13.5 fF on the PMOS), the gate node gains about 20 fF and the resonance drops by about 4 MHz. The gain is then 54.0 dB at tt and 54.8 dB at ss_cold, with return losses of -16.8 dB and -10.3 dB.
+Return loss costs little gain with the PMOS shunt. With the block and the number of shunt devices chosen for the best ff_hot gain at a given worst return loss, plain and pre-layout together, ff_hot loses about 0.03 dB per dB from -10 to -12 dB and about 0.15 dB per dB from -12 to -13 dB. The chosen point is -12.9 dB, 0.18 dB below the ff_hot gain of the earlier MIM shunt at -9.6 dB.
+
+| Corner | gain_min_db | s11_max_db | gain_min_db, pre-layout | s11_max_db, pre-layout | pm_min_deg |
+|---|---|---|---|---|---|
+| tt | 53.5 | -16.6 | 49.8 | -16.1 | 92.5 |
+| ss_hot | 53.8 | -14.4 | 49.8 | -17.9 | 92.6 |
+| ss_cold | 58.6 | -14.5 | 54.5 | -15.0 | 91.1 |
+| ff_hot | 47.5 | -20.4 | 44.1 | -17.7 | 93.0 |
+| ff_hot_low | 44.7 | -20.6 | 41.4 | -18.1 | 93.1 |
+| ss_hot_bcs | 47.4 | -12.9 | 44.1 | -15.0 | 92.3 |
+| ss_cold_bcs | 52.2 | -15.0 | 48.8 | -18.1 | 90.8 |
+| ff_hot_wcs | 54.1 | -14.6 | 50.0 | -12.9 | 93.2 |
+
+The locked corners come from `signoff sim signoff/wake.toml rfgain stability --corner tt,ss_hot,ss_cold,ff_hot -j 3`, the crossings from the same benches in `signoff/crossings/crossings.toml`, and the pre-layout columns from rfgain with `--at prelayout=1`, all with the extracted core and the gain stages as they stand. The match was centred between the plain and the pre-layout chain.
+
+Note that the shunt now sets the centre of the match. The pre-layout bench adds gate capacitance to the inverter but not to the shunt, and 5% more shunt capacitance takes the pre-layout chain to -10.5 dB (10% more to -8.7 dB). Once the stage is drawn, the number of shunt devices must be set again from the extracted capacitance of the shunt and its wiring to RFIN. The match also depends on the first gain stage's input, so a change to that stage should be followed by a check of the block and the shunt.
+
+The shunt returns its RF current to vdd. The benches use an ideal supply, so on silicon vdd must be decoupled to vss next to RFIN.
+
+The shunt carries the carrier, so it takes the RF model. With it the start-up bench at ff_hot stops with 'timestep too small' 1.1 ns after the first gate rise under Gear integration, although RFIN moves by only ±21 mV there. The same deck runs through with the shunt on the quasi-static model or with the MIM shunt, and it still stops with 0.3 and 0.5 um shunt devices or with nine separate instances, so the RF model's non-quasi-static channel of the shunt is what trips the solver. With trapezoidal integration the bench runs, and start-up and sleep current are where they were before the change:
+
+| Corner | settle_us | gated_us | gate_us | output_us | i_sleep_ua |
+|---|---|---|---|---|---|
+| tt | 1.20 | 1.20 | 1.20 | 0.98 | 3.87 |
+| ss_hot | 1.58 | 1.36 | 1.58 | 1.26 | 3.81 |
+| ss_cold | 1.29 | 1.29 | 1.11 | 1.19 | 3.67 |
+| ff_hot | 1.67 (trapezoidal) | 1.23 | 1.57 | 1.67 | 4.44 |
+
+These come from `signoff sim signoff/wake.toml startup --corner tt,ss_hot,ss_cold,ff_hot -j 3` and the same for `sleep`, with ff_hot's start-up run again from a copy of `signoff/wake.toml` whose `[spice]` options set `method=trap`. The shunt's gate leakage adds about 18 nA to the sleep current at ff_hot.
 
 ## Ports
 
@@ -163,6 +182,7 @@ The whole chain sleeps at 5.07 to 5.71 uA over the four corners (the CI run of c
 
 ## Open points
 
+- The start-up bench at ff_hot needs trapezoidal integration with the RF model on the input match's PMOS shunt (see "Input match").
 - At ff_hot the schematic gain is 48.3 dB and the extracted core gives 47.0 dB, with little left for drawing the stages.
 - The worst mismatch seed leaves M1 about 20 mV out of triode at ss_cold.
 - `vhold` is about 50 mV above the stage outputs' window level at ss_cold and 25 mV below at tt. A hold line that follows the gain leg would remove most of the gate-rise charge step.
