@@ -14,9 +14,11 @@ Xenbinv enb en vdd 0 sg13g2_inv_1
 Xdisinv dis en vdd 0 sg13g2_inv_1
 Vstrobe smp 0 0
 
-* last gain stage held at its window level, so only the core's own charge reaches VBDET
-Vlevel level 0 0.55
-Rsource level rf 500
+* last gain stage, quiet: its 1.25 kohm load behind the 7.8 pF output coupling, onto a plate
+* that rests at vss through 12.6 kohm, so only the core's own charge reaches VBDET
+Rsource 0 drain 1.25k
+Ccouple drain rf 7.8p
+Rplate rf 0 12.6k
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 

@@ -31,7 +31,7 @@ Cw_rf4 rf4 0 10f
 
 * pre-layout chain (prelayout=1)
 * Every RF device of the stages gets 20% more gate capacitance, gate to source, and every
-* coupling MIM the parasitic of its bottom plate on its driving side. The values are set in
+* coupling MIM the parasitic of its bottom plate, which the cells put on the second terminal. The values are set in
 * the control section from each device's size and each MIM's capacitance.
 .param prelayout=0
 Vprelayout prelayout 0 {prelayout}
@@ -43,15 +43,15 @@ Cpl_g2_m1 xg2.gate1 xg2.source1 1e-21
 Cpl_g2_m2 xg2.gate2 xg2.mid 1e-21
 Cpl_g3_m1 xg3.gate1 xg3.source1 1e-21
 Cpl_g3_m2 xg3.gate2 xg3.mid 1e-21
-Cbp_in_block rfin 0 1e-21
-Cbp_in_split xin.gate 0 1e-21
-Cbp_g1_in rf1 0 1e-21
-Cbp_g1_cc xg1.drain1 0 1e-21
-Cbp_g2_in rf2 0 1e-21
-Cbp_g2_cc xg2.drain1 0 1e-21
-Cbp_g3_in rf3 0 1e-21
-Cbp_g3_cc xg3.drain1 0 1e-21
-Cbp_g3_out xg3.drain2 0 1e-21
+Cbp_in_block xin.gate 0 1e-21
+Cbp_in_split xin.xcore.pgate 0 1e-21
+Cbp_g1_in xg1.gate1 0 1e-21
+Cbp_g1_cc xg1.gate2 0 1e-21
+Cbp_g2_in xg2.gate1 0 1e-21
+Cbp_g2_cc xg2.gate2 0 1e-21
+Cbp_g3_in xg3.gate1 0 1e-21
+Cbp_g3_cc xg3.gate2 0 1e-21
+Cbp_g3_out rf4 0 1e-21
 
 .control
 set num_threads=1

@@ -167,3 +167,58 @@ The start-up row was met by four changes to the cells (failure note "Chain start
      - moderate
      - A 0.5u/0.13u PMOS from vdd to the clamp's gate, on EN, charges it within about 20 ns of turn-off; the resistor to DIS still sets the slow release.
      - ``make startup-gaps`` (the startup bench after 1 and 2 us of sleep instead of 994, at the four corners, ``--out build/signoff/startup_gaps``): the detector outputs within 1 mV after 0.64 to 2.14 us (1.50 us at tt after 1 us of sleep, 1.01 us at ss_cold after 2 us), and the RF gate and VBDET within 0.3 mV after 1.66 to 3.11 us; the same two decks without the PMOS (scratch copies, not kept) gave 1.93 and 2.03 us for the outputs. The target's start-up figure stays over 2 us (2.88 to 5.27 us), because after a short sleep the gain stages' outputs need 2.4 to 5.3 us to come within 2% and VBDET 2.4 to 3.1 us to come within 0.3 mV: their lines still carry the last turn-off. The start-up row is defined after a full sleep, and the decode rows, whose windows follow 1 us gaps, decide every bit at every corner in CI.
+
+Fifth round, the whole chain before it is drawn
+-----------------------------------------------
+
+Before the rest of the chain is drawn and the identification mode is added, the plan gained the sections "The whole chain drawn" and "Identification mode", and one fresh reviewer read the specification, the plan and the built design and worked cases by hand ("Design review of the architecture", third round). Rows 26 to 30 and 33 follow its findings in its numbering, and rows 31 and 32 are cases it found in the built design. Rows 26, 29 and 33 belong to the identification mode, which is not built yet, and stand in ``signoff/pending`` with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, present result
+   * - 26
+     - The monitoring-mode core cannot follow 200 kbps at one sample a microsecond: after a falling edge the chain's large step needs about 1.5 us to fall through the trip point, and 1 us after a rising edge a -60 dBm step has reached only about 78%.
+     - serious
+     - None yet. In identification mode a line from the sequencer (IDM) will raise the detector's and the replica's tail and load currents and limit the detector's differential swing. It comes with the identification mode (``id_core`` in ``signoff/pending``).
+     - Not built. The plan's short bench of the detector and preamp stepping the carrier at -60 and -30 dBm, and the ``idchain`` rows, come with it.
+   * - 27
+     - The drawn-chain gain budget counted only wiring, while the sign-off command simulates drawn RF transistors finger by finger with up to 20% more gate capacitance.
+     - serious
+     - ``rfgain`` takes ``prelayout=1``: 20% more gate capacitance on every RF device of the stages and each coupling MIM's bottom-plate parasitic on its gate side (7.14 aF/um² and 27.5 aF/um, 148 to 177 fF in all), beside the floorplan's route loads that the chain level already carries. The stages were re-sized until that chain kept the plan's margins; each section's gain plain and pre-layout is the budget per node in "RF gain chain", Figures.
+     - ``make prelayout`` (``build/signoff/prelayout``, ``build/signoff/prelayout_crossings``): 49.66 / 49.63 / 54.37 / 43.93 dB at tt / ss_hot / ss_cold / ff_hot against 53.53 / 53.83 / 58.58 / 47.45 dB plain, and 41.22 dB worst at the crossings (ff_hot_low). The extracted chain comes with the layout (``rf_drawn`` in ``signoff/pending``).
+   * - 28
+     - A drawn stage cannot be both on the RF model and quasi-static, and the quasi-static stages of the chain-level transients gave about 16 dB more gain than the RF model of the gain row.
+     - serious
+     - The mirror devices went from 0.15 um to 2 um fingers, copying a 1 um leg finger by width with degeneration, and the upper devices to 13 and 18 um fingers, so the two models now differ by 1.1 to 1.2 dB. The chain-level transients were tried on the RF model in three recorded attempts and stopped at turn-offs or crawled at ss_cold (failure note "RF model stopped the chain's transients at turn-off"), so they keep the quasi-static stages, and the README and the datasheet print the difference beside every decode figure. A drawn stage's transient netlist will take the same choice.
+     - ``make gain-models`` (``build/signoff/gain_models``): 1.24 / 1.06 / 1.18 / 1.23 dB more gain on the quasi-static model at tt / ss_hot / ss_cold / ff_hot. At ss_hot the chain's preamp step at 5.5 us is 290.3 mV at a gate amplitude of 112.7 mV (``make turnon``), and the window bench driven to that amplitude gives 286.0 mV (``--at gate_mv=112.7 --out build/signoff/window_chain_level``); the chain delivers 51.0 dB at -60 dBm and 53.5 dB at -80 dBm ("RF gain chain", "The gain the decode rows see").
+   * - 29
+     - A transmitter clock 2% off loses the start frame in about one start phase in eight.
+     - moderate
+     - The packet is specified for ±0.1%; ±2% stays the identification decoder's margin.
+     - Not built: the sequencer bench's sweep of the first window over 20 phases comes with the identification sequence (``id_sequencer`` in ``signoff/pending``).
+   * - 30
+     - The CI budget does not close once ``idchain`` and drawn stages are added.
+     - moderate
+     - The window row left the chain configuration and is judged once by ``signoff/core.toml``. The offset bench's bisection takes seven tries over ±4 mV instead of eight over ±5 mV, and its carrier run stops at 1.1 us with the extrapolation windows at 0.5, 0.75 and 1.0 us, which moved the step by less than 0.1% on two samples.
+     - Two offset samples at ss_hot side by side took 5 min 9 s and 3 min 55 s of CPU with the old and the new bench (``build/signoff/off_fast2`` and a scratch copy of the old deck). The CI run's time is in the README.
+   * - 31
+     - The window and offset benches drove the core from a 0.55 V level that sagged 0.45 V in sleep, the last stage's output before its output coupling and plate clamp were added.
+     - moderate
+     - The core benches (window, offset, step_level, offset_steady and the model's core deck) drive the plate as the output stage now does: the carrier behind the stage's 1.25 kohm load, through its 7.8 pF output coupling, onto a plate that rests at vss through 12.6 kohm.
+     - ``window`` at tt and ss_hot: 1.5 us against 2.5 us with the old source (``build/signoff/win_newsrc`` against the CI run of commit fab7d14), so the old source was the harder one. ``offset`` on two samples at ss_hot: the same trip points to the bisection's resolution and steps within 0.1% (``build/signoff/off_newsrc`` against ``off1``). The four corners are in "Detector and comparator core", Results.
+   * - 32
+     - Start-up after short sleeps was not covered, and ``make startup-gaps`` exited 1.
+     - moderate
+     - ``make startup-gaps`` runs the start-up bench after 1, 2, 3, 5, 10 and 20 us of sleep at the four corners, and the datasheet gives the shortest sleep after which the start-up figure holds at every corner as the smallest SLEEP_LEN.
+     - See the datasheet, "Pins", and "RF gain chain", Start-up.
+   * - 33
+     - The model leaves out the rectified RF noise near sensitivity.
+     - moderate
+     - None yet: the term comes with the model's identification-mode sensitivity.
+     - Not built (``wake:spec:id_sensitivity`` in ``signoff/pending``).

@@ -8,7 +8,7 @@ XBIAS vdd vss iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
 * rf=0: the stages' devices take the quasi-static model in every chain-level transient.
 * With the kit's RF model, ngspice stopped with 'timestep too small' at turn-offs or
 * crawled at ss_cold whatever the integration. The AC benches keep the RF model, and the
-* quasi-static stages give about 1 dB more gain (make gain-models).
+* quasi-static stages give about 1.2 dB more gain (make gain-models).
 XIN vdd vss rfin rf1 en enb vbp dis vhold1 input_stage rf=0
 XG1 vdd vss rf1 rf2 en enb vbgain dis vhold gain_stage rf=0
 XG2 vdd vss rf2 rf3 en enb vbgain dis vhold gain_stage rf=0

@@ -60,12 +60,14 @@ Longer runs are make targets, run outside CI and recorded in `doc/`:
 
 | Target | What it runs |
 |---|---|
+| `make gain-models` | rfgain at every corner with the RF stages on the kit's RF model and on the quasi-static model of the chain-level transients |
+| `make prelayout` | rfgain on the pre-layout chain (20% more gate capacitance on every RF device, the coupling MIMs' bottom plates) beside the plain chain, at the corners and the crossings |
 | `make offset-inuse` | the offset bench and the steady trip point on the same five seeds at ss_hot |
 | `make offset-ffhot` | the offset bench for ten samples at ff_hot |
 | `make crossings` | rfgain, stability, window and sleep at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`) |
 | `make headroom` | the branch headroom table at ss_cold, on the schematic core |
 | `make turnon` | the startup and turn-on benches with the tree on and gated with EN, at tt, ss_hot and ss_cold |
-| `make startup-gaps` | the startup bench after one and two cycles of sleep instead of a full one, at every corner |
+| `make startup-gaps` | the startup bench after 1 to 500 us of sleep instead of a full one, at every corner |
 | `make step-levels` | the detector step at five carrier amplitudes on the extracted core, at tt and ss_hot |
 | `make power-blocks` | sleep current and window charge of each block at tt |
 | `make datasheet-plots` | the datasheet's plots from a whole run and the two targets above |

@@ -104,9 +104,9 @@ After an operating point the NAND latch sits at its metastable point and draws a
 
 ## Benches
 
-`benches/window.sp` drives the core through 500 ohm at 0.55 V. The source sags 0.45 V during sleep and steps back over 20 ns at gate rise, which is harder than the present output stage, whose plate rests at vss in both states. The drive amplitude comes from an .ac at the window operating point, set for 31.6 mV peak at the RF gate. One carrier run and one quiet run are each strobed at 1.5, 2.5, 3.5, 4.5, 5.0 and 5.5 us after gate rise, and the latch outputs are read 0.15 us after each strobe. A decision counts only if q and qb are within 10% of the rails. A third quiet run strobed only at 5.5 us shows what the earlier strobes leave on the preamp outputs (`strobe_disturb_mv`).
+`benches/window.sp` drives the core as the output stage does: the carrier behind the stage's 1.25 kohm load, through its 7.8 pF output coupling, onto a plate that rests at vss through 12.6 kohm. The plate therefore takes no step at gate rise, as in the chain, where the output stage's plate is also clamped to vss through the stages' turn-on. The first source was 500 ohm at 0.55 V that sagged 0.45 V during sleep and stepped back at gate rise, which was the harder case: it gave a window of 2.5 us at every corner where the present source gives 1.5 us (table below). The drive amplitude comes from an .ac at the window operating point, set for 31.6 mV peak at the RF gate (or `gate_mv`). One carrier run and one quiet run are each strobed at 1.5, 2.5, 3.5, 4.5, 5.0 and 5.5 us after gate rise, and the latch outputs are read 0.15 us after each strobe. A decision counts only if q and qb are within 10% of the rails. A third quiet run strobed only at 5.5 us shows what the earlier strobes leave on the preamp outputs (`strobe_disturb_mv`).
 
-`benches/offset.sp` measures the offset as the sequencer uses the core. Each sample first takes the replica's and the preamp's gains from a DC sweep of the threshold, and the drive level from an .ac. The trip point is found by bisection of the threshold between +5 and −5 mV, eight tries, each a gate rise after 994 us of sleep with one strobe at 5.5 us (0.04 mV resolution). The step is the carrier's settled shift of (dp − dn) − (rp − rn) against the sweep's quiet level at 3 mV, divided by the replica's gain. The carrier run starts at the quiet operating point and stops at 1.52 us. From about 0.5 us the comparison settles on a single time constant of about 0.5 us, so the post script (`benches/measure.py offset`) takes the means over 0.8 to 0.9, 1.1 to 1.2 and 1.4 to 1.5 us and adds the rest of their geometric series (Aitken's extrapolation). On a 2.2 us run at ss_hot the three windows at 0.6, 0.9 and 1.2 us, at 0.8, 1.1 and 1.4 us and at 1.3, 1.6 and 1.9 us gave the same final value within 0.02%. Both figures are referred to the detector input, and `offset_per_step` is their ratio.
+`benches/offset.sp` measures the offset as the sequencer uses the core, with the same source. Each sample first takes the replica's and the preamp's gains from a DC sweep of the threshold, and the drive level from an .ac. The trip point is found by bisection of the threshold between +4 and −4 mV, seven tries, each a gate rise after 994 us of sleep with one strobe at 5.5 us (0.06 mV resolution against an offset sigma of about 0.6 mV). The step is the carrier's settled shift of (dp − dn) − (rp − rn) against the sweep's quiet level at 3 mV, divided by the replica's gain. The carrier run starts at the quiet operating point and stops at 1.12 us. From about 0.5 us the comparison settles on a single time constant of about 0.5 us, so the post script (`benches/measure.py offset`) takes the means over 0.5 to 0.6, 0.75 to 0.85 and 1.0 to 1.1 us and adds the rest of their geometric series (Aitken's extrapolation). On two samples at ss_hot these windows gave the step within 0.07% of the earlier windows at 0.8, 1.1 and 1.4 us on a 1.52 us run. Both figures are referred to the detector input, and `offset_per_step` is their ratio. The carrier run is most of a sample's time, so the shorter run and the seven tries took two samples from 5 min 9 s to 3 min 55 s of CPU, run side by side (`build/signoff/off_fast2` and a scratch copy of the earlier deck).
 
 The carrier runs of the offset and window benches use trapezoidal integration at 12 points a carrier period. Gear, which the configuration uses elsewhere, damps the carrier by about 1% at 25 points a period and so reads the step low: on the nominal sample at ss_hot the step over 2.2 us read 4.55, 4.61, 4.75 and 4.84 mV with gear at 12, 16, 25 and 50 points a period, and 4.76 and 4.80 mV with trapezoidal integration at 12 and 16 points. Trapezoidal integration at 12 points took 97 s of CPU against 220 s for gear at 25. The quiet runs and the trip search keep gear, and the chain bench keeps it too, because the chain stopped with 'timestep too small' at ff_hot under trapezoidal integration. With both changes one offset sample takes about 105 s of CPU on the extracted core at ss_hot (`signoff sim signoff/wake.toml offset --corner ss_hot --samples 8 -j 2`, 15.5 CPU minutes for eight samples), and one window run about 5 minutes against 10 before.
 

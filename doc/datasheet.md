@@ -92,18 +92,18 @@ Bit error rate of the model at zero offset with the threshold at half the step, 
 
 The mirror tree stays on through sleep, so each window starts with every bias line at its level. The comparison runs the same netlist with the reference current switched with EN, as a tree that sleeps with the chain would be. Both cases come from `make turnon`, which runs the startup bench and `benches/turnon.sp` with `gated=0` and `gated=1` at tt, ss_hot and ss_cold. The turn-on bench drives −60 dBm at 915 MHz from the gate rise through the whole chain, strobes the latch at 1.5, 2.5, 3.5, 4.5, 5.0 and 5.5 us in one run with the carrier and one without, and reads the preamp's differential output 5 ns before each strobe.
 
-| Corner | Tree | Start-up criterion (us) | Correct decisions from (us) | Preamp output at 5.5 us, carrier (mV) | Preamp output at 5.5 us, no carrier (mV) | Settled, no carrier (mV) |
-|---|---|---|---|---|---|---|
-| tt | on | 1.21 | 1.5 | +370.9 | −23.7 | −22.3 |
-| tt | gated | 11.3 | never | +1.8 | +1.8 | −21.7 |
-| ss_hot | on | 1.52 | 1.5 | +297.2 | −20.2 | −19.0 |
-| ss_hot | gated | 11.4 | never | +0.1 | +0.1 | −18.5 |
-| ss_cold | on | 1.56 | 1.5 | +387.7 | −25.3 | −24.0 |
-| ss_cold | gated | 11.4 | never | −0.3 | −0.3 | −23.0 |
+| Corner | Tree | Start-up criterion (us) | Correct decisions from (us) | Amplitude at the RF gate (mV) | Preamp output at 5.5 us, carrier (mV) | Preamp output at 5.5 us, no carrier (mV) | Settled, no carrier (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | on | 1.21 | 1.5 | 121.4 | +325.0 | −23.8 | −22.3 |
+| tt | gated | 12 or more | never | 0.2 | +0.01 | −0.04 | −8.9 |
+| ss_hot | on | 1.57 | 1.5 | 112.7 | +269.7 | −20.6 | −19.4 |
+| ss_hot | gated | 12 or more | never | 0.4 | −0.5 | −0.5 | −1.1 |
+| ss_cold | on | 1.29 | 1.5 | 144.3 | +393.2 | −25.5 | −23.9 |
+| ss_cold | gated | 12 or more | never | 0.9 | −0.2 | −0.2 | −1.1 |
 
-The figures come from `signoff sim signoff/wake.toml startup turnon --corner tt,ss_hot,ss_cold --at gated=0,1 -j 8 --out build/signoff/turnon` (the runs of `make turnon`, with more jobs) on commit fab7d14. The turn-on bench runs at a relative tolerance of 3e-4; every run ran through.
+The figures come from `make turnon` (`build/signoff/turnon`). The chain runs its RF stages quasi-static, with 1.1 to 1.2 dB more small-signal gain than the RF model of the gain row ("RF gain chain", "RF model and the transients"), and at −60 dBm the carrier reaches the RF gate at 3.6 to 4.6 times the window row's 31.6 mV. The turn-on bench runs at a relative tolerance of 3e-4; every run ran through. "12 or more" means that the run, which ends 12 us after the gate rise, never met the criterion.
 
-With the tree on, every strobe from 1.5 us decides right at all three corners, and the preamp's output without carrier is within 1.5 mV of its settled value by 5.5 us. With the tree gated, the preamp's outputs are still within 0.5 mV of each other at 5.5 us and far above their settled level, and every strobe in both runs decides a 1, so no window decides. The gated tree needs 11.3 to 11.4 us to meet the start-up criterion, against 1.2 to 1.6 us with the tree on.
+With the tree on, every strobe from 1.5 us decides right at all three corners, and the preamp's output without carrier is within 1.5 mV of its settled value by 5.5 us. With the tree gated, the stages have no bias within the window, the carrier hardly reaches the RF gate, the preamp's outputs are within 0.1 mV of each other at 5.5 us, and every strobe in both runs decides a 1, so no window decides.
 
 ![Turn-on with the tree on and gated](datasheet_turnon.png)
 
@@ -115,16 +115,16 @@ Average power with a 6 us window per 1 ms is the supply voltage times the sleep 
 
 | Block | Sleep current (uA) | Window charge (pC) |
 |---|---|---|
-| bias_tree | 5.258 | −1.4 |
-| input_stage | 0.002 | 878 |
-| gain_stage, first | 0.001 | 596 |
-| gain_stage, second | 0.001 | 597 |
-| gain_stage_out | 0.002 | 1671 |
+| bias_tree | 3.860 | 0.0 |
+| input_stage | 0.005 | 878 |
+| gain_stage, first | 0.001 | 619 |
+| gain_stage, second | 0.001 | 617 |
+| gain_stage_out | 0.002 | 1809 |
 | core (detector, replica, preamp, latch) | 0.001 | 109 |
 | switch drivers | 0.002 | 2 |
-| total | 5.266 | 3852 |
+| total | 3.871 | 4035 |
 
-That is 6.32 uW in sleep and 4.62 uW for the windows, 10.94 uW in all at 1.2 V and 27 C (`signoff sim signoff/wake.toml power_blocks power --corner tt -j 2 --out build/signoff/power_blocks`, the run of `make power-blocks`, on commit fab7d14). The per-block totals equal the power bench's figures. The tree's 5.26 uA excludes the 1 uA reference itself; 0.5 uA of it is the input stage's own header line, which keeps the header's kick at gate rise off the other copies.
+That is 4.65 uW in sleep and 4.84 uW for the windows, 9.49 uW in all at 1.2 V and 27 C (`make power-blocks`, `build/signoff/power_blocks`). The per-block totals equal the power bench's figures. The tree's 3.86 uA excludes the 1 uA reference itself. Its legs run at the unit current where they feed gated mirrors (the tails' line and the gain leg, 1 uA each) and at a half or less where they only hold a voltage: the copy line 0.47 uA, the input stage's header line 0.5 uA, the hold lines 0.3 and 0.2 uA, the cascode and park lines 0.23 and 0.15 uA.
 
 ## Sequencer timing
 

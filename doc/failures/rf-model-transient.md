@@ -1,6 +1,6 @@
 # RF model stopped the chain's transients at turn-off
 
-The chain-level transients (chain, startup, sleep, power, turnon, power_blocks) were to run the RF stages on the kit's RF model (`rfmode=1`), the model of the gain row, so that the decode rows see the gain that the gain row measures. The first build could not, because three of thirteen chain-level runs of one CI run stopped with 'timestep too small' at a turn-off, and the chain level took the stages quasi-static (`rf=0`). Those stages had fingers of 0.15 um, and the quasi-static stages gave 16 dB more gain than the RF model. The re-sized stages (2 um mirror fingers, wide upper fingers) give only about 1 dB more, so the question was tried again on them, in three recorded attempts. The runs below are scratch copies of the bench decks with the integration edited, not kept. "Perturbed runs" are one deck run with the window start (sleep bench) or the clock's phase (chain bench) moved in five steps at each of the four corners, which moves the time points without changing the circuit.
+The chain-level transients (chain, startup, sleep, power, turnon, power_blocks) were to run the RF stages on the kit's RF model (`rfmode=1`), the model of the gain row, so that the decode rows see the gain that the gain row measures. The first build could not, because three of thirteen chain-level runs of one CI run stopped with 'timestep too small' at a turn-off, and the chain level took the stages quasi-static (`rf=0`). Those stages had fingers of 0.15 um, and the quasi-static stages gave 16 dB more gain than the RF model. The re-sized stages (2 um mirror fingers, wide upper fingers) give only about 1.2 dB more, so the question was tried again on them, in three recorded attempts. The runs below are scratch copies of the bench decks with the integration edited, not kept. "Perturbed runs" are one deck run with the window start (sleep bench) or the clock's phase (chain bench) moved in five steps at each of the four corners, which moves the time points without changing the circuit.
 
 | Attempt | Integration | Result |
 |---|---|---|
@@ -12,4 +12,4 @@ A reltol of 1e-5 with gear let every perturbed sleep run through, but it would t
 
 Cause: the RF card's compiled model, in this ngspice. In the stops the internal states of the non-quasi-static model (the spline and implicit-equation nodes that ngspice saves with the device) of the output stage's lower device and the second stage's upper device swing first, within a few picoseconds of the step falling at a turn-off or gate-rise edge. A copy of the model files with the RF card's non-quasi-static switch, gate, bulk and junction resistances and its extra charge width set to the quasi-static card's values still stopped 4 of 20 perturbed sleep runs, while the quasi-static card stopped none. With only the upper devices quasi-static no perturbed sleep run stopped, and with only the lower devices quasi-static 4 of 20 did. The charge tolerance points at the same states: under the default 1e-14 C their truncation error holds the step far below the circuit's own time constants at ss_cold, and 5e-14 C lifts it.
 
-Fix: the chain level instantiates the RF stages with `rf=0` again, so every chain-level transient runs them quasi-static, and the AC benches keep the RF model. The stages take `rf` as a parameter, `rfgain` passes its own `rf` to them, and `make gain-models` prints the gain with both models. The quasi-static stages give 1.08, 0.99, 1.02 and 1.08 dB more gain than the RF model at tt, ss_hot, ss_cold and ff_hot (54.62 against 53.54, 54.50 against 53.51, 59.22 against 58.20 and 48.71 against 47.63 dB, `make gain-models`, `build/signoff/gain_models`), and the README and the datasheet print that difference beside every decode figure. The detector's RF transistor, inside the drawn core, keeps the RF model everywhere.
+Fix: the chain level instantiates the RF stages with `rf=0` again, so every chain-level transient runs them quasi-static, and the AC benches keep the RF model. The stages take `rf` as a parameter, `rfgain` passes its own `rf` to them, and `make gain-models` prints the gain with both models. The quasi-static stages give 1.24, 1.06, 1.18 and 1.23 dB more gain than the RF model at tt, ss_hot, ss_cold and ff_hot (54.77 against 53.53, 54.90 against 53.83, 59.76 against 58.58 and 48.68 against 47.45 dB, `make gain-models`, `build/signoff/gain_models`), and the README and the datasheet print that difference beside every decode figure. The detector's RF transistor, inside the drawn core, keeps the RF model everywhere.
