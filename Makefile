@@ -127,7 +127,7 @@ turnon:
 # Start-up after shorter sleeps than a full one, at every corner, for the shortest SLEEP_LEN
 # after which the start-up figure holds
 startup-gaps:
-	signoff sim signoff/wake.toml startup --corner tt,ss_hot,ss_cold,ff_hot --at sleep_us=1,2,3,5,10,20,50,100,200,500 -j 6 --out build/signoff/startup_gaps
+	signoff sim signoff/wake.toml startup --corner tt,ss_hot,ss_cold,ff_hot --at sleep_us=1,2,3,5,10,20,30,40,50,100,200,500 -j 6 --out build/signoff/startup_gaps
 
 # Detector step against the carrier amplitude at the RF gate (-70 to -50 dBm), for the datasheet
 step-levels:

@@ -216,7 +216,7 @@ Before the rest of the chain is drawn and the identification mode is added, the 
      - Start-up after short sleeps was not covered, and ``make startup-gaps`` exited 1.
      - moderate
      - ``make startup-gaps`` runs the start-up bench after 1, 2, 3, 5, 10 and 20 us of sleep at the four corners, and the datasheet gives the shortest sleep after which the start-up figure holds at every corner as the smallest SLEEP_LEN.
-     - See the datasheet, "Pins", and "RF gain chain", Start-up.
+     - ``make startup-gaps`` (``build/signoff/startup_gaps``, ``startup_gaps_mid`` and ``startup_gaps_long``): settle_us 2.20 to 3.44 us after 1 to 10 us of sleep, 2.46 us at ss_hot after 20 us, at most 1.99 us (ss_hot) after 30 us and at most 1.75 us after 40 us; the datasheet's pin table gives SLEEP_LEN at least 40 for the start-up figure.
    * - 33
      - The model leaves out the rectified RF noise near sensitivity.
      - moderate

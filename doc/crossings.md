@@ -49,3 +49,14 @@ After the start-up change (the tree's second line, the charge return on the inpu
 | ff_hot_wcs | 44.31 | −10.83 | 97.5 | 3.5 | 5.69 |
 
 Every crossing meets 40 dB, ff_hot_low by 0.03 dB: the input stage's header now runs about 1.5% low on its own stacked line. Every window decided correctly at the 5.5 us strobe, with the gate amplitude at 30.9 to 31.3 mV, and the sleep current stays under 6 uA. The stretch return loss is −9.8 dB at ss_hot_bcs, as before.
+
+After the RF stages were re-sized for the RF model, the tree made leaner and the match's shunt made a PMOS capacitor, every column was run again, with the window bench driving the core from the output stage's present source (`make crossings`, `--out build/signoff/crossings`; the window bench now comes from the crossings configuration itself, because the window row left the chain configuration):
+
+| Crossing | rfgain gain_min_db | s11_max_db | stability pm_min_deg | window_us (extracted core) | sleep i_sleep_ua |
+|---|---|---|---|---|---|
+| ff_hot_low | 44.75 | −20.58 | 93.1 | 1.5 | 4.35 |
+| ss_hot_bcs | 47.44 | −12.88 | 92.3 | 1.5 | 3.82 |
+| ss_cold_bcs | 52.23 | −15.02 | 90.8 | 1.5 | 3.68 |
+| ff_hot_wcs | 54.06 | −14.59 | 93.2 | 1.5 | 4.44 |
+
+Every crossing meets 40 dB by at least 4.7 dB, the stretch return loss is met everywhere, every window decided correctly at the 5.5 us strobe with the gate amplitude at 31.3 to 31.4 mV, and the sleep current stays under 4.5 uA. The same RF bench on the pre-layout chain gives 41.22, 43.89, 48.67 and 49.86 dB (`make prelayout`, `build/signoff/prelayout_crossings`), so drawing the stages may cost at most 3.7 dB at ff_hot_low before the plan's 41 dB aim there is missed.

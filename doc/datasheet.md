@@ -27,7 +27,7 @@ The input stage is a shunt-feedback inverter behind the off-chip series inductor
 | RST_N | in | asynchronous reset, active low |
 | REARM | in | release of the hold after a match |
 | WINDOW_LEN[3:0] | in | window length in clock cycles, 6 nominal, at least 2 |
-| SLEEP_LEN[9:0] | in | sleep length in clock cycles, 994 nominal, at least 1 |
+| SLEEP_LEN[9:0] | in | sleep length in clock cycles, 994 nominal, at least 1; at least 40 for the start-up figure below |
 | WAKE | out | start frame matched; the chain stays on while it is high |
 | BIT_OUT, BIT_VALID | out | each decision and its one-cycle valid pulse, for test |
 

@@ -157,6 +157,17 @@ The start-up bench after a full sleep, with the stages quasi-static as in every 
 
 The gated group's slowest node is the input stage's rail, and the stage outputs settle within 0.7 us. At ss_hot the figure is VBDET's own return to 0.3 mV after the detector pair's turn-on, and at ff_hot the detector outputs' approach to 1 mV.
 
+After a shorter sleep the previous window's turn-off has not died away, and the RF gate and VBDET are the last to come within 0.3 mV. The start-up bench after 1 to 500 us of sleep instead of 994 (`make startup-gaps` in three parts, `build/signoff/startup_gaps` for 1 to 20 us, `startup_gaps_mid` for 30 and 40 us, `startup_gaps_long` for 50 to 500 us), settle_us in us:
+
+| Sleep (us) | 1 | 2 | 3 | 5 | 10 | 20 | 30 | 40 | 50 | 100 | 500 | 994 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.20 | 2.75 | 2.90 | 2.90 | 2.56 | 1.84 | 1.41 | 1.27 | 1.21 | 1.21 | 1.21 | 1.21 |
+| ss_hot | 2.31 | 3.13 | 3.38 | 3.44 | 3.14 | 2.46 | 1.99 | 1.75 | 1.65 | 1.57 | 1.58 | 1.57 |
+| ss_cold | 1.58 | 2.19 | 2.35 | 2.33 | 2.02 | 1.47 | 1.29 | 1.29 | 1.29 | 1.29 | 1.30 | 1.29 |
+| ff_hot | 2.35 | 2.96 | 3.12 | 3.14 | 2.84 | 2.18 | 1.79 | 1.68 | 1.66 | 1.67 | 1.66 | 1.66 |
+
+The figure holds at every corner from 30 us of sleep, at ss_hot by 8 ns, and with 0.25 us of margin from 40 us, so the datasheet gives 40 cycles as the smallest SLEEP_LEN for which it holds. The decode rows' windows follow 1 us gaps and decide every bit at every corner nevertheless.
+
 ## Sleep current
 
 The whole chain sleeps at 3.87, 3.81, 3.67 and 4.44 uA at tt, ss_hot, ss_cold and ff_hot (same run). The tree takes almost all of it: the copy line 0.47 uA, the input stage's header line 0.5 uA, the tails' line 1 uA, the gain leg 1 uA, `vhold` 0.3 uA, `vhold1` 0.2 uA, the cascode line 0.23 uA and the park line 0.15 uA, and the reference's own 1 uA is IREF, which the row leaves out. The sleeping stages' switches and the shunt's gate add the rest, about 0.6 uA at ff_hot.
