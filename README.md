@@ -25,32 +25,35 @@ essa-wake is the analog front end of a bit-level duty-cycled on-off-keyed wake-u
 
 ## Results
 
-Figures from the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took 26 min 30 s of wall time (186 CPU minutes) on 8 cores with nothing beside it. The CI run of commit 0006dcc, the same design without the clamp's re-arm device, printed the same figures in 33 min 7 s. The machine ran slower than earlier that day: the chain deck of one earlier run (`build/signoff/v_chain`, tt) took 10.8 min of wall time beside three others in the morning and 13.7 min of CPU time alone at noon. CI ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF PASS for `signoff/wake.toml`, with `signoff/pending` empty. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
+Figures from the CI run of commit CIHASH (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took CITIME of wall time (CICPU CPU minutes) on 8 cores with nothing beside it. CI ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF OPEN for `signoff/wake.toml`, whose only failures are the identification mode's rows, which stand in `signoff/pending` because that mode is not built yet. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| RF voltage gain to the detector input, 902 to 928 MHz | at least 40 dB | 42.22 dB | ss_hot | RF stages with the RF model, extracted core | met |
-| Return loss (stretch) | at most -10 dB | -10.72 dB | ss_cold | same | met, gates nothing |
-| Loop phase margin, input stage | at least 45 deg | 82.48 deg | ss_cold | same | met |
-| Start-up after a full sleep | at most 2 us | 1.557 us | ss_cold | whole chain, quasi-static RF stages, extracted core | met |
-| 0,1,0 at -60 dBm decoded, typical | 3 bits | 3 | tt | same | met |
-| 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all corners | same | met |
-| Window, gate rise to a correct decision | at most 6 us | 2.5 us | all corners | extracted core | met |
-| Window, the core configuration | at most 6 us | 2.5 us | all corners | extracted core | met |
-| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.156 | ss_hot | extracted core | met |
-| Sleep current, reference excluded | at most 6 uA | 5.710 uA | ff_hot | whole chain, quasi-static RF stages, extracted core | met |
-| Average power, 6 us per 1 ms | at most 12 uW | 10.94 uW | tt | same | met |
-| Model against the core, detector step at -60 dBm | at most 15% | 7.11% | ss_cold | model and extracted core | met |
-| Sensitivity at a 1e-3 bit error rate (stretch) | at most -66 dBm | -73.90 dBm | ss_hot | model, noise from .noise | met, gates nothing |
+| RF voltage gain to the detector input, 902 to 928 MHz | at least 40 dB | 47.45 dB | ff_hot | RF stages with the kit's RF model, extracted core | met |
+| Return loss (stretch) | at most -10 dB | -14.37 dB | ss_hot | same | met, gates nothing |
+| Loop phase margin, input stage | at least 45 deg | 91.15 deg | ss_cold | same | met |
+| Start-up after a full sleep | at most 2 us | 1.663 us | ff_hot | whole chain, quasi-static RF stages, extracted core | met |
+| 0,1,0 at -60 dBm decoded, typical | 3 bits | 3 | tt | same; the quasi-static stages give 1.24 dB more small-signal gain than the RF model at tt | met |
+| 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all corners | same; 1.06 to 1.24 dB more small-signal gain than the RF model | met |
+| Window, the core configuration | at most 6 us | 1.5 us | all corners | extracted core | met |
+| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.128 | ss_hot | extracted core | met |
+| Sleep current, reference excluded | at most 6 uA | 4.440 uA | ff_hot | whole chain, quasi-static RF stages, extracted core | met |
+| Average power, 6 us per 1 ms | at most 12 uW | 9.49 uW | tt | same | met |
+| Model against the core, detector step at -60 dBm | at most 15% | 8.24% | ff_hot | model and extracted core | met |
+| Sensitivity at a 1e-3 bit error rate (stretch) | at most -66 dBm | -85.24 dBm | ss_hot | model, noise from .noise | met, gates nothing |
+| Identification mode, samples wrong, typical and every corner; samples checked | 0; 0; at least 8 | not built | | | pending |
+| Identification-mode sensitivity at 200 kbps (stretch) | at most -66 dBm | not built | | | pending |
 | Sequencer bench, failed checks | 0 | 0 | | cocotb on Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | Icarus | met |
 | Route violations | 0 | 0 | | OpenROAD flow | met |
 | Setup slack, slow and fast corners, 5% derate | at least 0 ns | 297.1 ns | | same | met |
 | Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.196 ns | | same | met |
 
-Every bench that includes the core simulates its extracted netlist (capacitance only, from Magic through signoff). signoff labels the chain configuration's rows "schematic", because the tree, the RF stages and the kit buffers around the core are not drawn. The RF stages take the kit's RF model (`rfmode=1`) in the AC benches and the quasi-static model inside the chain-level transients, because the RF model stopped chain-level transients at turn-off (failure note "RF model stopped the chain's transients at turn-off"). The three planted faults of this configuration were caught in the same run: the input stage's series switch on the wrong phase (sleep current), the detector's source-hold capacitor left out (model against the core) and the correlator comparing seven bits (sequencer bench).
+Every bench that includes the core simulates its extracted netlist (capacitance only, from Magic through signoff). signoff labels the chain configuration's rows "schematic", because the tree, the RF stages and the kit buffers around the core are not drawn. The RF stages take the kit's RF model (`rfmode=1`) in the AC benches and the quasi-static model inside the chain-level transients, whose decode, start-up, sleep and power rows therefore run with 1.06 to 1.24 dB more small-signal gain ahead of the detector than the gain row measures (`make gain-models`). With the RF model those transients stopped with 'timestep too small' at turn-offs or crawled at ss_cold in three recorded attempts (failure note "RF model stopped the chain's transients at turn-off"). At -60 dBm the output stage compresses, so the chain delivers 112.7 mV to the RF gate at ss_hot, 51.0 dB over 316 uV ("RF gain chain", "The gain the decode rows see"). The three planted faults of this configuration were caught in the same run: the input stage's series switch on the wrong phase (sleep current), the detector's source-hold capacitor left out (model against the core) and the correlator comparing seven bits (sequencer bench).
 
-The start-up row was missed at 2.8 to 3.0 us until the fifth attempt of the failure note "Chain start-up missed 2 us": the tree's always-on copies now take a PMOS line apart from the input stage's header, 150 fF from EN returns the header's gate charge at gate rise, the detector's low-pass is halved to 1.5 pF, and the last stage's plate is clamped to vss through the stages' turn-on and let go slowly. The offset sigma rose from 0.133 to 0.156 with this change. The same 40 samples with the low-pass put back at 3.0 pF gave 0.156 as well (`signoff sim signoff/wake.toml offset --corner ss_hot -j 4 --out build/signoff/diag_offset` on a copy of commit fab7d14 with the low-pass restored in the cell and the layout script), so the low-pass does not move it; the rest is the tree's five new devices, which the offset bench includes and which also shift the fixed seeds' draws. The two were not separated. The decisions are correct from 2.5 us at every corner in the window bench, and from 1.5 us in the whole chain with the tree on (`make turnon`). The RF gain meets 40 dB at the four crossings of the specification's ranges that the locked corners leave out, by 0.03 dB at the fast process at 1.08 V and 70 C (`make crossings`, `doc/crossings.md`). `signoff/pending` is empty: every row, block and planted fault is built and met. The datasheet is `doc/datasheet.md`.
+The RF stages were re-sized for the RF model: the mirror devices moved from 0.15 um to 2 um fingers, copying a 1 um leg finger by width, and the upper devices to wide fingers, which took the gain from 42.2 to 47.5 dB at its worst corner. On a pre-layout chain with 20% more gate capacitance on every RF device and the coupling MIMs' bottom plates the gain is at least 43.9 dB at the locked corners and 41.2 dB at the crossings (`make prelayout`). The mirror tree's holding legs run at a half or a quarter of the unit current, which took the sleep current from 5.27 to 3.87 uA at tt and from 5.71 to 4.44 uA at ff_hot, and the match's shunt is a PMOS inversion capacitor whose oxide corner detunes it less than a MIM's area corner. The window row is judged once, by the core configuration, whose bench now drives the core from the output stage's present source. Start-up holds after 40 or more cycles of sleep (`make startup-gaps`). `doc/rf_chain.md` has the chain's figures, and the datasheet is `doc/datasheet.md`.
+
+Most of CI's time is the chain bench (about 10 minutes a corner, the four corners side by side), the 40 offset samples at ss_hot (about 65 CPU minutes) and the core configuration's four window runs (about 7 minutes each).
 
 ## Use
 

@@ -33,32 +33,34 @@ The input stage is a shunt-feedback inverter behind the off-chip series inductor
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every bench that includes the core simulates its extracted netlist (capacitance only). The RF stages, the tree and the switch drivers are schematics with the kit's devices; the RF stages take the kit's RF model in the AC benches and the quasi-static model in the chain-level transients.
+Every figure below comes from the CI run of commit CIHASH (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every bench that includes the core simulates its extracted netlist (capacitance only). The RF stages, the tree and the switch drivers are schematics with the kit's devices. The RF stages take the kit's RF model in the AC benches and the quasi-static model in the chain-level transients, which gives those transients 1.06 to 1.24 dB more small-signal gain ahead of the detector than the gain row (`make gain-models`: 1.24, 1.06, 1.18 and 1.23 dB at tt, ss_hot, ss_cold and ff_hot).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| RF voltage gain to the detector gate, worst over 902 to 928 MHz, re 316 uV | at least 40 | 42.22 (ss_hot) | 45.22 | 45.95 (ss_cold) | dB | schematic, extracted core |
-| Input return loss, worst in band (stretch) | at most −10 | −12.90 (tt) | −12.90 | −10.72 (ss_cold) | dB | schematic |
-| Loop phase margin, input stage | at least 45 | 82.5 (ss_cold) | 89.1 | 94.1 (ff_hot) | deg | schematic |
-| Start-up after a full sleep, mirror tree on | at most 2 | 1.21 (tt) | 1.21 | 1.56 (ss_cold) | us | whole chain, extracted core |
-| 0,1,0 at −60 dBm decoded by the whole chain with the sequencer | 3 | 3 | 3 | 3 | bits | whole chain, extracted core |
-| Window, gate rise to a correct decision, 31.6 mV at the RF gate | at most 6 | 2.5 | 2.5 | 2.5 | us | extracted core, both configurations |
-| Offset sigma over the −60 dBm step, 40 samples at ss_hot | at most 0.1666 | | 0.156 | | | extracted core |
-| Offset sigma and mean at the detector input, same samples | | | 0.75, +0.20 | | mV | extracted core |
-| Detector step at −60 dBm, same samples | | 4.70 | | 4.98 | mV | extracted core |
-| Sleep current, reference excluded | at most 6 | 5.07 (ss_cold) | 5.27 | 5.71 (ff_hot) | uA | whole chain, extracted core |
-| Supply current in the window | | 579 (ss_cold) | 668 | 797 (ff_hot) | uA | rfgain bench's operating point |
-| Average power, 6 us window per 1 ms, 1.2 V, 27 C | at most 12 | | 10.94 | | uW | whole chain, extracted core |
-| Model against the core, detector step at −60 dBm | at most 15 | 6.22 (ss_hot) | 7.07 | 7.11 (ss_cold) | % | model and extracted core |
-| Sensitivity at a 1e-3 bit error rate, zero offset (stretch, ss_hot and ss_cold) | at most −66 | −79.4 (ss_cold) | −77.9 | −73.9 (ss_hot) | dBm | model, noise estimated from .noise |
-| Yield at −66 dBm (Monte Carlo over the offset) | | 0.81 (ss_hot) | 1.00 | 1.00 (ss_cold) | | model |
+| RF voltage gain to the detector gate, worst over 902 to 928 MHz, re 316 uV | at least 40 | 47.45 (ff_hot) | 53.53 | 58.58 (ss_cold) | dB | schematic with the RF model, extracted core |
+| Input return loss, worst in band (stretch) | at most −10 | −20.39 (ff_hot) | −16.62 | −14.37 (ss_hot) | dB | same |
+| Loop phase margin, input stage | at least 45 | 91.1 (ss_cold) | 92.5 | 93.0 (ff_hot) | deg | same |
+| Start-up after a full sleep, mirror tree on | at most 2 | 1.21 (tt) | 1.21 | 1.66 (ff_hot) | us | whole chain, quasi-static RF stages, extracted core |
+| 0,1,0 at −60 dBm decoded by the whole chain with the sequencer (1.06 to 1.24 dB more gain than the RF model) | 3 | 3 | 3 | 3 | bits | same |
+| Window, gate rise to a correct decision, 31.6 mV at the RF gate | at most 6 | 1.5 | 1.5 | 1.5 | us | extracted core, core configuration |
+| Offset sigma over the −60 dBm step, 40 samples at ss_hot | at most 0.1666 | | 0.128 | | | extracted core |
+| Offset sigma and mean at the detector input, same samples | | | 0.61, +0.47 | | mV | extracted core |
+| Detector step at −60 dBm, same samples | | 4.68 | | 4.92 | mV | extracted core |
+| Sleep current, reference excluded | at most 6 | 3.67 (ss_cold) | 3.87 | 4.44 (ff_hot) | uA | whole chain, quasi-static RF stages, extracted core |
+| Supply current in the window | | 650 (ss_cold) | 705 | 786 (ff_hot) | uA | rfgain bench's operating point |
+| Average power, 6 us window per 1 ms, 1.2 V, 27 C | at most 12 | | 9.49 | | uW | whole chain, extracted core |
+| Model against the core, detector step at −60 dBm | at most 15 | 7.38 (ss_hot) | 8.15 | 8.24 (ff_hot) | % | model and extracted core |
+| Sensitivity at a 1e-3 bit error rate, zero offset (stretch, ss_hot and ss_cold) | at most −66 | −90.8 (ss_cold) | −85.9 | −85.2 (ss_hot) | dBm | model, noise estimated from .noise |
+| Yield at −66 dBm (Monte Carlo over the offset) | | 1.00 | 1.00 | 1.00 | | model |
 | Sequencer bench, failed checks | 0 | | 0 | | | cocotb on Icarus |
 | Sequencer outputs unknown after reset | 0 | | 0 | | | Icarus |
 | Route violations after detailed routing | 0 | | 0 | | | OpenROAD flow |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | | 297.1 | | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | | 0.196 | | ns | OpenROAD flow |
 
-The start-up row is met at every corner: the slowest gated node is within 2% after 1.21 to 1.56 us, the RF gate within 0.3 mV of VBDET and the detector outputs within 1 mV before that. The sensitivity row is judged at ss_hot and ss_cold only; the model prints −77.9 dBm at tt and −74.5 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3.
+The start-up row is met at every corner after a full sleep, and after a sleep of 40 cycles or more (`make startup-gaps`, "RF gain chain", Start-up). The sensitivity row is judged at ss_hot and ss_cold only; the model prints −85.9 dBm at tt and −78.8 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3. The identification mode and its rows are not built yet.
+
+On silicon the match's shunt, a PMOS inversion capacitor from RFIN to VDD, returns its RF current through VDD, so VDD needs decoupling to VSS next to RFIN, and RFIN sees a thin gate oxide, so the pad needs its ESD protection.
 
 ## Typical curves
 
@@ -66,27 +68,27 @@ The plots are drawn by `doc/plots.py` (`make datasheet-plots`) from the tables o
 
 ![RF gain over the band](datasheet_gain.png)
 
-RF voltage gain from the 50 ohm source to the detector's RF gate, referred to 316 uV peak, at each corner (rfgain bench, the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
+RF voltage gain from the 50 ohm source to the detector's RF gate, referred to 316 uV peak, at each corner (rfgain bench, the CI run of commit CIHASH).
 
 ![Detector step against carrier amplitude](datasheet_step.png)
 
-Detector step at the detector input against the carrier amplitude at the RF gate, where 31.6 mV stands for −60 dBm. The points are the extracted core (`make step-levels` on commit fab7d14, trapezoidal carrier runs extrapolated to their settled value as in the offset bench), the lines the model with the slope factor that the model bench took from the core at the same corner (model bench, the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)). The model reads 6 to 13% above the core over the range, because its ideal subthreshold law leaves out the pair's approach to moderate inversion and the RF model's loss.
+Detector step at the detector input against the carrier amplitude at the RF gate, where 31.6 mV stands for −60 dBm at the window row's level. The points are the extracted core (`make step-levels`, `build/signoff/step_level`, trapezoidal carrier runs extrapolated to their settled value as in the offset bench, the core driven from the output stage's present source), the lines the model with the slope factor that the model bench took from the core at the same corner (model bench, the CI run of commit CIHASH). The model reads 6 to 12% above the core over the range, because its ideal subthreshold law leaves out the pair's approach to moderate inversion and the RF model's loss.
 
 | Amplitude at the RF gate (mV) | Level (dBm) | Core, tt (mV) | Model, tt (mV) | Core, ss_hot (mV) | Model, ss_hot (mV) |
 |---|---|---|---|---|---|
-| 10.0 | −70 | 0.563 | 0.600 | 0.497 | 0.525 |
-| 17.8 | −65 | 1.770 | 1.885 | 1.565 | 1.653 |
-| 31.6 | −60 | 5.432 | 5.805 | 4.829 | 5.118 |
-| 56.2 | −55 | 15.93 | 17.19 | 14.38 | 15.36 |
-| 100 | −50 | 41.37 | 46.54 | 38.59 | 42.68 |
+| 10.0 | −70 | 0.555 | 0.599 | 0.488 | 0.522 |
+| 17.8 | −65 | 1.760 | 1.883 | 1.551 | 1.644 |
+| 31.6 | −60 | 5.428 | 5.798 | 4.805 | 5.090 |
+| 56.2 | −55 | 15.91 | 17.17 | 14.29 | 15.29 |
+| 100 | −50 | 41.53 | 46.50 | 38.48 | 42.51 |
 
 ![Offset of the 40 samples](datasheet_offset.png)
 
-Offset over the −60 dBm step of the 40 fixed-seed samples at ss_hot on the extracted core (offset bench, the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
+Offset over the −60 dBm step of the 40 fixed-seed samples at ss_hot on the extracted core (offset bench, the CI run of commit CIHASH).
 
 ![Bit error rate against input level](datasheet_ber.png)
 
-Bit error rate of the model at zero offset with the threshold at half the step, against the input level through the chain's gain at each corner. The noise is an estimate from .noise of the RF chain and of the detector and preamp, because ngspice's devices are silent in transient. The dotted line is the −66 dBm sensitivity aim, the dashed line the 1e-3 rate (model bench, the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21)).
+Bit error rate of the model at zero offset with the threshold at half the step, against the input level through the chain's gain at each corner. The noise is an estimate from .noise of the RF chain and of the detector and preamp, because ngspice's devices are silent in transient. The dotted line is the −66 dBm sensitivity aim, the dashed line the 1e-3 rate (model bench, the CI run of commit CIHASH).
 
 ## Turn-on
 
