@@ -49,7 +49,7 @@ Figures from the CI run of commit CIHASH (`.ci/run` on a clean clone with an emp
 | Setup slack, slow and fast corners, 5% derate | at least 0 ns | 297.1 ns | | same | met |
 | Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.196 ns | | same | met |
 
-Every bench that includes the core simulates its extracted netlist (capacitance only, from Magic through signoff). signoff labels the chain configuration's rows "schematic", because the tree, the RF stages and the kit buffers around the core are not drawn. The RF stages take the kit's RF model (`rfmode=1`) in the AC benches and the quasi-static model inside the chain-level transients, whose decode, start-up, sleep and power rows therefore run with 1.06 to 1.24 dB more small-signal gain ahead of the detector than the gain row measures (`make gain-models`). With the RF model those transients stopped with 'timestep too small' at turn-offs or crawled at ss_cold in three recorded attempts (failure note "RF model stopped the chain's transients at turn-off"). At -60 dBm the output stage compresses, so the chain delivers 112.7 mV to the RF gate at ss_hot, 51.0 dB over 316 uV ("RF gain chain", "The gain the decode rows see"). The three planted faults of this configuration were caught in the same run: the input stage's series switch on the wrong phase (sleep current), the detector's source-hold capacitor left out (model against the core) and the correlator comparing seven bits (sequencer bench).
+Every bench that includes the core simulates its extracted netlist (capacitance only, from Magic through signoff). signoff labels the chain configuration's rows "schematic", because the tree, the RF stages and the kit buffers around the core are not drawn. The RF stages take the kit's RF model (`rfmode=1`) in the AC benches and the quasi-static model inside the chain-level transients, whose decode, start-up, sleep and power rows therefore run with 1.06 to 1.24 dB more small-signal gain ahead of the detector than the gain row measures (`make gain-models`). With the RF model those transients stopped with 'timestep too small' at turn-offs or crawled at ss_cold in three recorded attempts (failure note "RF model stopped the chain's transients at turn-off"). At -60 dBm the output stage compresses, so the chain delivers 112.7 mV to the RF gate at ss_hot, 51.0 dB over 316 uV ("RF gain chain", "The gain the decode rows see"). The three planted faults of this configuration were caught in the same run: the gain stage's series switch on the wrong phase (sleep current), the detector's source-hold capacitor left out (model against the core) and the correlator comparing seven bits (sequencer bench).
 
 The RF stages were re-sized for the RF model: the mirror devices moved from 0.15 um to 2 um fingers, copying a 1 um leg finger by width, and the upper devices to wide fingers, which took the gain from 42.2 to 47.5 dB at its worst corner. On a pre-layout chain with 20% more gate capacitance on every RF device and the coupling MIMs' bottom plates the gain is at least 43.9 dB at the locked corners and 41.2 dB at the crossings (`make prelayout`). The mirror tree's holding legs run at a half or a quarter of the unit current, which took the sleep current from 5.27 to 3.87 uA at tt and from 5.71 to 4.44 uA at ff_hot, and the match's shunt is a PMOS inversion capacitor whose oxide corner detunes it less than a MIM's area corner. The window row is judged once, by the core configuration, whose bench now drives the core from the output stage's present source. Start-up holds after 40 or more cycles of sleep (`make startup-gaps`). `doc/rf_chain.md` has the chain's figures, and the datasheet is `doc/datasheet.md`.
 
