@@ -16,12 +16,12 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The RF transistor's 0.6 pF is 290 ohm at 915 MHz; a 100 uA current-reused last stage cannot give +4 dB into it, so the slow corners would fall near 41 dB.
      - serious
      - The third stage is its own cell, ``gain_stage_out``, at about 280 uA, with 280 mirror fingers and an 80 um upper device.
-     - ``rfgain`` in CI at every corner, printing each stage's and section's gain: gain_min_db 43.7 / 41.5 / 45.5 / 41.0 (tt / ss_hot / ss_cold / ff_hot). ``power`` at tt in CI: 10.42 uW.
+     - ``rfgain`` in CI at every corner, printing each stage's and section's gain: gain_min_db 53.53 / 53.83 / 58.58 / 47.45 (tt / ss_hot / ss_cold / ff_hot) in the CI run of commit 090e55f, after the stages were re-sized for the RF model (43.7 / 41.5 / 45.5 / 41.0 before). ``power`` at tt in CI, first build: 10.42 uW.
    * - 2
      - With the series switch in the tail alone, the diode loads stay on VDD and the discharge switches draw current through them for the whole sleep, about 0.4 mA at ff_hot.
      - serious
      - PMOS switches on enb sit in series with the detector's diode loads and the preamp's loads, and the discharge switches pull to vpark (detector) or vss (preamp) with no path from VDD.
-     - ``sleep`` at every corner in CI: 4.80 / 4.69 / 4.61 / 5.21 uA.
+     - ``sleep`` at every corner in CI: 3.87 / 3.81 / 3.67 / 4.44 uA in the CI run of commit 090e55f.
    * - 3
      - A trip search with the carrier would cost about 200 CPU minutes for the 40 offset samples.
      - serious
@@ -36,7 +36,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The 31.6 mV drive was defined at different nodes in different benches.
      - serious
      - Every gain figure and every 31.6 mV drive is the amplitude at the RF transistor's gate. The core benches set their source from an .ac and print the amplitude reached.
-     - ``window`` and ``offset`` print gate_mv: 31.24 / 31.24 / 31.25 / 31.24 mV (window).
+     - ``window`` and ``offset`` print gate_mv: 31.39 / 31.37 / 31.39 / 31.34 mV (window, the CI run of commit 090e55f).
    * - 6
      - A preamp gain of 20 does not fit a passive load.
      - moderate
@@ -56,7 +56,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The start-up row misses by five times: the pairs' channels invert in sleep under VBDET and about 3 pC returns at gate rise.
      - serious
      - The detector's outputs park at vpark, about 30 mV above the pair's window source, so the pair rests at its window charge, and VBDET is the top of the reference stack, which only IREF sets (failure notes "VBDET moves by 0.2 V at gate rise" and "VBDET followed the gated stages' kicks on vbp and vbn").
-     - ``core_startup`` (core and tree, ``--schematic --out build/signoff/coord_cs_final``): VBDET within 0.3 mV after 1.10 to 1.43 us, outputs within 1 mV after 1.05 to 1.49 us at the four corners. ``startup`` of the whole chain in CI (commit fab7d14): settle_us 1.21 / 1.52 / 1.56 / 1.51, met after the fifth attempt of "Chain start-up missed 2 us" (rows 23 and 25).
+     - ``core_startup`` (core and tree, ``--schematic --out build/signoff/coord_cs_final``): VBDET within 0.3 mV after 1.10 to 1.43 us, outputs within 1 mV after 1.05 to 1.49 us at the four corners. ``startup`` of the whole chain in CI (commit fab7d14): settle_us 1.21 / 1.52 / 1.56 / 1.51 (commit fab7d14), 1.21 / 1.57 / 1.29 / 1.66 after the re-size (the CI run of commit 090e55f), met after the fifth attempt of "Chain start-up missed 2 us" (rows 23 and 25).
    * - 10
      - The gain stages were self-biased inverters, not the specification's current-reused stages, and their headers fell into triode at ss_cold.
      - serious
@@ -66,7 +66,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - Quasi-static models at 915 MHz.
      - moderate
      - Every device that carries the carrier has ``rfmode=1`` in the cells, and the extracted core keeps it on both units of each RF transistor. The ``chain`` level instantiates the RF stages with ``rf=0`` (quasi-static), because the RF model stopped three of thirteen chain-level transients at a turn-off ("RF model stopped the chain's transients at turn-off"). The AC benches keep it.
-     - ``rfgain`` and ``stability`` in CI, with the RF model. The extracted netlist's RF transistors carry ``rfmode=1`` (``build/signoff/coord_window_tt/spec/window/tt/cells.spice``). The decode rows run with quasi-static RF stages, which is more gain than the RF model gives.
+     - ``rfgain`` and ``stability`` in CI, with the RF model. The extracted netlist's RF transistors carry ``rfmode=1`` (``build/signoff/coord_window_tt/spec/window/tt/cells.spice``). The decode rows run with quasi-static RF stages, which now give 1.06 to 1.24 dB more small-signal gain than the RF model (``make gain-models``; about 16 dB before the stages' re-size, row 28).
    * - 12
      - Series drain switches that close onto discharged low-pass nodes bring the kick back through reverse conduction.
      - serious
@@ -76,12 +76,12 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The RF coupling capacitor returns its charge into VBDET.
      - serious
      - The plan's holder for the driving plate was replaced: ``gain_stage_out`` drives the detector through 7.8 pF, and the detector's plate rests at vss through 12.6 kohm in sleep and in the window, so the detector's coupling cap sees no DC step. The stage's own output is held at ``vhold`` in sleep. This departs from "within 7 mV of its window level", because a replica line held the plate only within about 50 mV across corners and mismatch.
-     - ``startup`` in CI: settle_us 1.21 / 1.52 / 1.56 / 1.51. The output stage's own turn-on reached the RF gate as a derivative (about ±0.1 V for 0.5 us) and kept the row missed, until the plate got a clamp through the stage's turn-on (row 23).
+     - ``startup`` in CI: settle_us 1.21 / 1.52 / 1.56 / 1.51 (commit fab7d14), 1.21 / 1.57 / 1.29 / 1.66 after the re-size (the CI run of commit 090e55f). The output stage's own turn-on reached the RF gate as a derivative (about ±0.1 V for 0.5 us) and kept the row missed, until the plate got a clamp through the stage's turn-on (row 23).
    * - 14
      - The offset budget used a step that the circuit does not reach.
      - serious
      - The step grew from 4.4 to 4.8 mV at ss_hot with the lower VBDET (the pair's source at about 0.22 V instead of 0.40 V above the substrate) and the RF model. The areas of the pairs are unchanged, the preamp inputs keep 400 um², and the latch's offset was halved.
-     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: sigma of offset_per_step 0.135 against 0.1666, mean +0.122, before the start-up change; 0.156, mean +0.040, in the CI run of commit fab7d14 (offset sigma 0.75 mV against steps of 4.70 to 4.98 mV). The same samples with the low-pass put back at 3.0 pF gave 0.156 too (``--out build/signoff/diag_offset`` on a copy of that commit), so the rise comes with the tree's new devices, which also shift the fixed seeds' draws.
+     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: sigma of offset_per_step 0.135 against 0.1666, mean +0.122, before the start-up change; 0.156, mean +0.040, in the CI run of commit fab7d14 (offset sigma 0.75 mV against steps of 4.70 to 4.98 mV). The same samples with the low-pass put back at 3.0 pF gave 0.156 too (``--out build/signoff/diag_offset`` on a copy of that commit), so the rise comes with the tree's new devices, which also shift the fixed seeds' draws. With the leaner tree, which draws the samples afresh, 0.128, mean +0.098 (offset sigma 0.61 mV against steps of 4.68 to 4.92 mV) in the CI run of commit 090e55f.
    * - 15
      - A stacked stage cannot have a saturated mirror and two working sections unless the lower device is the mirror.
      - serious
@@ -106,7 +106,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The window row could pass on a strobe time that the sequencer never uses.
      - moderate
      - window_us is the earliest tested strobe from which every tested strobe up to 5.5 us decides correctly with and without the carrier; nothing is printed if either decision at 5.5 us is wrong.
-     - ``window`` at every corner in CI, in both configurations: window_us 2.5 / 2.5 / 2.5 / 2.5 (chain configuration) and 2.5 / 2.5 / 2.5 / 2.5 (core configuration), every 5.5 us decision correct.
+     - ``window`` at every corner in CI: window_us 2.5 at every corner in both configurations until the window row left the chain configuration; 1.5 / 1.5 / 1.5 / 1.5 in the core configuration with the output stage's present source in the CI run of commit 090e55f, every 5.5 us decision correct.
 
 Third round, after the changes
 ------------------------------
@@ -131,17 +131,17 @@ The changes that the build made to the plan (VBDET carried by the reference stac
      - The offset budget does not close on paper: with the plan's table and the latch's 0.96 mV through a preamp gain of 3.1 and a replica gain of 2.0, the total is 0.76 mV against one sixth of a 4.4 mV step, 0.73 mV.
      - moderate
      - None yet. The step is now 4.8 mV, which allows 0.79 mV, and the 40 samples are the judge. Growing the DC transistors, the loads and the preamp inputs 2.5 times in area is the next step if the row comes close.
-     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: sigma of offset_per_step 0.135 against 0.1666, mean +0.122, before the start-up change; 0.156, mean +0.040, in the CI run of commit fab7d14 (offset sigma 0.75 mV against steps of 4.70 to 4.98 mV). The same samples with the low-pass put back at 3.0 pF gave 0.156 too (``--out build/signoff/diag_offset`` on a copy of that commit), so the rise comes with the tree's new devices, which also shift the fixed seeds' draws.
+     - ``offset`` in CI, 40 samples at ss_hot on the extracted core: sigma of offset_per_step 0.135 against 0.1666, mean +0.122, before the start-up change; 0.156, mean +0.040, in the CI run of commit fab7d14 (offset sigma 0.75 mV against steps of 4.70 to 4.98 mV). The same samples with the low-pass put back at 3.0 pF gave 0.156 too (``--out build/signoff/diag_offset`` on a copy of that commit), so the rise comes with the tree's new devices, which also shift the fixed seeds' draws. With the leaner tree, which draws the samples afresh, 0.128, mean +0.098 (offset sigma 0.61 mV against steps of 4.68 to 4.92 mV) in the CI run of commit 090e55f.
    * - 22
      - The detector's plate loads the 7.8 pF output coupling with about 0.67 pF, a loss of 0.7 dB, and the bond pad's capacitance at RFIN is in no bench, so the 43 dB aim that was to absorb both is missed at ss_hot and ff_hot.
      - moderate
      - None yet. A larger output coupling cap (about 15 pF) would halve the loss. The pad's capacitance still has to be estimated and added to rfgain.
-     - ``rfgain`` in CI: gain_min_db 43.7 / 41.5 / 45.5 / 41.0 (tt / ss_hot / ss_cold / ff_hot).
+     - ``rfgain`` in CI: gain_min_db 43.7 / 41.5 / 45.5 / 41.0 (tt / ss_hot / ss_cold / ff_hot) then; 53.53 / 53.83 / 58.58 / 47.45 after the stages' re-size in the CI run of commit 090e55f, whose larger margin absorbs the plate's loss.
    * - 23
      - The output stage rings at gate rise, and 78% of the ring reaches the RF gate through the 1.5 MHz high-pass of its output coupling, which is what keeps the start-up row missed; its internal loop is outside the stability bench.
      - serious
      - The upper gate's bias impedance was halved, which ended the stage's own ring, and the plate now has a 4u/0.13u clamp to vss whose gate follows DIS through 400 kohm and 3 pF, so it holds the plate through the stages' turn-on and lets go between about 0.8 and 1.5 us after gate rise (failure note "Chain start-up missed 2 us"). The internal loop is still outside the stability bench.
-     - ``startup`` in CI: settle_us 1.21 / 1.52 / 1.56 / 1.51 (tt / ss_hot / ss_cold / ff_hot), against 2.91 / 3.11 / 3.06 / 2.95 before.
+     - ``startup`` in CI: settle_us 1.21 / 1.52 / 1.56 / 1.51 (commit fab7d14), 1.21 / 1.57 / 1.29 / 1.66 after the re-size (the CI run of commit 090e55f) (tt / ss_hot / ss_cold / ff_hot), against 2.91 / 3.11 / 3.06 / 2.95 before.
    * - 24
      - A lower w/l of the preamp inputs was said to keep them saturated, but in weak inversion a lower Vgs reduces the margin.
      - minor

@@ -25,7 +25,7 @@ essa-wake is the analog front end of a bit-level duty-cycled on-off-keyed wake-u
 
 ## Results
 
-Figures from the CI run of commit CIHASH (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took CITIME of wall time (CICPU CPU minutes) on 8 cores with nothing beside it. CI ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF OPEN for `signoff/wake.toml`, whose only failures are the identification mode's rows, which stand in `signoff/pending` because that mode is not built yet. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
+Figures from the CI run of commit 090e55f (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took 19 min 44 s of wall time (143 CPU minutes) on 8 cores with nothing beside it. CI ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF OPEN for `signoff/wake.toml`, whose only failures are the identification mode's rows, which stand in `signoff/pending` because that mode is not built yet. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|

@@ -128,20 +128,20 @@ The in-use trip points sit about 0.2 mV above the steady ones, against a sigma o
 
 ## Results
 
-Window, the CI run of commit fab7d14 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) (`window` bench, both configurations gave the same figures; the CI run of commit 136fae9, with the 3.0 pF low-pass, gave the same to 0.01 mV):
+Window, the CI run of commit 090e55f (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) (`window` bench of `signoff/core.toml`, with the output stage's present source; the same figures came from `signoff sim signoff/core.toml window --corner tt,ss_hot,ss_cold,ff_hot --out build/signoff/f_window`):
 
-| Corner | window_us | gate_mv | 5.5 us decisions (carrier, quiet) |
-|---|---|---|---|
-| tt | 2.5 | 31.10 | 1, 0 |
-| ss_hot | 2.5 | 31.11 | 1, 0 |
-| ss_cold | 2.5 | 31.31 | 1, 0 |
-| ff_hot | 2.5 | 31.06 | 1, 0 |
+| Corner | window_us | gate_mv | preamp_step_mv at 5.5 us | 5.5 us decisions (carrier, quiet) |
+|---|---|---|---|---|
+| tt | 1.5 | 31.39 | 42.5 | 1, 0 |
+| ss_hot | 1.5 | 31.37 | 32.5 | 1, 0 |
+| ss_cold | 1.5 | 31.39 | 50.4 | 1, 0 |
+| ff_hot | 1.5 | 31.34 | 30.2 | 1, 0 |
 
-The gate amplitude is read from the transient's peaks at 12 points a carrier period, which reads up to 3% under the 31.6 mV that the .ac sets.
+With the earlier source, which sagged 0.45 V in sleep and stepped back at gate rise, the CI run of commit fab7d14 gave 2.5 us at every corner with the same core. The gate amplitude is read from the transient's peaks at 12 points a carrier period, which reads up to 3% under the 31.6 mV that the .ac sets.
 
-Offset at ss_hot, 40 fixed-seed samples on the extracted core, same run: sigma of offset_per_step 0.133 against 0.1666 (40 samples), mean +0.121. The offset in mV has a sigma of 0.64 mV and a mean of +0.58 mV, and the step ranges from 4.72 to 4.93 mV. The mean is the drawn core's own offset: the schematic core's nominal in-use offset is −0.01 mV, and the extracted one's +0.41 mV (`signoff sim signoff/wake.toml offset --corner ss_hot --samples 0`, with and without `--schematic`, before the preamp and latch changes for the schematic figure), from the remaining differences in the detector's and preamp's output wiring.
+Offset at ss_hot, 40 fixed-seed samples on the extracted core, same run: sigma of offset_per_step 0.128 against 0.1666, mean +0.098. The offset in mV has a sigma of 0.61 mV and a mean of +0.47 mV, the step ranges from 4.68 to 4.92 mV, and the preamp gain from 3.05 to 3.31. The tree's devices are part of the offset bench and were changed with the leaner tree, which draws every core device's mismatch afresh, so these are not the samples of earlier runs (0.156 in the CI run of commit fab7d14).
 
-At ff_hot, where the preamp's gain is lowest, `make offset-ffhot` (10 samples on the extracted core, `build/signoff/offset_ffhot`) gave a sigma of offset_per_step of 0.133 (0.62 mV), with the step at 4.59 to 4.77 mV and the preamp gain at 2.98 to 3.18, so the latch's larger share there does not show. On the final core, `make offset-inuse` (five samples at ss_hot on the extracted core, `build/signoff/offset_inuse`, run on commit 6e1d562, whose core and tree are those of the CI run named in the README) gave:
+At ff_hot, where the preamp's gain is lowest, `make offset-ffhot` (10 samples on the extracted core, `build/signoff/offset_ffhot`) gave a sigma of offset_per_step of 0.134 (0.64 mV), with the step at 4.67 to 4.78 mV and the preamp gain at 3.07 to 3.18, so the latch's larger share there does not show. The earlier run of that target gave 0.133. On the final core, `make offset-inuse` (five samples at ss_hot on the extracted core, `build/signoff/offset_inuse`, run on commit 6e1d562, whose core and tree are those of the CI run named in the README) gave:
 
 | Seed | in use (mV) | steady (mV) | difference (mV) |
 |---|---|---|---|

@@ -33,7 +33,7 @@ The input stage is a shunt-feedback inverter behind the off-chip series inductor
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit CIHASH (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every bench that includes the core simulates its extracted netlist (capacitance only). The RF stages, the tree and the switch drivers are schematics with the kit's devices. The RF stages take the kit's RF model in the AC benches and the quasi-static model in the chain-level transients, which gives those transients 1.06 to 1.24 dB more small-signal gain ahead of the detector than the gain row (`make gain-models`: 1.24, 1.06, 1.18 and 1.23 dB at tt, ss_hot, ss_cold and ff_hot).
+Every figure below comes from the CI run of commit 090e55f (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every bench that includes the core simulates its extracted netlist (capacitance only). The RF stages, the tree and the switch drivers are schematics with the kit's devices. The RF stages take the kit's RF model in the AC benches and the quasi-static model in the chain-level transients, which gives those transients 1.06 to 1.24 dB more small-signal gain ahead of the detector than the gain row (`make gain-models`: 1.24, 1.06, 1.18 and 1.23 dB at tt, ss_hot, ss_cold and ff_hot).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -68,11 +68,11 @@ The plots are drawn by `doc/plots.py` (`make datasheet-plots`) from the tables o
 
 ![RF gain over the band](datasheet_gain.png)
 
-RF voltage gain from the 50 ohm source to the detector's RF gate, referred to 316 uV peak, at each corner (rfgain bench, the CI run of commit CIHASH).
+RF voltage gain from the 50 ohm source to the detector's RF gate, referred to 316 uV peak, at each corner (rfgain bench, the CI run of commit 090e55f).
 
 ![Detector step against carrier amplitude](datasheet_step.png)
 
-Detector step at the detector input against the carrier amplitude at the RF gate, where 31.6 mV stands for −60 dBm at the window row's level. The points are the extracted core (`make step-levels`, `build/signoff/step_level`, trapezoidal carrier runs extrapolated to their settled value as in the offset bench, the core driven from the output stage's present source), the lines the model with the slope factor that the model bench took from the core at the same corner (model bench, the CI run of commit CIHASH). The model reads 6 to 12% above the core over the range, because its ideal subthreshold law leaves out the pair's approach to moderate inversion and the RF model's loss.
+Detector step at the detector input against the carrier amplitude at the RF gate, where 31.6 mV stands for −60 dBm at the window row's level. The points are the extracted core (`make step-levels`, `build/signoff/step_level`, trapezoidal carrier runs extrapolated to their settled value as in the offset bench, the core driven from the output stage's present source), the lines the model with the slope factor that the model bench took from the core at the same corner (model bench, the CI run of commit 090e55f). The model reads 6 to 12% above the core over the range, because its ideal subthreshold law leaves out the pair's approach to moderate inversion and the RF model's loss.
 
 | Amplitude at the RF gate (mV) | Level (dBm) | Core, tt (mV) | Model, tt (mV) | Core, ss_hot (mV) | Model, ss_hot (mV) |
 |---|---|---|---|---|---|
@@ -84,11 +84,11 @@ Detector step at the detector input against the carrier amplitude at the RF gate
 
 ![Offset of the 40 samples](datasheet_offset.png)
 
-Offset over the −60 dBm step of the 40 fixed-seed samples at ss_hot on the extracted core (offset bench, the CI run of commit CIHASH).
+Offset over the −60 dBm step of the 40 fixed-seed samples at ss_hot on the extracted core (offset bench, the CI run of commit 090e55f).
 
 ![Bit error rate against input level](datasheet_ber.png)
 
-Bit error rate of the model at zero offset with the threshold at half the step, against the input level through the chain's gain at each corner. The noise is an estimate from .noise of the RF chain and of the detector and preamp, because ngspice's devices are silent in transient. The dotted line is the −66 dBm sensitivity aim, the dashed line the 1e-3 rate (model bench, the CI run of commit CIHASH).
+Bit error rate of the model at zero offset with the threshold at half the step, against the input level through the chain's gain at each corner. The noise is an estimate from .noise of the RF chain and of the detector and preamp, because ngspice's devices are silent in transient. The dotted line is the −66 dBm sensitivity aim, the dashed line the 1e-3 rate (model bench, the CI run of commit 090e55f).
 
 ## Turn-on
 

@@ -80,7 +80,22 @@ From `signoff sim signoff/wake.toml model --corner tt,ss_hot,ss_cold,ff_hot -j 2
 | yield -60 dBm | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 | yield -66 dBm | 0.9787 | 0.7257 | 1.0000 | 0.6226 |
 
-The model reads 6 to 7% above the core at every corner, inside the specification's 15%. At ss_hot the difference splits into three parts. The exact quasi-static average of the same DC curve over a carrier cycle gives 5.00 mV, 2% below the Bessel form with one n. The core with the quasi-static device model (`rfmode=0`) gives 5.04 mV and with the kit's RF model 4.82 mV, so the non-quasi-static channel of the 5 um device takes about 4%. And 25 points a cycle read the core about 2% low. The last two figures come from scratch runs of `step.sp` with `rfmode` changed in a copy of the extracted netlist, which are not part of the bench.
+After the RF stages were re-sized for the RF model and the core benches took the output stage's present source, the CI run of commit 090e55f (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) gave:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model step (mV) | 5.80 | 5.09 | 6.39 | 5.06 |
+| core step (mV) | 5.36 | 4.74 | 5.91 | 4.67 |
+| step_error_pct | 8.15 | 7.38 | 8.17 | 8.24 |
+| n | 1.608 | 1.615 | 1.592 | 1.626 |
+| G (dB) | 53.5 | 53.8 | 58.6 | 47.5 |
+| sigma_rf (uV) | 291 | 308 | 481 | 163 |
+| sensitivity (dBm) | -85.9 | -85.2 | -90.8 | -78.8 |
+| yield -66 dBm | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+
+The chain's noise at the RF gate grows with its gain, so the sensitivity gains less than the 10 to 13 dB of gain. The table above it is the earlier run.
+
+In the earlier run the model read 6 to 7% above the core at every corner, and in the later one 7 to 8%, inside the specification's 15%. At ss_hot the difference splits into three parts. The exact quasi-static average of the same DC curve over a carrier cycle gives 5.00 mV, 2% below the Bessel form with one n. The core with the quasi-static device model (`rfmode=0`) gives 5.04 mV and with the kit's RF model 4.82 mV, so the non-quasi-static channel of the 5 um device takes about 4%. And 25 points a cycle read the core about 2% low. The last two figures come from scratch runs of `step.sp` with `rfmode` changed in a copy of the extracted netlist, which are not part of the bench.
 
 The pair deck copies the RF transistor's instance lines from the netlist it is given, because the drawn device is two 15 um fingers and the kit's model gives it 0.92 uA at the bias where one 30 um device carries 1.47 uA (ss_hot). A hand-written device would have put the model at the wrong current density.
 
