@@ -39,3 +39,21 @@ Every branch keeps its devices in saturation. The rows of the RF chain and the g
 The input stage's PMOS gate is biased at 0.6 of the NMOS gate, so the pair no longer needs Vgs plus Vsg and the header keeps 70 mV at ss_cold (108 mV at ss_hot). The stage now runs at 143 of its 150 uA at ss_cold.
 
 The bench currently fails at the core. Since the core is simulated from its extraction, its devices carry flattened names (`xdet_xmt` rather than `xdet.xmt`), and ngspice reports them as missing after printing the RF chain and the tree. The core's rows above are therefore from the earlier schematic runs.
+
+## After the RF stages' re-size
+
+`make headroom` on the re-sized stages and the leaner tree (`build/signoff/wake.sim.headroom`, schematic core, ss_cold), for the devices that changed:
+
+| Branch | Device | Vds (mV) | Vdsat (mV) | Margin (mV) | Current (uA) |
+|---|---|---|---|---|---|
+| input_stage | header (mirror) | 192 | 115 | 77 | 135 |
+| | PMOS, NMOS | 313, 563 | 135, 118 | 178, 445 | |
+| gain_stage (each) | lower device (mirror) | 218 | 154 | 64 | 99 |
+| | upper device | 229 | 126 | 103 | 99 |
+| gain_stage_out | lower device (mirror) | 224 | 157 | 68 | 298 |
+| | upper device | 225 | 128 | 97 | 298 |
+| bias_tree | gain leg finger | 245 | 112 | 134 | 0.95 |
+| | copy line's sink, upper and lower | 347, 249 | 99, 104 | 249, 145 | 0.46 |
+| | vhold sink, top device | 266 | 102 | 164 | 0.20 |
+
+The detector's and preamp's devices are where they were. The lowest margin in the RF stages is now the gain stages' mirror device at 64 mV, against 30 mV before the re-size, and the five mismatch seeds in "RF gain chain", Mismatch, take it down to 36 mV at ss_cold.
