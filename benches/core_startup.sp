@@ -1,5 +1,6 @@
 core_startup: detector, replica and tree through one gate rise after 100 us asleep
 .include spice/core.spice
+.include benches/last_stage.inc
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -14,11 +15,8 @@ Xenbinv enb en vdd 0 sg13g2_inv_1
 Xdisinv dis en vdd 0 sg13g2_inv_1
 Vstrobe smp 0 0
 
-* last gain stage, quiet: its 1.25 kohm load behind the 7.8 pF output coupling, onto a plate
-* that rests at vss through 12.6 kohm, so only the core's own charge reaches VBDET
-Rsource 0 drain 1.25k
-Ccouple drain rf 7.8p
-Rplate rf 0 12.6k
+* last gain stage, quiet, so only the core's own charge reaches VBDET
+Xsource 0 rf last_stage
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 

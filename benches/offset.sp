@@ -1,5 +1,6 @@
 offset: untrimmed core offset in use, against the -60 dBm detector step
 .include spice/core.spice
+.include benches/last_stage.inc
 
 * awake=1 holds the window state from t=0 (gains, drive level and the carrier run);
 * awake=0 starts the window after a full sleep, as the sequencer does
@@ -22,12 +23,9 @@ Xdisinv dis en vdd 0 sg13g2_inv_1
 Vstrobe strobectl 0 pwl(0 0 {tsleep+5.5u} 0 {tsleep+5.502u} {vdd*(1-awake)})
 Xsmpbuf smp strobectl vdd 0 sg13g2_buf_1
 
-* last gain stage as the core sees it: its 1.25 kohm load behind the 7.8 pF output coupling,
-* onto a plate that rests at vss through 12.6 kohm
+* last gain stage
 Vcarrier source 0 dc 0 ac 1 sin(0 {drive*carrier} 915meg 0 0)
-Rsource source drain 1.25k
-Ccouple drain rf 7.8p
-Rplate rf 0 12.6k
+Xsource source rf last_stage
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 

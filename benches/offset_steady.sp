@@ -1,5 +1,6 @@
 offset_steady: trip point of the core held in its window state, from a slow threshold ramp
 .include spice/core.spice
+.include benches/last_stage.inc
 
 * A 1 Tohm shunt on every node: without it two of the 40 samples stopped with
 * 'timestep too small' where the ramp brings the latch to its metastable point.
@@ -21,8 +22,8 @@ Xdisinv dis en vdd 0 sg13g2_inv_1
 Vstrobe strobectl 0 pulse(0 {vdd} 2u 2n 2n 0.2u 0.5u)
 Xsmpbuf smp strobectl vdd 0 sg13g2_buf_1
 
-* last gain stage, quiet: the plate rests at vss through 12.6 kohm
-Rplate rf 0 12.6k
+* last gain stage, quiet
+Xsource 0 rf last_stage
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 

@@ -1,5 +1,6 @@
 step_level: detector step against the carrier amplitude at the RF gate, for the datasheet
 .include spice/core.spice
+.include benches/last_stage.inc
 
 * gate_mv is the carrier's amplitude at the RF gate; 31.6 mV stands for -60 dBm
 .param gate_mv=31.6 carrier=0 drive=30m
@@ -19,12 +20,9 @@ Vstrobe smp 0 0
 * the chosen amplitude as a node voltage, read by the control block
 Vamplitude amplitude 0 {gate_mv*1m}
 
-* last gain stage as the core sees it: its 1.25 kohm load behind the 7.8 pF output coupling,
-* onto a plate that rests at vss through 12.6 kohm
+* last gain stage
 Vcarrier source 0 dc 0 ac 1 sin(0 {drive*carrier} 915meg 0 0)
-Rsource source drain 1.25k
-Ccouple drain rf 7.8p
-Rplate rf 0 12.6k
+Xsource source rf last_stage
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 .nodeset v(q)=0 v(qb)={vdd}

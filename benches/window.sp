@@ -1,5 +1,6 @@
 window: gate rise to a latched decision, core behind the last gain stage
 .include spice/core.spice
+.include benches/last_stage.inc
 
 * fullsleep=1 starts the window after 994 us asleep; the carrier's step then comes from
 * the truncation error control alone
@@ -38,12 +39,9 @@ Vstrobe strobectl 0 pwl(0 0
 + {tsleep+5.5u} 0 {tsleep+5.502u} {vdd})
 Xsmpbuf smp strobectl vdd 0 sg13g2_buf_1
 
-* last gain stage as the core sees it: its 1.25 kohm load behind the 7.8 pF output coupling,
-* onto a plate that rests at vss through 12.6 kohm
+* last gain stage
 Vcarrier source 0 dc 0 ac 1 sin(0 {drive*carrier} 915meg {tsleep} 0)
-Rsource source drain 1.25k
-Ccouple drain rf 7.8p
-Rplate rf 0 12.6k
+Xsource source rf last_stage
 
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 

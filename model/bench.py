@@ -113,7 +113,7 @@ def main():
     models = kit_models(Path(header).read_text())
 
     # core: bias, gains, drive and noise
-    text = spice.run(decks.core_deck(header, netlist_path, core), folder)
+    text = spice.run(decks.core_deck(header, netlist_path, core, ROOT / "benches" / "last_stage.inc"), folder)
     bias = spice.figures(text, ["gate", "source", "drain", "replica_gain", "preamp_gain", "quiet",
                                 "gate_per_volt"])
     replica_gain = bias["replica_gain"]
@@ -142,7 +142,7 @@ def main():
 
     # transistor step at 31.6 mV on the gate
     drive = GATE_AMPLITUDE_V / bias["gate_per_volt"]
-    spice.run(decks.step_deck(header, netlist_path, core, drive), folder)
+    spice.run(decks.step_deck(header, netlist_path, core, drive, ROOT / "benches" / "last_stage.inc"), folder)
     time_axis, (comparison, gate_wave) = spice.table(folder / "step.txt", 2)
     transistor_step, tau = settled_step(time_axis, comparison, bias["quiet"], replica_gain)
     last = time_axis >= time_axis[-1] - 50e-9

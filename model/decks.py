@@ -16,11 +16,12 @@ POINTS_PER_CYCLE = 25
 STEP_STOP_S = 0.9e-6
 
 
-def _head(title, header, netlist):
+def _head(title, header, netlist, *includes):
+    lines = "".join(f".include {path}\n" for path in includes)
     return f"""{title}
 .include {header}
 .include {netlist}
-"""
+{lines}"""
 
 
 WINDOW = """
@@ -35,13 +36,10 @@ Vdis dis 0 0
 Vsmp smp 0 0
 """
 
-# last gain stage as the core sees it: its 1.25 kohm load behind the 7.8 pF output coupling,
-# onto a plate that rests at vss through 12.6 kohm
+# last gain stage, from the core benches' own source network
 LAST_STAGE = """
 Vcarrier source 0 dc 0 ac 1 sin(0 {drive*carrier} 915meg 0 0)
-Rsource source drain 1.25k
-Ccouple drain rf 7.8p
-Rplate rf 0 12.6k
+Xsource source rf last_stage
 Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 """
 
@@ -50,11 +48,11 @@ Xcore vdd 0 rf vbdet vthr vbn en enb dis smp q qb vpark vcas core
 COMPARISON = "v(xcore.dp)-v(xcore.dn)-v(xcore.rp)+v(xcore.rn)"
 
 
-def core_deck(header, netlist, core):
+def core_deck(header, netlist, core, last_stage):
     gate = core.probe("detector", "gate")
     source = core.probe("detector", "source")
     drain = core.probe("detector", "drainn")
-    return Deck("core.sp", _head("model: core in a steady window, bias, gains and noise", header, netlist)
+    return Deck("core.sp", _head("model: core in a steady window, bias, gains and noise", header, netlist, last_stage)
                 + f".param threshold={THRESHOLD_V} drive=0 carrier=0\n" + WINDOW + LAST_STAGE + f"""
 .control
 set num_threads=1
@@ -117,11 +115,11 @@ wrdata pair.txt current
 """)
 
 
-def step_deck(header, netlist, core, drive):
+def step_deck(header, netlist, core, drive, last_stage):
     gate = core.probe("detector", "gate")
     period = 1 / CARRIER_HZ
     step = period / POINTS_PER_CYCLE
-    return Deck("step.sp", _head("model: detector step of the core, carrier from a steady window", header, netlist)
+    return Deck("step.sp", _head("model: detector step of the core, carrier from a steady window", header, netlist, last_stage)
                 + f".param threshold={THRESHOLD_V} drive={drive} carrier=1\n" + WINDOW + LAST_STAGE + f"""
 .control
 set num_threads=1
