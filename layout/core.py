@@ -1,17 +1,11 @@
 # Detector-plus-comparator core drawn from IHP's SG13_dev PCells
 import os
-import sys
 
-PDK_PYTHON = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [PDK_PYTHON, PDK_PYTHON + "/pycell4klayout-api/source/python"]
-
-import klayout.db as db  # noqa: E402
-import klayout.lay as lay  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from rows import (assemble, cap_row, cross_quad, interdigitated, layout, mos_row, nmos, pmos,
+                  picture, resistor_row)
 
 OUTPUT = "build/layout/core.gds"
 PICTURE = "doc/core_layout.png"
-LAYER_COLOURS = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 PORTS = ["vdd", "vss", "rf", "vbdet", "vthr", "vbn", "en", "enb", "dis", "smp", "q", "qb", "vpark", "vcas"]
 
 # MOS sizes in um: (w, l, fingers)
@@ -50,177 +44,6 @@ LOAD_UNITS = 2
 PREAMP_UNITS = 4
 PREAMP_UNIT_FINGERS = 2
 LATCH_UNITS = 4
-
-# drawing in um
-DEVICE_GAP = 1.0
-CAP_GAP = 4.0
-TAP_HEIGHT = 1.0
-STRAP = 0.26
-TRACK = 0.3
-TRACK_PITCH = 0.7
-SPINE = 0.4
-SPINE_PITCH = 1.0
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-
-layout = db.Layout()
-layout.dbu = 0.001
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
-
-
-def cut(cell, layer, x, y, size, below, above=None):
-    """A square cut with its metals, each given with its (x, y) enclosure."""
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    for metal, (ex, ey) in [below] + ([above] if above else []):
-        box(cell, metal, x - size / 2 - ex, y - size / 2 - ey, x + size / 2 + ex, y + size / 2 + ey)
-
-
-def via(cell, x, y, lower, upper):
-    for i in range(METALS.index(lower), METALS.index(upper)):
-        cut(cell, "Via%d" % (i + 1), x, y, 0.19, (METALS[i], (0.1, 0.1)), (METALS[i + 1], (0.1, 0.1)))
-
-
-def pcell(cell, name, params, x, y):
-    device = layout.create_cell(name, "SG13_dev", {k: v if isinstance(v, str) else "%gu" % v
-                                                   for k, v in params.items()})
-    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, y)))
-    return device
-
-
-def shapes_of(cell, layer):
-    found = {(s.dbox.left, s.dbox.bottom, s.dbox.right, s.dbox.top)
-             for s in cell.each_shape(layout.layer(*LAYERS[layer]))}
-    return [db.DBox(*b) for b in sorted(found)]
-
-
-# Devices
-def mos(kind, size, drain, gate, source, units=1, fingers=None):
-    w, l, ng = size
-    return {"kind": kind, "w": w / units, "l": l, "ng": fingers or ng,
-            "d": drain, "g": gate, "s": source}
-
-
-def nmos(size, drain, gate, source, **split):
-    return mos("nmos", size, drain, gate, source, **split)
-
-
-def pmos(size, drain, gate, source, **split):
-    return mos("pmos", size, drain, gate, source, **split)
-
-
-def dummy(unit):
-    rail = "vss" if unit["kind"] == "nmos" else "vdd"
-    return dict(unit, d=rail, g=rail, s=rail)
-
-
-def with_dummies(row):
-    return [dummy(row[0])] + row + [dummy(row[-1])]
-
-
-# Matched arrays
-def cross_quad(devices, units):
-    """Two rows in which every device has its units on both diagonals."""
-    first = []
-    for i in range(units // 2):
-        first += devices if i % 2 == 0 else devices[::-1]
-    blocks = [first[i:i + len(devices)] for i in range(0, len(first), len(devices))]
-    second = [unit for block in blocks for unit in block[::-1]]
-    return [with_dummies(first), with_dummies(second)]
-
-
-def interdigitated(a, b, units):
-    row = []
-    for i in range(units):
-        row += [a, b] if i % 2 == 0 else [b, a]
-    return with_dummies(row)
-
-
-# Rows, each in a cell of its own. A pin is (x, y, net, side) and lands in the channel on that side.
-def mos_row(cell, units):
-    kind = units[0]["kind"]
-    body = TAP_HEIGHT + 1.3
-    pins = []
-    x = 2.0
-    for unit in units:
-        device = pcell(cell, kind, {"w": unit["w"], "l": unit["l"], "ng": str(unit["ng"])}, x, body)
-        finger = unit["w"] / unit["ng"]
-
-        # sources and drains up
-        strips = sorted({round(s.center().x, 3) for s in shapes_of(device, "Metal1")
-                         if s.height() > 0.9 * finger})
-        for i, center in enumerate(strips):
-            sx, sy = x + center, body + finger + 0.3
-            box(cell, "Metal1", sx - 0.145, body + finger - 0.1, sx + 0.145, body + finger + 0.5)
-            cut(cell, "Via1", sx, sy, 0.19, ("Metal1", (0.05, 0.05)), ("Metal2", (0.035, 0.05)))
-            pins.append((sx, sy, unit["s"] if i % 2 == 0 else unit["d"], "up"))
-
-        # gate strap and contact down
-        gates = shapes_of(device, "GatPoly")
-        left, right = x + gates[0].left, x + gates[-1].right
-        middle = round((left + right) / 2, 3)
-        for g in gates:
-            box(cell, "GatPoly", x + g.left, body - 0.4, x + g.right, body - 0.1)
-        box(cell, "GatPoly", min(left, middle - 0.18), body - 0.76, max(right, middle + 0.18), body - 0.4)
-        cut(cell, "Cont", middle, body - 0.58, 0.16, ("Metal1", (0.065, 0.1)))
-        cut(cell, "Via1", middle, body - 0.58, 0.19, ("Metal1", (0.05, 0.085)), ("Metal2", (0.035, 0.05)))
-        pins.append((middle, body - 0.58, unit["g"], "down"))
-        x += device.dbbox().width() + DEVICE_GAP
-
-    # tap along the bottom
-    rail = "vss" if kind == "nmos" else "vdd"
-    pcell(cell, "ptap1" if kind == "nmos" else "ntap1", {"w": x - 1.0, "l": TAP_HEIGHT}, 0.5, 0)
-    cut(cell, "Via1", 0.9, 0.5, 0.19, ("Metal1", (0.05, 0.05)), ("Metal2", (0.035, 0.05)))
-    pins.append((0.9, 0.5, rail, "down"))
-    height = body + max(u["w"] / u["ng"] for u in units) + 0.6
-    if kind == "pmos":
-        box(cell, "NWell", 0.0, -0.5, x + 0.5, height)
-    return pins, height + 0.4
-
-
-def resistor_row(cell, resistors):
-    pins = []
-    x = 2.0
-    height = 0
-    for (w, l, bends), a, b in resistors:
-        device = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "b": str(bends)})
-        lift = 0.5 - device.dbbox().bottom
-        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, lift)))
-        ends = sorted(shapes_of(device, "Metal1"), key=lambda s: s.left)
-        for end, net in zip(ends, (a, b)):
-            cx, cy = x + end.center().x, lift + end.center().y
-            cut(cell, "Via1", cx, cy, 0.19, ("Metal1", (0.05, 0.05)), ("Metal2", (0.035, 0.05)))
-            pins.append((cx, cy, net, "down"))
-        x += device.dbbox().width() + 2.0
-        height = max(height, device.dbbox().height() + 1.5)
-    return pins, height
-
-
-def cap_row(cell, caps):
-    """MIMs with both plates brought down on tabs. The top plate's net comes first."""
-    pins = []
-    x = 2.0
-    base = 4.0
-    for (w, l), plate, bottom in caps:
-        pcell(cell, "cmim", {"w": w, "l": l}, x, base)
-        xt, xb = x + 0.7 * w, x + 0.3 * w
-        box(cell, "TopMetal1", xt - 0.9, base - 3.0, xt + 0.9, base + 1.5)
-        cut(cell, "TopVia1", xt, base - 2.2, 0.42, ("TopMetal1", (0.42, 0.42)), ("Metal5", (0.2, 0.2)))
-        box(cell, "Metal5", xb - 0.3, base - 2.6, xb + 0.3, base - 0.6)
-        for cx in (xt, xb):
-            via(cell, cx, base - 2.2, "Metal2", "Metal5")
-        pins += [(xt, base - 2.2, plate, "down"), (xb, base - 2.2, bottom, "down")]
-        x += w + CAP_GAP
-    return pins, base + max(c[0][1] for c in caps) + 1.5
 
 
 # differential nets, routed side by side
@@ -352,91 +175,11 @@ ROWS = [
 ]
 
 
-# Rows are stacked with a channel of Metal3 tracks below each. Pins drop to their track
-# on Metal2, and Metal4 spines on the left join a net's tracks across channels.
-def assemble():
-    top = layout.create_cell("core")
-    drawn = []
-    for number, (draw, items) in enumerate(ROWS):
-        cell = layout.create_cell("row%d" % number)
-        pins, height = draw(cell, items)
-        drawn.append((cell, pins, height))
-
-    # The two halves of a differential net sit on neighbouring tracks, so that whatever
-    # runs beside one runs beside the other. The strobe takes the last track of its zone.
-    def ordered(pins):
-        nets = list(dict.fromkeys(net for _, _, net, _ in sorted(pins)))
-        paired = []
-        for net in nets:
-            if net in paired or net == "smp":
-                continue
-            paired.append(net)
-            partner = PARTNERS.get(net)
-            if partner in nets and partner not in paired:
-                paired.append(partner)
-        return paired + (["smp"] if "smp" in nets else [])
-
-    tracks = {}          # (channel, net, zone) -> y
-    y = 0.0
-    offsets = []
-    for number in range(len(drawn) + 1):
-        upper = ordered([p for p in drawn[number][1] if p[3] == "down"]) if number < len(drawn) else []
-        lower = ordered([p for p in drawn[number - 1][1] if p[3] == "up"]) if number > 0 else []
-        for i, net in enumerate(lower):
-            tracks[(number, net, "lower")] = y + 1.0 + i * TRACK_PITCH
-        for i, net in enumerate(upper):
-            tracks[(number, net, "upper")] = y + 1.0 + (len(lower) + i) * TRACK_PITCH
-        y += 1.5 + (len(lower) + len(upper)) * TRACK_PITCH
-        if number < len(drawn):
-            offsets.append(y)
-            y += drawn[number][2]
-
-    # drops
-    reach = {}
-    for number, ((cell, pins, _), offset) in enumerate(zip(drawn, offsets)):
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, offset)))
-        for x, py, net, side in pins:
-            key = (number, net, "upper") if side == "down" else (number + 1, net, "lower")
-            ty = tracks[key]
-            low, high = sorted((py + offset, ty))
-            box(top, "Metal2", x - STRAP / 2, low - 0.15, x + STRAP / 2, high + 0.15)
-            cut(top, "Via2", x, ty, 0.19, ("Metal2", (0.035, 0.05)), ("Metal3", (0.05, 0.055)))
-            reach.setdefault(key, []).append(x)
-
-    # tracks and spines
-    count = {}
-    for _, net, _ in tracks:
-        count[net] = count.get(net, 0) + 1
-    spined = [net for net in PORTS] + sorted({n for n, c in count.items() if c > 1 and n not in PORTS})
-    spine_x = {net: -1.0 - i * SPINE_PITCH for i, net in enumerate(spined)}
-    for (channel, net, zone), ty in tracks.items():
-        xs = reach[(channel, net, zone)] + ([spine_x[net]] if net in spine_x else [])
-        box(top, "Metal3", min(xs) - 0.3, ty - TRACK / 2, max(xs) + 0.3, ty + TRACK / 2)
-        if net in spine_x:
-            cut(top, "Via3", spine_x[net], ty, 0.19, ("Metal3", (0.05, 0.055)), ("Metal4", (0.105, 0.05)))
-    for net, sx in spine_x.items():
-        ys = [ty for (_, n, _), ty in tracks.items() if n == net]
-        low, high = min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 1.5)
-        box(top, "Metal4", sx - SPINE / 2, low, sx + SPINE / 2, high)
-        if net in PORTS:
-            box(top, "Metal4.pin", sx - SPINE / 2, high - 1.0, sx + SPINE / 2, high)
-            top.shapes(layout.layer(*LAYERS["Metal4.text"])).insert(db.DText(net, sx, high - 0.5))
-    return top
-
-
-def picture(path):
-    view = lay.LayoutView()
-    view.load_layout(OUTPUT)
-    view.load_layer_props(LAYER_COLOURS)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 400, 800)
-
-
 if __name__ == "__main__":
-    core = assemble()
+    # the strobe takes the last track of its zone
+    core = assemble("core", ROWS, PORTS, PARTNERS, last="smp")
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
-    picture(PICTURE)
+    picture(OUTPUT, PICTURE)
     area = core.dbbox()
     print("core %.1f x %.1f um" % (area.width(), area.height()))
