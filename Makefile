@@ -17,11 +17,25 @@ $(BUILD)/wake_seq_cosim.vvp: $(SEQ_RTL) rtl/wake_seq_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s wake_seq_cosim -o $@ $^
 
-# Drawn core and its picture
-layout: $(BUILD)/layout/core.gds
+# Drawn blocks and their pictures: one script a block, sharing the rows of layout/rows.py.
+# Each RF stage has a quasi-static twin for the chain-level transients: its script writes the
+# same drawing under the twin's name, and its schematic is the stage's with rfmode=0.
+DRAWN := core input_stage gain_stage gain_stage_out bias_tree
+TWINS := input_stage gain_stage gain_stage_out
 
-$(BUILD)/layout/core.gds: layout/core.py
-	$(PYTHON_EXE) layout/core.py
+layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds) \
+	$(foreach cell,$(TWINS),$(BUILD)/layout/$(cell)_qs.gds $(BUILD)/spice/$(cell)_qs.spice)
+
+$(BUILD)/layout/%.gds: layout/%.py layout/rows.py
+	$(PYTHON_EXE) layout/$*.py
+
+$(BUILD)/layout/%_qs.gds: $(BUILD)/layout/%.gds
+	@test -f $@ || { echo "layout/$*.py wrote no $@"; exit 1; }
+
+$(BUILD)/spice/%_qs.spice: spice/%.spice
+	@mkdir -p $(@D)
+	{ echo "* Written by make from $<: its quasi-static twin, every rfmode=1 set to 0"; \
+	  sed -e 's/rfmode=1/rfmode=0/' -e 's/^\(\.subckt\|\.ends\) \([a-z_]*\)/\1 \2_qs/' $<; } > $@
 
 # Sequencer tests
 $(BUILD)/seq/tb_wake_seq.vvp: $(SEQ_RTL) tests/seq/tb_wake_seq.sv

@@ -15,14 +15,12 @@ Vthr vthr vbdet 3m
 Vemf emf 0 dc 0 ac 632.5u
 Xsource emf rfin rf_source
 
-* chain as the IP wires it
-* rf=0 puts the stages on the quasi-static model of the chain-level transients
-.param rf=1
+* chain as the IP wires it; the input stage's loop is closed on gin
 Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
-Xin vdd 0 rfin rf1 en enb vbp dis vhold1 input_stage rf={rf}
-Xg1 vdd 0 rf1 rf2 en enb vbgain dis vhold gain_stage rf={rf}
-Xg2 vdd 0 rf2 rf3 en enb vbgain dis vhold gain_stage rf={rf}
-Xg3 vdd 0 rf3 rf4 en enb vbgain dis vhold gain_stage_out rf={rf}
+Xin vdd 0 rfin rf1 en enb vbp dis vhold1 gin gin input_stage
+Xg1 vdd 0 rf1 rf2 en enb vbgain dis vhold gain_stage
+Xg2 vdd 0 rf2 rf3 en enb vbgain dis vhold gain_stage
+Xg3 vdd 0 rf3 rf4 en enb vbgain dis vhold gain_stage_out
 Xcore vdd 0 rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core
 Cw_rf1 rf1 0 5f
 Cw_rf2 rf2 0 5f
@@ -35,16 +33,16 @@ Cw_rf4 rf4 0 10f
 * the control section from each device's size and each MIM's capacitance.
 .param prelayout=0
 Vprelayout prelayout 0 {prelayout}
-Cpl_in_p xin.xcore.pgate xin.xcore.rail 1e-21
-Cpl_in_n xin.gate xin.xcore.nsource 1e-21
+Cpl_in_p xin.pgate xin.rail 1e-21
+Cpl_in_n gin xin.nsource 1e-21
 Cpl_g1_m1 xg1.gate1 xg1.source1 1e-21
 Cpl_g1_m2 xg1.gate2 xg1.mid 1e-21
 Cpl_g2_m1 xg2.gate1 xg2.source1 1e-21
 Cpl_g2_m2 xg2.gate2 xg2.mid 1e-21
 Cpl_g3_m1 xg3.gate1 xg3.source1 1e-21
 Cpl_g3_m2 xg3.gate2 xg3.mid 1e-21
-Cbp_in_block xin.gate 0 1e-21
-Cbp_in_split xin.xcore.pgate 0 1e-21
+Cbp_in_block gin 0 1e-21
+Cbp_in_split xin.pgate 0 1e-21
 Cbp_g1_in xg1.gate1 0 1e-21
 Cbp_g1_cc xg1.gate2 0 1e-21
 Cbp_g2_in xg2.gate1 0 1e-21
@@ -68,9 +66,9 @@ echo "i_supply_ua = $&i_supply_ua"
 * 1.5 fF/um2.
 if v(prelayout) > 0.5
   let gate_cap = 1.05e-9
-  let extra = 0.2*gate_cap*(@n.xin.xcore.xmp.nsg13_lv_pmos[w] + 0.48e-6*@n.xin.xcore.xmp.nsg13_lv_pmos[nf])
+  let extra = 0.2*gate_cap*(@n.xin.xmp.nsg13_lv_pmos[w] + 0.48e-6*@n.xin.xmp.nsg13_lv_pmos[nf])
   alter cpl_in_p $&extra
-  let extra = 0.2*gate_cap*(@n.xin.xcore.xmn.nsg13_lv_nmos[w] + 0.48e-6*@n.xin.xcore.xmn.nsg13_lv_nmos[nf])
+  let extra = 0.2*gate_cap*(@n.xin.xmn.nsg13_lv_nmos[w] + 0.48e-6*@n.xin.xmn.nsg13_lv_nmos[nf])
   alter cpl_in_n $&extra
   let extra = 0.2*gate_cap*(@n.xg1.xm1.nsg13_lv_nmos[w] + 0.48e-6*@n.xg1.xm1.nsg13_lv_nmos[nf])
   alter cpl_g1_m1 $&extra
@@ -84,10 +82,10 @@ if v(prelayout) > 0.5
   alter cpl_g3_m1 $&extra
   let extra = 0.2*gate_cap*(@n.xg3.xm2.nsg13_lv_nmos[w] + 0.48e-6*@n.xg3.xm2.nsg13_lv_nmos[nf])
   alter cpl_g3_m2 $&extra
-  let area = @c.xin.xcore.xci.c1[capacitance]/1.5e-3
+  let area = @c.xin.xci.c1[capacitance]/1.5e-3
   let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
   alter cbp_in_block $&plate
-  let area = @c.xin.xcore.xcg.c1[capacitance]/1.5e-3
+  let area = @c.xin.xcg.c1[capacitance]/1.5e-3
   let plate = 7.14e-6*area + 27.5e-12*4*sqrt(area)
   alter cbp_in_split $&plate
   let area = @c.xg1.xci.c1[capacitance]/1.5e-3

@@ -1,8 +1,6 @@
 stability: loop gain of the input stage's shunt feedback by double injection
 .include benches/rf_source.inc
 .include spice/core.spice
-* the loop is opened inside the input stage, whose halves the deck names directly
-.include spice/input_stage.spice
 
 * supply, reference and gates
 Vdd vdd 0 {vdd}
@@ -13,14 +11,13 @@ Vdis dis 0 0
 Vsmp smp 0 0
 Vthr vthr vbdet 3m
 
-* The input stage is the only stage with a feedback loop. It is broken between its gate
-* node (x side) and its feedback resistor (y side), with the source network in front and
-* the rest of the chain behind it.
+* The input stage is the only stage with a feedback loop. It is broken between the stage's
+* pins gate (x side, the inverter's gate node) and fb (y side, the feedback resistor's far
+* end), with the source network in front and the rest of the chain behind it.
 Vemf emf 0 0
 Xsource emf rfin rf_source
 Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
-Xin vdd 0 rfin x_input rf1 en enb vbp dis vhold1 input_stage_core
-Xin_feedback rf1 y_input 0 input_stage_feedback
+Xin vdd 0 rfin rf1 en enb vbp dis vhold1 x_input y_input input_stage
 Vprobe_input x_input y_input dc 0 ac 0
 Iprobe_input 0 x_input dc 0 ac 0
 Xg1 vdd 0 rf1 rf2 en enb vbgain dis vhold gain_stage

@@ -1,5 +1,5 @@
 * gain_stage: current-reused stage, two common-source sections on one branch current
-.subckt gain_stage vdd vss in out en enb vbgain dis vhold rf=1
+.subckt gain_stage vdd vss in out en enb vbgain dis vhold
 
 * cap_cmim: the first terminal is the top plate, the second the Metal5 bottom plate
 
@@ -17,7 +17,7 @@ XCI in gate1 cap_cmim w=22u l=22u
 
 * lower section
 * mirror device: five 2 um fingers at 10 uA/um against the leg's 1 uA/um
-XM1 drain1 gate1 source1 vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode={rf}
+XM1 drain1 gate1 source1 vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 * 0.9 kohm: its drop (0.09 V) is what is left of the leg's 0.2 V degeneration
 * above M1's higher gate voltage, and sets 100 uA at tt
 XRS source1 foot vss rppd w=2u l=6.69u
@@ -47,10 +47,9 @@ XMDG gate2 dis vss vss sg13_lv_nmos w=0.3u l=0.13u
 * upper section
 * 26 um in two 13 um fingers. Wide fingers have the lower threshold, which lifts
 * the mid node and gives M1 its headroom at the slow corners.
-XM2 out gate2 mid vss sg13_lv_nmos w=26u l=0.13u ng=2 rfmode={rf}
+XM2 out gate2 mid vss sg13_lv_nmos w=26u l=0.13u ng=2 rfmode=1
 * 3.26 kohm: 0.33 V at 100 uA, which leaves M2 60 mV out of triode at ss_hot
 XRU rail out vss rppd w=1u l=12.4u
-Cw_out out vss 5f
 
 * switch and rail
 XMS rail enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8

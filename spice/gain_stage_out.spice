@@ -1,5 +1,5 @@
 * gain_stage_out: last current-reused stage, sized for the detector's gate
-.subckt gain_stage_out vdd vss in out en enb vbgain dis vhold rf=1
+.subckt gain_stage_out vdd vss in out en enb vbgain dis vhold
 
 * cap_cmim: the first terminal is the top plate, the second the Metal5 bottom plate
 
@@ -15,7 +15,7 @@ XCI in gate1 cap_cmim w=31u l=31u
 
 * lower section
 * mirror device: fourteen 2 um fingers, the density of gain_stage's M1
-XM1 drain1 gate1 source1 vss sg13_lv_nmos w=28u l=0.13u ng=14 rfmode={rf}
+XM1 drain1 gate1 source1 vss sg13_lv_nmos w=28u l=0.13u ng=14 rfmode=1
 * 0.28 kohm: the gain_stage resistor scaled for 300 uA at tt
 XRS source1 foot vss rppd w=4u l=4.13u
 XCS1 source1 vss cap_cmim w=80u l=80u
@@ -39,10 +39,9 @@ XMDG gate2 dis vss vss sg13_lv_nmos w=0.3u l=0.13u
 * upper section
 * 72 um in four 18 um fingers: gm against the detector's gate, and the wide
 * fingers' lower threshold keeps the mid node up as in gain_stage
-XM2 drain2 gate2 mid vss sg13_lv_nmos w=72u l=0.13u ng=4 rfmode={rf}
+XM2 drain2 gate2 mid vss sg13_lv_nmos w=72u l=0.13u ng=4 rfmode=1
 * 1.08 kohm: 0.32 V at 300 uA, which leaves M2 about 60 mV out of triode at ss_hot
 XRU rail drain2 vss rppd w=1u l=3.93u
-Cw_out drain2 vss 10f
 
 * switch and rail
 XMS rail enb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24

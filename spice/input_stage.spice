@@ -1,11 +1,8 @@
 * input_stage: shunt-feedback inverter behind the RFIN DC block
-.subckt input_stage vdd vss in out en enb vbp dis vhold1 rf=1
-Xcore vdd vss in gate out en enb vbp dis vhold1 input_stage_core rf={rf}
-Xfeedback out gate vss input_stage_feedback
-.ends input_stage
-
-* everything but the feedback resistor, so that the stability bench can break the loop
-.subckt input_stage_core vdd vss in gate out en enb vbp dis vhold1 rf=1
+* The feedback loop is closed outside the cell: gate (the inverter's gate node) and fb (the
+* feedback resistor's far end) are pins side by side, joined by the level above, so that the
+* stability bench can open the loop of the drawn stage between them.
+.subckt input_stage vdd vss in out en enb vbp dis vhold1 gate fb
 
 * bias filter
 * 50 kohm against the header's 9 pF gate and 0.6 pF to vdd
@@ -34,15 +31,14 @@ XCI in gate cap_cmim w=19.5u l=19.5u
 * value could centre (-10.3 dB at best). RFIN sits at 0 V, so the channel is held
 * inverted by the whole supply. Nine devices of ten 2 um fingers keep the kit's
 * fixed gate resistance per device off the Q (23 with one 90-finger device, 170 now).
-XCS vdd in vdd vdd sg13_lv_pmos w=20u l=0.15u ng=10 m=9 rfmode={rf}
+XCS vdd in vdd vdd sg13_lv_pmos w=20u l=0.15u ng=10 m=9 rfmode=1
 
 * inverter
-XMP out pgate rail rail sg13_lv_pmos w=60u l=0.13u ng=12 rfmode={rf}
-XMN out gate nsource vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode={rf}
+XMP out pgate rail rail sg13_lv_pmos w=60u l=0.13u ng=12 rfmode=1
+XMN out gate nsource vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 * footer: no current in sleep, so the held output does not feed the NMOS.
 * It carries the NMOS's carrier current, so it takes the RF model too.
-XMF nsource en vss vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode={rf}
-Cw_out out vss 5f
+XMF nsource en vss vss sg13_lv_nmos w=40u l=0.13u ng=8 rfmode=1
 
 * split gate
 * The PMOS gate sits at 0.6 of the NMOS gate rather than on it, so that the pair
@@ -60,9 +56,8 @@ XMPB pbottom en vss vss sg13_lv_nmos w=1u l=0.13u
 * quasi-static model and the narrowest finger.
 XMHN out dis vhold1 vss sg13_lv_nmos w=0.3u l=0.13u
 XMHP out en vhold1 vdd sg13_lv_pmos w=0.3u l=0.13u
-.ends input_stage_core
 
-.subckt input_stage_feedback out gate vss
+* feedback
 * 45 kohm: high enough that Rf/(1+A) adds little to the Miller loss at the input
-XRF out gate vss rppd w=0.5u l=11u b=7
-.ends input_stage_feedback
+XRF out fb vss rppd w=0.5u l=11u b=7
+.ends input_stage
