@@ -28,10 +28,10 @@ VSMP smp_in 0 pulse(0 {vdd} 10.5u 1n 1n 0.5u 1)
 
 * chain as the IP wires it, block by block
 XBIAS vdd_tree 0 iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
-XIN vdd_input 0 rfin rf1 en enb vbp dis vhold1 input_stage rf=0
-XG1 vdd_stage1 0 rf1 rf2 en enb vbgain dis vhold gain_stage rf=0
-XG2 vdd_stage2 0 rf2 rf3 en enb vbgain dis vhold gain_stage rf=0
-XG3 vdd_stage_out 0 rf3 rf4 en enb vbgain dis vhold gain_stage_out rf=0
+XIN vdd_input 0 rfin rf1 en enb vbp dis vhold1 gin gin input_stage_qs
+XG1 vdd_stage1 0 rf1 rf2 en enb vbgain dis vhold gain_stage_qs
+XG2 vdd_stage2 0 rf2 rf3 en enb vbgain dis vhold gain_stage_qs
+XG3 vdd_stage_out 0 rf3 rf4 en enb vbgain dis vhold gain_stage_out_qs
 XCORE vdd_core 0 rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core
 
 * switch drivers

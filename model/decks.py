@@ -150,7 +150,7 @@ Vemf emf 0 dc 0 ac 632.5u
 Xsource emf rfin rf_source
 
 Xbias vdd 0 iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
-Xin vdd 0 rfin rf1 en enb vbp dis vhold1 input_stage
+Xin vdd 0 rfin rf1 en enb vbp dis vhold1 gin gin input_stage
 Xg1 vdd 0 rf1 rf2 en enb vbgain dis vhold gain_stage
 Xg2 vdd 0 rf2 rf3 en enb vbgain dis vhold gain_stage
 Xg3 vdd 0 rf3 rf4 en enb vbgain dis vhold gain_stage_out

@@ -5,14 +5,14 @@
 XBIAS vdd vss iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
 
 * RF gain chain
-* rf=0: the stages' devices take the quasi-static model in every chain-level transient.
-* With the kit's RF model, ngspice stopped with 'timestep too small' at turn-offs or
-* crawled at ss_cold whatever the integration. The AC benches keep the RF model, and the
-* quasi-static stages give about 1.2 dB more gain (make gain-models).
-XIN vdd vss rfin rf1 en enb vbp dis vhold1 input_stage rf=0
-XG1 vdd vss rf1 rf2 en enb vbgain dis vhold gain_stage rf=0
-XG2 vdd vss rf2 rf3 en enb vbgain dis vhold gain_stage rf=0
-XG3 vdd vss rf3 rf4 en enb vbgain dis vhold gain_stage_out rf=0
+* The chain-level transients run the stages' quasi-static twins (the same drawing, rfmode=0),
+* because with the kit's RF model ngspice stopped them with 'timestep too small' at turn-offs
+* or crawled at ss_cold whatever the integration. The AC benches run the stages themselves,
+* and the twins give a little more gain (make gain-models). gin closes the input stage's loop.
+XIN vdd vss rfin rf1 en enb vbp dis vhold1 gin gin input_stage_qs
+XG1 vdd vss rf1 rf2 en enb vbgain dis vhold gain_stage_qs
+XG2 vdd vss rf2 rf3 en enb vbgain dis vhold gain_stage_qs
+XG3 vdd vss rf3 rf4 en enb vbgain dis vhold gain_stage_out_qs
 
 * detector, replica, preamp, latch
 XCORE vdd vss rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core

@@ -16,7 +16,7 @@ C {lab_pin.sym} 100 510 0 1 {name=l8 sig_type=std_logic lab=vpark}
 C {lab_pin.sym} 100 530 0 1 {name=l9 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 100 550 0 1 {name=l10 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 100 570 0 1 {name=l11 sig_type=std_logic lab=vhold1}
-C {input_stage.sym} 0 0 0 0 {name=XIN rf=0}
+C {input_stage.sym} 0 0 0 0 {name=XIN cell=input_stage_qs}
 C {lab_pin.sym} 0 -90 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 90 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 -50 0 0 {name=l14 sig_type=std_logic lab=rfin}
@@ -26,7 +26,9 @@ C {lab_pin.sym} -100 -10 0 0 {name=l17 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -100 10 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -100 30 0 0 {name=l19 sig_type=std_logic lab=dis}
 C {lab_pin.sym} -100 50 0 0 {name=l20 sig_type=std_logic lab=vhold1}
-C {gain_stage.sym} 400 0 0 0 {name=XG1 rf=0}
+C {lab_pin.sym} -100 70 0 0 {name=l20a sig_type=std_logic lab=gin}
+C {lab_pin.sym} 100 50 0 1 {name=l20b sig_type=std_logic lab=gin}
+C {gain_stage.sym} 400 0 0 0 {name=XG1 cell=gain_stage_qs}
 C {lab_pin.sym} 400 -90 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 90 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 -50 0 0 {name=l23 sig_type=std_logic lab=rf1}
@@ -36,7 +38,7 @@ C {lab_pin.sym} 300 -10 0 0 {name=l26 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 300 10 0 0 {name=l27 sig_type=std_logic lab=vbgain}
 C {lab_pin.sym} 300 30 0 0 {name=l28 sig_type=std_logic lab=dis}
 C {lab_pin.sym} 300 50 0 0 {name=l29 sig_type=std_logic lab=vhold}
-C {gain_stage.sym} 800 0 0 0 {name=XG2 rf=0}
+C {gain_stage.sym} 800 0 0 0 {name=XG2 cell=gain_stage_qs}
 C {lab_pin.sym} 800 -90 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 90 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 -50 0 0 {name=l32 sig_type=std_logic lab=rf2}
@@ -46,7 +48,7 @@ C {lab_pin.sym} 700 -10 0 0 {name=l35 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 700 10 0 0 {name=l36 sig_type=std_logic lab=vbgain}
 C {lab_pin.sym} 700 30 0 0 {name=l37 sig_type=std_logic lab=dis}
 C {lab_pin.sym} 700 50 0 0 {name=l38 sig_type=std_logic lab=vhold}
-C {gain_stage_out.sym} 1200 0 0 0 {name=XG3 rf=0}
+C {gain_stage_out.sym} 1200 0 0 0 {name=XG3 cell=gain_stage_out_qs}
 C {lab_pin.sym} 1200 -90 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 90 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 -50 0 0 {name=l41 sig_type=std_logic lab=rf3}

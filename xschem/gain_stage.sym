@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="@name @pinlist @symname rf=@rf"
-template="name=x1 rf=1"
+format="@name @pinlist @cell"
+template="name=x1 cell=gain_stage"
 }
 V {}
 S {}

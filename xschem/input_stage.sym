@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="@name @pinlist @symname rf=@rf"
-template="name=x1 rf=1"
+format="@name @pinlist @cell"
+template="name=x1 cell=input_stage"
 }
 V {}
 S {}
@@ -29,6 +29,10 @@ L 4 -100 30 -80 30 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=dis dir=in sim_pinnumber=8}
 L 4 -100 50 -80 50 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=vhold1 dir=in sim_pinnumber=9}
+L 4 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=gate dir=inout sim_pinnumber=10}
+L 4 80 50 100 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=fb dir=inout sim_pinnumber=11}
 T {vdd} 5 -68 0 0 0.2 0.2 {}
 T {vss} 5 54 0 0 0.2 0.2 {}
 T {in} -75 -57 0 0 0.2 0.2 {}
@@ -38,5 +42,7 @@ T {enb} -75 -17 0 0 0.2 0.2 {}
 T {vbp} -75 3 0 0 0.2 0.2 {}
 T {dis} -75 23 0 0 0.2 0.2 {}
 T {vhold1} -75 43 0 0 0.2 0.2 {}
+T {gate} -75 63 0 0 0.2 0.2 {}
+T {fb} 75 43 0 1 0.2 0.2 {}
 T {@symname} -75 -100 0 0 0.25 0.25 {}
 T {@name} -75 75 0 0 0.2 0.2 {}
