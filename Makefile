@@ -73,7 +73,7 @@ signoff: rtl layout
 	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-test: test-seq test-unit xschem signoff
+test: test-seq test-unit xschem gain-models signoff
 
 # Branch headroom table of the design notes, at the slow cold corner, on the schematic core
 # because the extracted core renumbers its devices
@@ -92,9 +92,10 @@ offset-inuse:
 offset-ffhot:
 	signoff sim signoff/wake.toml offset --corner ff_hot --samples 10 -j 4 --out build/signoff/offset_ffhot
 
-# RF gain with the kit's RF model and with the quasi-static model of the chain-level transients
-gain-models:
-	signoff sim signoff/wake.toml rfgain --corner tt,ss_hot,ss_cold,ff_hot --at rf=0,1 -j 4 --out build/signoff/gain_models
+# RF gain of the stages on the kit's RF model and of the quasi-static twins that the chain-level
+# transients run, at every corner; the deck fails if the two do not differ
+gain-models: layout
+	signoff sim signoff/wake.toml gain_models --corner tt,ss_hot,ss_cold,ff_hot -j 4 --out build/signoff/gain_models
 
 # RF gain of the pre-layout chain beside the schematic's, at the corners and the crossings
 prelayout:

@@ -19,7 +19,7 @@ CDOUT dout 0 5f
 set num_threads=1
 op
 echo "device  vds_mV  vdsat_mV  margin_mV  ids_uA"
-foreach device xin.xcore.xmh.nsg13_lv_pmos xin.xcore.xms.nsg13_lv_pmos xin.xcore.xmp.nsg13_lv_pmos xin.xcore.xmn.nsg13_lv_nmos xin.xcore.xmf.nsg13_lv_nmos
+foreach device xin.xmh.nsg13_lv_pmos xin.xms.nsg13_lv_pmos xin.xmp.nsg13_lv_pmos xin.xmn.nsg13_lv_nmos xin.xmf.nsg13_lv_nmos
 + xg1.xms.nsg13_lv_pmos xg1.xm2.nsg13_lv_nmos xg1.xm1.nsg13_lv_nmos xg1.xmk.nsg13_lv_nmos xg1.xmd1.nsg13_lv_nmos
 + xg2.xms.nsg13_lv_pmos xg2.xm2.nsg13_lv_nmos xg2.xm1.nsg13_lv_nmos
 + xg3.xms.nsg13_lv_pmos xg3.xm2.nsg13_lv_nmos xg3.xm1.nsg13_lv_nmos xg3.xmd1.nsg13_lv_nmos

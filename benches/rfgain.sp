@@ -22,10 +22,8 @@ Xg1 vdd 0 rf1 rf2 en enb vbgain dis vhold gain_stage
 Xg2 vdd 0 rf2 rf3 en enb vbgain dis vhold gain_stage
 Xg3 vdd 0 rf3 rf4 en enb vbgain dis vhold gain_stage_out
 Xcore vdd 0 rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core
-Cw_rf1 rf1 0 5f
-Cw_rf2 rf2 0 5f
-Cw_rf3 rf3 0 5f
-Cw_rf4 rf4 0 10f
+.include benches/chain_wires.inc
+Xwires rf1 rf2 rf3 rf4 gin chain_wires
 
 * pre-layout chain (prelayout=1)
 * Every RF device of the stages gets 20% more gate capacitance, gate to source, and every

@@ -24,14 +24,12 @@ Xg1 vdd 0 rf1 rf2 en enb vbgain dis vhold gain_stage
 Xg2 vdd 0 rf2 rf3 en enb vbgain dis vhold gain_stage
 Xg3 vdd 0 rf3 rf4 en enb vbgain dis vhold gain_stage_out
 Xcore vdd 0 rf4 vbdet vthr vbn en enb dis smp q qb vpark vcas core
-Cw_rf1 rf1 0 5f
-Cw_rf2 rf2 0 5f
-Cw_rf3 rf3 0 5f
-Cw_rf4 rf4 0 10f
+.include benches/chain_wires.inc
+Xwires rf1 rf2 rf3 rf4 x_input chain_wires
 
 .control
 set num_threads=1
-save x_input y_input vprobe_input#branch
+save x_input y_input vprobe_input#branch rfin rf1
 
 let pm_min_deg = 360
 foreach stage input
@@ -67,5 +65,16 @@ foreach stage input
   end
 end
 echo "pm_min_deg = $&pm_min_deg"
+
+* closed input stage from 10 MHz to 10 GHz: how far its gain peaks above the band
+alter vemf acmag=1
+ac dec 20 10meg 10g
+let closed_db = db(rf1/rfin)
+meas ac closed_band_db find closed_db at=915e6
+let input_peaking_db = vecmax(closed_db) - closed_band_db
+let at_peak = closed_db ge vecmax(closed_db)
+let input_peak_mhz = vecmax(at_peak*frequency)/1e6
+echo "input_peaking_db = $&input_peaking_db"
+echo "input_peak_mhz = $&input_peak_mhz"
 .endc
 .end

@@ -29,7 +29,7 @@ CDOUT dout 0 5f
 
 .control
 set num_threads=1
-save xip.rf1 xip.rf2 xip.rf3 xip.xg3.drain2 xip.xin.xcore.rail xip.xg1.rail xip.xg2.rail xip.xg3.rail
+save xip.rf1 xip.rf2 xip.rf3 xip.xg3.drain2 xip.xin.rail xip.xg1.rail xip.xg2.rail xip.xg3.rail
 + xip.xcore.xdet_source xip.xcore.xrep_source xip.xcore.xdet_gate vbdet
 + xip.xcore.dp xip.xcore.dn xip.xcore.rp xip.xcore.rn xip.xcore.ap xip.xcore.an
 tran 10n 1013u 1000u 20n
@@ -40,7 +40,7 @@ let rf2 = v(xip.rf2)
 let rf3 = v(xip.rf3)
 * the last stage's own output; its coupling plate rf4 rests at vss
 let rf4 = v(xip.xg3.drain2)
-let rail_input = v(xip.xin.xcore.rail)
+let rail_input = v(xip.xin.rail)
 let rail_stage1 = v(xip.xg1.rail)
 let rail_stage2 = v(xip.xg2.rail)
 let rail_out = v(xip.xg3.rail)
