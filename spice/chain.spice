@@ -34,4 +34,5 @@ Cw_rf1 rf1 vss 5f
 Cw_rf2 rf2 vss 5f
 Cw_rf3 rf3 vss 5f
 Cw_rf4 rf4 vss 10f
+Cw_gin gin vss 1f
 .ends chain

@@ -112,6 +112,9 @@ C {lab_pin.sym} 1400 530 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {capa.sym} 1500 500 0 0 {name=Cw_rf4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 470 0 1 {name=l86 sig_type=std_logic lab=rf4}
 C {lab_pin.sym} 1500 530 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {capa.sym} 1600 500 0 0 {name=Cw_gin m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 470 0 1 {name=l88 sig_type=std_logic lab=gin}
+C {lab_pin.sym} 1600 530 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=rfin}
