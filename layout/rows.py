@@ -280,3 +280,69 @@ def write(top, path, twin=False):
         top.name = top.name + "_qs"
         layout.write(path.replace(".gds", "_qs.gds"))
         top.name = top.name[:-3]
+
+
+# Hand-placed blocks: a substrate ring, split devices with their drains toward one side
+BAR = 0.4
+RING = 1.0
+
+
+def tap_ring(cell, x1, y1, x2, y2):
+    """A ptap1 ring whose outer edge is the box, with one Metal1 loop over it."""
+    side = y2 - y1 - 2 * RING
+    for x, y, w, l in [(x1, y1, x2 - x1, RING), (x1, y2 - RING, x2 - x1, RING),
+                       (x1, y1 + RING, RING, side), (x2 - RING, y1 + RING, RING, side)]:
+        pcell(cell, "ptap1", {"w": w, "l": l}, x, y)
+    inner = 0.08
+    for bx1, by1, bx2, by2 in [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+                               (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)]:
+        box(cell, "Metal1", bx1 + inner, by1 + inner, bx2 - inner, by2 - inner)
+
+
+def split_row(cell, kind, size, count, x, y, upper="s", gate="down"):
+    """A device of size (w, l, fingers) drawn as `count` equal PCells side by side, the first
+    active's lower left at (x, y). The strips of `upper` ("s" or "d") land on a Metal2 bar across
+    the upper part of the fingers and the other strips on a bar across the lower part, so that the
+    drains face one side. The gates are strapped in poly below or above the fingers and land on a
+    third bar. Returns {"s": DBox, "d": DBox, "g": DBox} of the Metal2 bars and the row's right edge."""
+    w, l, fingers = size
+    ng = fingers // count
+    finger = w / fingers
+    inset = min(0.6, finger / 4)
+    levels = {upper: y + finger - inset, ("d" if upper == "s" else "s"): y + inset}
+    strap_y = y - 0.58 if gate == "down" else y + finger + 0.58
+    reach = {"s": [], "d": [], "g": []}
+    right = x
+    for number in range(count):
+        device = pcell(cell, kind, {"w": w / count, "l": l, "ng": str(ng)}, right, y)
+        strips = sorted({round(s.center().x, 3) for s in shapes_of(device, "Metal1")
+                         if s.height() > 0.9 * finger})
+        for i, center in enumerate(strips):
+            net = "s" if i % 2 == 0 else "d"
+            sx = right + center
+            cut(cell, "Via1", sx, levels[net], 0.19, ("Metal1", (0.05, 0.05)), ("Metal2", (0.05, 0.05)))
+            reach[net].append(sx)
+
+        gates = shapes_of(device, "GatPoly")
+        left, last = right + gates[0].left, right + gates[-1].right
+        for g in gates:
+            if gate == "down":
+                box(cell, "GatPoly", right + g.left, y - 0.4, right + g.right, y - 0.1)
+            else:
+                box(cell, "GatPoly", right + g.left, y + finger + 0.1, right + g.right, y + finger + 0.4)
+        contacts = [right + c for c in strips[1:-1]] or [round((left + last) / 2, 3)]
+        low = min(left, contacts[0] - 0.18)
+        high = max(last, contacts[-1] + 0.18)
+        box(cell, "GatPoly", low, strap_y - 0.18, high, strap_y + 0.18)
+        for cx in contacts:
+            cut(cell, "Cont", cx, strap_y, 0.16, ("Metal1", (0.065, 0.1)))
+            cut(cell, "Via1", cx, strap_y, 0.19, ("Metal1", (0.05, 0.085)), ("Metal2", (0.05, 0.05)))
+            reach["g"].append(cx)
+        right += device.dbbox().width() + DEVICE_GAP
+
+    bars = {}
+    for net, bar_y in list(levels.items()) + [("g", strap_y)]:
+        xs = reach[net]
+        bars[net] = db.DBox(min(xs) - 0.2, bar_y - BAR / 2, max(xs) + 0.2, bar_y + BAR / 2)
+        cell.shapes(layout.layer(*LAYERS["Metal2"])).insert(bars[net])
+    return bars, right - DEVICE_GAP
