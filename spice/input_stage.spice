@@ -25,7 +25,10 @@ XCR rail vss cap_cmim w=58u l=58u
 * The gate node looks like 0.7 kohm (mostly Miller loss) and 0.3 pF at 915 MHz.
 * A 0.57 pF block against it taps that up to about 1.7 kohm at RFIN, near the
 * 2.3 kohm that the 52 nH coil transforms to 50 ohm.
-XCI in gate cap_cmim w=19.5u l=19.5u
+* The top plate is on gate and the Metal5 bottom plate on in, so the bottom plate's
+* substrate parasitic adds to the shunt that the match is tuned with instead of loading
+* the gate node.
+XCI gate in cap_cmim w=19.5u l=19.5u
 * The shunt is a PMOS inversion cap to vdd rather than a MIM. Its 4% oxide corner
 * moves the resonance far less than the MIM's 10% area corner, which no shunt
 * value could centre (-10.3 dB at best). RFIN sits at 0 V, so the channel is held
