@@ -97,10 +97,11 @@ offset-ffhot:
 gain-models: layout
 	signoff sim signoff/wake.toml gain_models --corner tt,ss_hot,ss_cold,ff_hot -j 4 --out build/signoff/gain_models
 
-# RF gain of the pre-layout chain beside the schematic's, at the corners and the crossings
+# RF gain of the pre-layout chain beside the schematic's, at the corners and the crossings. It
+# runs on the schematics, because its added loads name the stages' inner nets and devices.
 prelayout:
-	signoff sim signoff/wake.toml rfgain --corner tt,ss_hot,ss_cold,ff_hot --at prelayout=0,1 -j 4 --out build/signoff/prelayout
-	signoff sim signoff/crossings/crossings.toml rfgain --corner $(CROSSINGS) --at prelayout=0,1 -j 4 --out build/signoff/prelayout_crossings
+	signoff sim signoff/wake.toml rfgain --schematic --corner tt,ss_hot,ss_cold,ff_hot --at prelayout=0,1 -j 4 --out build/signoff/prelayout
+	signoff sim signoff/crossings/crossings.toml rfgain --schematic --corner $(CROSSINGS) --at prelayout=0,1 -j 4 --out build/signoff/prelayout_crossings
 
 # Sleep current and window charge of each block, beside the whole-chain power bench
 power-blocks:

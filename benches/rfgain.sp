@@ -39,7 +39,7 @@ Cpl_g2_m1 xg2.gate1 xg2.source1 1e-21
 Cpl_g2_m2 xg2.gate2 xg2.mid 1e-21
 Cpl_g3_m1 xg3.gate1 xg3.source1 1e-21
 Cpl_g3_m2 xg3.gate2 xg3.mid 1e-21
-Cbp_in_block gin 0 1e-21
+Cbp_in_block rfin 0 1e-21
 Cbp_in_split xin.pgate 0 1e-21
 Cbp_g1_in xg1.gate1 0 1e-21
 Cbp_g1_cc xg1.gate2 0 1e-21
