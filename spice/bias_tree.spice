@@ -30,8 +30,9 @@ XMN1S nlegs nref vss vss sg13_lv_nmos w=4u l=2u
 * near 0.1 V. The diode is 1.8 um rather than 2 um, because this PMOS carries about 5% more
 * current per um at 2 um than at 4 um, and the stack's 0.47 uA must give the copies 1 uA.
 XMP1 vbpc vbpc vdd vdd sg13_lv_pmos w=1.8u l=1u
-* 0.6 pF to vdd, so vbpc follows supply steps
-XCP vdd vbpc cap_cmim w=20u l=20u
+* 0.6 pF to vdd, so vbpc follows supply steps. Its bottom plate is on vdd, so that the plate's
+* parasitic to the substrate stays off the line.
+XCP vbpc vdd cap_cmim w=20u l=20u
 
 * pmos line for the input stage's header
 * The header (600 um2) gives up gate charge when its drain leaves vdd at gate rise. On one line
@@ -47,7 +48,7 @@ XMN1C nlegc nref vss vss sg13_lv_nmos w=4u l=2u
 XMP1B vbp vbp pstack vdd sg13_lv_pmos w=4u l=1u
 XMP1C pstack vbp vdd vdd sg13_lv_pmos w=4u l=1u
 * 0.6 pF to vdd, as vbpc
-XCPC vdd vbp cap_cmim w=20u l=20u
+XCPC vbp vdd cap_cmim w=20u l=20u
 
 * nmos line for the gated tails
 * A unit copy of the reference, kept apart from it because the tails kick it at every gate
