@@ -30,6 +30,8 @@ LAYERS = {
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
+    "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
@@ -53,10 +55,11 @@ def via(cell, x, y, lower, upper):
         cut(cell, "Via%d" % (i + 1), x, y, 0.19, (METALS[i], (0.1, 0.1)), (METALS[i + 1], (0.1, 0.1)))
 
 
-def pcell(cell, name, params, x, y):
+def pcell(cell, name, params, x, y, rotation=0):
+    """An SG13_dev PCell at (x, y), turned by `rotation` quarter turns."""
     device = layout.create_cell(name, "SG13_dev", {k: v if isinstance(v, str) else "%gu" % v
                                                    for k, v in params.items()})
-    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, y)))
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(rotation, False, x, y)))
     return device
 
 
@@ -280,3 +283,99 @@ def write(top, path, twin=False):
         top.name = top.name + "_qs"
         layout.write(path.replace(".gds", "_qs.gds"))
         top.name = top.name[:-3]
+
+
+# Hand-placed blocks. The RF stages place each device themselves and join them with
+# short straight wires, so that no RF net reaches a channel or a spine.
+def wire(cell, layer, points, width):
+    """A wire of one metal through `points`, turning at right angles."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(cell, layer, min(x1, x2) - width / 2, min(y1, y2) - width / 2,
+            max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
+def stack(cell, x, y, lower, upper):
+    """Vias from `lower` up to `upper`, TopMetal1 included."""
+    via(cell, x, y, lower, "Metal5" if upper == "TopMetal1" else upper)
+    if upper == "TopMetal1":
+        cut(cell, "TopVia1", x, y, 0.42, ("Metal5", (0.1, 0.1)), ("TopMetal1", (0.61, 0.61)))
+
+
+def pin(cell, layer, net, x1, y1, x2, y2):
+    box(cell, layer, x1, y1, x2, y2)
+    box(cell, layer + ".pin", x1, y1, x2, y2)
+    cell.shapes(layout.layer(*LAYERS[layer + ".text"])).insert(db.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
+
+
+def tap_ring(cell, x1, y1, x2, y2, width=TAP_HEIGHT):
+    """A ptap1 ring whose outer edge is the box, with Metal1 all round."""
+    for x, y, w, h in [(x1, y1, x2 - x1, width), (x1, y2 - width, x2 - x1, width),
+                       (x1, y1 + width, width, y2 - y1 - 2 * width),
+                       (x2 - width, y1 + width, width, y2 - y1 - 2 * width)]:
+        pcell(cell, "ptap1", {"w": w, "l": h}, x, y)
+        box(cell, "Metal1", x, y, x + w, y + h)
+
+
+def split_mos(cell, name, kind, size, units, x, y, drains="down"):
+    """A device (w, l, fingers) as PCells of `units` fingers each, side by side, with the
+    lower left of the first Activ at (x, y). The gates are strapped in poly on the drain
+    side and contacted at the strap's left end. The drains cross the strap to a Metal2 bar,
+    and the sources meet on a Metal2 bar on the other side. Returns the gate contact and
+    the two bars in the cell's coordinates."""
+    w, l, fingers = size
+    finger = w / fingers
+    unit_cell = layout.create_cell(name)
+    sources, drain_strips, gates = [], [], []
+    ux = 0.0
+    for count in units:
+        device = pcell(unit_cell, kind, {"w": finger * count, "l": l, "ng": str(count)}, ux, 0)
+        strips = sorted({round(s.center().x, 3) for s in shapes_of(device, "Metal1")
+                         if s.height() > 0.9 * finger})
+        for i, center in enumerate(strips):
+            (sources if i % 2 == 0 else drain_strips).append(ux + center)
+        gates += [db.DBox(g.left + ux, g.bottom, g.right + ux, g.top) for g in shapes_of(device, "GatPoly")]
+        ux += device.dbbox().right + DEVICE_GAP
+
+    # sources up, drains down across the gate strap
+    for sx in sources:
+        box(unit_cell, "Metal1", sx - 0.145, finger - 0.1, sx + 0.145, finger + 0.5)
+        cut(unit_cell, "Via1", sx, finger + 0.3, 0.19, ("Metal1", (0.05, 0.05)), ("Metal2", (0.05, 0.05)))
+    for dx in drain_strips:
+        box(unit_cell, "Metal1", dx - 0.145, -1.45, dx + 0.145, 0.1)
+        cut(unit_cell, "Via1", dx, -1.25, 0.19, ("Metal1", (0.05, 0.05)), ("Metal2", (0.05, 0.05)))
+    bars = {"source": db.DBox(min(sources) - 0.2, finger + 0.05, max(sources) + 0.2, finger + 0.55),
+            "drain": db.DBox(min(drain_strips) - 0.2, -1.45, max(drain_strips) + 0.2, -1.05)}
+    for bar in bars.values():
+        box(unit_cell, "Metal2", bar.left, bar.bottom, bar.right, bar.top)
+
+    # gate strap, contacted left of the first Activ
+    for g in gates:
+        box(unit_cell, "GatPoly", g.left, -0.4, g.right, -0.1)
+    box(unit_cell, "GatPoly", -0.45, -0.76, max(g.right for g in gates), -0.4)
+    cut(unit_cell, "Cont", -0.3, -0.58, 0.16, ("Metal1", (0.065, 0.1)))
+    cut(unit_cell, "Via1", -0.3, -0.58, 0.19, ("Metal1", (0.05, 0.085)), ("Metal2", (0.05, 0.05)))
+    if kind == "pmos":
+        box(unit_cell, "NWell", -0.8, -1.8, ux - DEVICE_GAP + 0.4, finger + 0.9)
+
+    # drains up is the same drawing mirrored
+    if drains == "down":
+        trans = db.DTrans(x, y)
+    else:
+        trans = db.DTrans(db.DTrans.M0, x, y + finger)
+    cell.insert(db.DCellInstArray(unit_cell.cell_index(), trans))
+    gate = trans * db.DPoint(-0.3, -0.58)
+    return {"gate": (gate.x, gate.y), "drain": trans * bars["drain"], "source": trans * bars["source"]}
+
+
+def resistor(cell, size, x, y, rotation=0):
+    """An rppd (w, l, bends) at (x, y), turned by `rotation` quarter turns, with Via1 on
+    both ends. Returns the ends, bottom first, then left to right, as drawn before turning."""
+    w, l, bends = size
+    device = pcell(cell, "rppd", {"w": w, "l": l, "b": str(bends)}, x, y, rotation)
+    trans = db.DTrans(rotation, False, x, y)
+    ends = []
+    for end in sorted(shapes_of(device, "Metal1"), key=lambda s: (s.bottom, s.left)):
+        c = trans * end.center()
+        cut(cell, "Via1", c.x, c.y, 0.19, ("Metal1", (0.05, 0.05)), ("Metal2", (0.05, 0.05)))
+        ends.append((c.x, c.y))
+    return ends
