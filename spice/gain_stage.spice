@@ -21,14 +21,17 @@ XM1 drain1 gate1 source1 vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 * 0.9 kohm: its drop (0.09 V) is what is left of the leg's 0.2 V degeneration
 * above M1's higher gate voltage, and sets 100 uA at tt
 XRS source1 foot vss rppd w=2u l=6.69u
-XCS source1 vss cap_cmim w=80u l=80u
+* 9.6 pF as two MIMs, because one MIM may hold at most 5625 um2 (MIM.g)
+XCS1 source1 vss cap_cmim w=56.57u l=56.57u
+XCS2 source1 vss cap_cmim w=56.57u l=56.57u
 * Opens the branch in sleep, so that the upper device's leakage cannot pull the held
 * output down. It sits under the degeneration resistor, out of the RF path.
 XMK foot en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 * 1.62 kohm: the most that leaves M1 60 mV out of triode at ss_cold
 XRL mid drain1 vss rppd w=1u l=6.03u
-* 9.6 pF is 18 ohm at 915 MHz
-XCM mid vss cap_cmim w=80u l=80u
+* 9.6 pF is 18 ohm at 915 MHz, two MIMs as for the source
+XCM1 mid vss cap_cmim w=56.57u l=56.57u
+XCM2 mid vss cap_cmim w=56.57u l=56.57u
 
 * upper gate bias
 * Two diodes of the upper device's length hold its gate near two vgs, so the mid node

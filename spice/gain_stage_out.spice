@@ -18,13 +18,18 @@ XCI in gate1 cap_cmim w=31u l=31u
 XM1 drain1 gate1 source1 vss sg13_lv_nmos w=28u l=0.13u ng=14 rfmode=1
 * 0.28 kohm: the gain_stage resistor scaled for 300 uA at tt
 XRS source1 foot vss rppd w=4u l=4.13u
-XCS1 source1 vss cap_cmim w=80u l=80u
-XCS2 source1 vss cap_cmim w=80u l=80u
+* 19 pF as four MIMs, because one MIM may hold at most 5625 um2 (MIM.g), and narrow
+* ones so that they fit in one row under the stage
+XCS1 source1 vss cap_cmim w=46u l=69.57u
+XCS2 source1 vss cap_cmim w=46u l=69.57u
+XCS3 source1 vss cap_cmim w=46u l=69.57u
+XCS4 source1 vss cap_cmim w=46u l=69.57u
 * footer, as in gain_stage: in sleep no leakage path pulls the held output down
 XMK foot en vss vss sg13_lv_nmos w=120u l=0.13u ng=24
 * 0.55 kohm: M1 keeps 60 mV out of triode at ss_cold
 XRL mid drain1 vss rppd w=1u l=1.87u
-XCM mid vss cap_cmim w=80u l=80u
+XCM1 mid vss cap_cmim w=56.57u l=56.57u
+XCM2 mid vss cap_cmim w=56.57u l=56.57u
 
 * upper gate bias
 * Diodes as in gain_stage. In sleep the divider is opened at the top and the gate is
