@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 SEQ_RTL           := rtl/wake_seq.sv
 SEQ_COSIM_CHECKS  := smp_delay en_width smp_fall dis_complement bit_out
 
-.PHONY: rtl layout test-seq test-unit test signoff demo headroom offset-inuse offset-ffhot crossings
+.PHONY: rtl layout floorplan test-seq test-unit test signoff demo headroom offset-inuse offset-ffhot crossings
 .PHONY: xschem flow turnon startup-gaps step-levels power-blocks datasheet-plots prelayout gain-models
 
 rtl: $(BUILD)/wake_seq_cosim.vvp
@@ -36,6 +36,11 @@ $(BUILD)/spice/%_qs.spice: spice/%.spice
 	@mkdir -p $(@D)
 	{ echo "* Written by make from $<: its quasi-static twin, every rfmode=1 set to 0"; \
 	  sed -e 's/rfmode=1/rfmode=0/' -e 's/^\(\.subckt\|\.ends\) \([a-z_]*\)/\1 \2_qs/' $<; } > $@
+
+# Blocks placed in floorplan order, with the route lengths that the chain level's wire loads
+# come from, and the floorplan's picture
+floorplan: layout
+	$(PYTHON_EXE) layout/floorplan.py
 
 # Sequencer tests
 $(BUILD)/seq/tb_wake_seq.vvp: $(SEQ_RTL) tests/seq/tb_wake_seq.sv

@@ -25,14 +25,38 @@ XDDIS dis dis_in vdd vss sg13g2_buf_4
 XDSMP smp smp_in vdd vss sg13g2_buf_2
 XDOUT dout q vdd vss sg13g2_buf_1
 
-* wire loads
-Cw_en en vss 60f
-Cw_enb enb vss 60f
-Cw_dis dis vss 30f
-Cw_smp smp vss 10f
-Cw_rf1 rf1 vss 5f
-Cw_rf2 rf2 vss 5f
-Cw_rf3 rf3 vss 5f
-Cw_rf4 rf4 vss 10f
-Cw_gin gin vss 1f
+* wire loads between blocks: the floorplan's routes at 0.1 fF per um (make floorplan)
+* switch drives, from the drivers under the middle of the row: 758, 755, 695 and 85 um
+Cw_en en vss 76f
+Cw_enb enb vss 75f
+Cw_dis dis vss 69f
+Cw_smp smp vss 8.5f
+* RF nets, pin to pin: 12, 12, 12 and 55 um, and the input stage's loop join 1.3 um
+Cw_rf1 rf1 vss 1.2f
+Cw_rf2 rf2 vss 1.2f
+Cw_rf3 rf3 vss 1.2f
+Cw_rf4 rf4 vss 5.5f
+Cw_gin gin vss 0.1f
+* bias lines from the tree: 770, 802, 826, 833, 908, 874, 897 and 666 um
+Cw_vbp vbp vss 77f
+Cw_vbgain vbgain vss 80f
+Cw_vbn vbn vss 83f
+Cw_vbdet vbdet vss 83f
+Cw_vcas vcas vss 91f
+Cw_vpark vpark vss 87f
+Cw_vhold vhold vss 90f
+Cw_vhold1 vhold1 vss 67f
+
+* Bias lines and switch drives run in channels of their own with a vss track between,
+* so only 0.005 fF per um of parallel run couples them: 415 um for vbdet, 269 um for vbgain
+* and 414 um for vbn.
+Cc_vbdet_en vbdet en 2.1f
+Cc_vbdet_enb vbdet enb 2.1f
+Cc_vbdet_dis vbdet dis 2.1f
+Cc_vbgain_en vbgain en 1.3f
+Cc_vbgain_enb vbgain enb 1.3f
+Cc_vbgain_dis vbgain dis 1.3f
+Cc_vbn_en vbn en 2.1f
+Cc_vbn_enb vbn enb 2.1f
+Cc_vbn_dis vbn dis 2.1f
 .ends chain
