@@ -122,7 +122,7 @@ def routes(instances, labels, boxes, origin):
 if __name__ == "__main__":
     top, instances, origin, boxes, labels = place()
     layout.write(OUTPUT)
-    picture(OUTPUT, PICTURE, 800, 400)
+    picture(OUTPUT, PICTURE, 800, 560, texts=False)
     area = top.dbbox()
     print("floorplan %.1f x %.1f um" % (area.width(), area.height()))
     for name in ROW + list(ABOVE):

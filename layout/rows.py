@@ -265,8 +265,10 @@ def assemble(name, rows, ports, partners=None, last=None):
     return top
 
 
-def picture(gds, path, width=400, height=800):
+def picture(gds, path, width=400, height=800, texts=True):
     view = lay.LayoutView()
+    if not texts:
+        view.set_config("text-visible", "false")
     view.load_layout(gds)
     view.load_layer_props(LAYER_COLOURS)
     view.max_hier()
