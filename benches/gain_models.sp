@@ -53,8 +53,9 @@ echo "gain_qs_min_db = $&gain_qs_min_db"
 echo "gain_models_db = $&gain_models_db"
 
 * The twins are the same drawing with rfmode=0. Equal gains would mean that the simulated
-* netlists carry one model for both, and the decode rows' gain margin would go unmeasured.
-if gain_models_db < 0.5
+* netlists carry one model for both, and the difference that the decode rows carry would
+* go unmeasured.
+if abs(gain_models_db) < 0.5
   echo "error: the quasi-static twins give the stages' own gain"
   quit 1
 end
