@@ -222,3 +222,83 @@ Before the rest of the chain is drawn and the identification mode is added, the 
      - moderate
      - None yet: the term comes with the model's identification-mode sensitivity.
      - Not built (``wake:spec:id_sensitivity`` in ``signoff/pending``).
+
+Sixth round, the whole chain drawn
+----------------------------------
+
+Drawing the input stage, the gain stages and the tree changed the plan in four places: the input stage's loop is closed outside the cell on two pins, each RF stage has a quasi-static twin for the chain-level transients, the configurations list every drawn block, and the chain level carries wire loads from the floorplan. One fresh reviewer read the specification and the changed plan and tried to break the four changes with worked cases. Rows 34 to 46 follow its findings in its numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, present result
+   * - 34
+     - The feedback resistor is not the input stage's only feedback path, so a double injection between the loop pins sees one loop of several: the inverter's overlap capacitance and the coupling across the cell stay closed.
+     - moderate
+     - The bench already opens the loop with the source network in front and the whole extracted chain behind it. The resistor's loop is the one whose phase margin the row asks for, and the local loops stay closed as they are in use. The bench now also prints how far the closed stage's gain rises above its in-band value between 10 MHz and 10 GHz, and at what frequency. No kick transient of the closed stage was run.
+     - ``stability`` at every corner: pm_min_deg 90.8 to 92.8 deg, input_peaking_db 2.6 to 3.7 dB at 158 to 178 MHz, which is the stage's gain falling from there toward 915 MHz, not a resonance (``build/signoff/x_rf``). The crossings give 90.3 to 93.1 deg and 2.7 to 3.3 dB (``make crossings``).
+   * - 35
+     - The loop join is drawn nowhere and checked nowhere; a level that forgets it leaves the input stage open.
+     - minor
+     - A unit test reads every netlist that instantiates the input stage or its twin (the chain level, rfgain, gain_models, power_blocks and the model's deck) and fails where gate and fb are not one net. The stability bench is the one place that opens it. A test input with the join left open must be caught. The datasheet's port table says that the two pins must be joined.
+     - ``tests/test_netlists.py`` in ``make test``: passes, and the open-loop case in ``tests/cases`` is caught.
+   * - 36
+     - The quasi-static twins could make the decode rows pass with far more gain ahead of the detector than the gain row measures.
+     - serious
+     - Measured on the extracted stages: the twins give about 4 dB less gain than the stages on the RF model, in every section, where the schematics had given 1.1 to 1.3 dB more. The decode, start-up, sleep and power rows are therefore judged with less gain than the gain row measures, and the chain's drive was left at -60 dBm.
+     - ``gain_models`` at every corner: 53.72 / 53.72 / 58.72 / 47.54 dB with the RF model against 49.62 / 49.31 / 54.39 / 43.61 dB with the twins at tt / ss_hot / ss_cold / ff_hot (``build/signoff/x_rf``).
+   * - 37
+     - A stage and its twin are the same drawing, so their extracted netlists may carry one model, and nothing would notice.
+     - serious
+     - The simulated netlists were read: every carrier device of the stages carries ``rfmode=1`` and none of the twins' does. ``gain_models`` fails when the two gains are within 0.5 dB, and ``make test`` runs it at every corner.
+     - ``build/signoff/x_rf/spec/gain_models/tt/cells.spice``; ``make gain-models`` in CI.
+   * - 38
+     - The AC benches wire the stages themselves while the transients go through ``chain``, so the two could carry different joins and loads.
+     - moderate
+     - The AC benches take the RF nets' loads from ``benches/chain_wires.inc``, and a unit test holds its values equal to the chain level's. The loop-join test of row 35 reads both kinds of netlist. The two are not generated from one source.
+     - ``tests/test_netlists.py``: passes.
+   * - 39
+     - The start-up bench runs the twins, which carry less gate charge than the RF model, so kicks and bias-tee time constants may be judged too light.
+     - minor
+     - The start-up bench was run once at every corner with the stages on the RF model in place of the twins (scratch copies of the decks). See the failure note "RF model stopped the chain's transients at turn-off".
+     - RESULT_RF_STARTUP
+   * - 40
+     - ``signoff/rf.toml`` would judge the gain with the core's schematic as the last stage's load, about 2 dB above the same row in ``signoff/wake.toml``.
+     - moderate
+     - ``signoff/rf.toml`` lists the core and the tree with their layouts, so its gain is read on the extracted detector gate.
+     - CI: RESULT_RF_TOML
+   * - 41
+     - With the gain stage drawn, the planted sleep fault patched only the schematic, so LVS would fail and the sleep bench would simulate the unpatched drawing.
+     - moderate
+     - The patch now changes the stage's drawing with its schematic (the switch's gate line lands on EN), so LVS matches and the sleep bench sees the fault.
+     - A patched clone gave 28.4 uA at tt against the 6 uA row (``signoff sim signoff/wake.toml sleep --corner tt`` in a scratch clone). CI: RESULT_SLEEP_FAULT
+   * - 42
+     - The plan gives no CPU time for the new configurations and the extracted chain.
+     - moderate
+     - The drawn blocks' DRC, LVS and extraction take seconds. The new configurations run one AC pair and one sleep bench a corner.
+     - CI: RESULT_CI_TIME
+   * - 43
+     - The specification puts the gain row and the return loss on the schematic, and no configuration judges them there any more.
+     - minor
+     - ``signoff/wake.toml`` judges every row on the extracted chain, which is the harder case, and ``make prelayout`` still prints the schematic's gain beside the pre-layout chain's. No configuration of its own was added.
+     - ``make prelayout`` runs with ``--schematic``.
+   * - 44
+     - The wire estimates are capacitors to vss only, so the switch drives' edges never reach VBDET and the mirror lines that run beside them.
+     - serious
+     - The plan's routing puts the bias lines and the switch drives in channels of their own with a vss track between them. The chain level carries the coupling that is left, 0.005 fF per um of parallel run from the floorplan: 2.1 fF from each of EN, ENB and DIS onto vbdet and vbn and 1.3 fF onto vbgain. No run at twice that coupling was made.
+     - ``startup`` at every corner in CI: RESULT_STARTUP
+   * - 45
+     - RFIN's pad and route are left out, and they detune the match.
+     - moderate
+     - The pad and its ESD protection are outside the IP, whose port is RFIN. The integrator chooses the series coil with the pad, and the datasheet says so. With 150 fF on RFIN and the coil left at 52 nH the return loss is -4.1 dB at tt; with 40 to 43 nH it is back to -12.3 dB or better and the gain within 0.5 dB.
+     - Scratch copies of the extracted tt and ss_hot rfgain decks with 150 fF on RFIN: 51.15 dB and -4.1 dB at 52 nH, 53.44 / 53.47 dB and -12.6 / -12.3 dB at 40 nH, 53.24 / 53.36 dB and -12.3 / -14.6 dB at 43 nH (tt / ss_hot).
+   * - 46
+     - The RF nets' loads were to come from floorplan distances rather than from the drawn pins.
+     - minor
+     - ``make floorplan`` places the drawn blocks and measures every route between their pin labels, each block's RF input at the height of the previous output. rf1 to rf3 are 12 um and rf4 55 um, to the core's rf pin on its spine. No test holds the pins' alignment.
+     - ``make floorplan``: the route table in "Layout".

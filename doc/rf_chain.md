@@ -32,31 +32,35 @@ The shunt is a PMOS inversion capacitor rather than a MIM. Its gate is RFIN, and
 
 A MIM shunt cannot be centred well enough (failure note "The MIM shunt could not centre the match over the corners"). The -10 dB circle leaves the loop reactance about 35 ohm either way around resonance, and the band itself takes about 8 ohm of that. With a MIM shunt about three quarters of the input capacitance was MIM, and the 10% area corner moved the chip's reactance from -269 ohm (wcs) to -318 ohm (bcs) against the coil's 299 ohm. The oxide corner moves the PMOS by -3 to -4% at ss and +2.5% at ff. At the locked corners it partly cancels the MIM block's (slow transistors come with wcs passives), and the chip's reactance now stays between -288 and -313 ohm. With the block and the number of shunt devices chosen for the best ff_hot gain at a given worst return loss, ff_hot loses about 0.03 dB per dB of return loss from -10 to -12 dB and about 0.15 dB per dB from -12 to -13 dB. The chosen point is -12.9 dB worst, 0.18 dB below the ff_hot gain of the earlier MIM shunt at -9.6 dB.
 
-Note that the shunt now sets the centre of the match. The pre-layout bench adds gate capacitance to the inverter but not to the shunt, and 5% more shunt capacitance takes the pre-layout chain to about -10.5 dB (10% more to -8.7 dB). Once the stage is drawn, the number of shunt devices must be set again from the extracted capacitance of the shunt and its wiring to RFIN. The match also depends on the first gain stage's input, so a change to that stage should be followed by a check of the block and the shunt.
+Note that the shunt sets the centre of the match. 5% more shunt capacitance took the pre-layout chain to about -10.5 dB (10% more to -8.7 dB). The drawn stage adds 32 fF to RFIN, 24 fF of it to vdd, and with it the return loss improved at every corner (-21.4 / -16.5 / -18.9 / -19.2 dB at tt / ss_hot / ss_cold / ff_hot on the extracted chain, `build/signoff/x_rf`), so the nine shunt devices were kept. The match also depends on the first gain stage's input, so a change to that stage should be followed by a check of the block and the shunt.
 
 The shunt returns its RF current to vdd. The benches use an ideal supply, so on silicon vdd must be decoupled to vss next to RFIN, and RFIN now sees a thin gate oxide, as the input device of an inductively matched amplifier does, so the pad needs its ESD protection.
 
 ## RF model and the transients
 
-Every device that carries the carrier takes the kit's RF model (`rfmode=1`) in the AC benches: the inverter, its footer and its shunt, and both sections of every gain stage. The sleep-hold switches, the upper-gate diodes and pull-down and the plate clamp stay on the quasi-static model. They are off or carry only bias current in the window, the RF model on them moved the gain by less than 0.1 dB, and with it the startup transient stopped with 'timestep too small' at turn-off (failure note "The RF model on the switches stopped the start-up transient").
+Every device that carries the carrier has the kit's RF model (`rfmode=1`) as a fixed parameter in the cells: the inverter, its footer and its shunt, and both sections of every gain stage. The sleep-hold switches, the upper-gate diodes and pull-down and the plate clamp stay on the quasi-static model. They are off or carry only bias current in the window, and the RF model on them moved the gain by less than 0.1 dB. signoff carries the schematic's `rfmode=1` onto the same devices of the extracted netlist (it reads a literal value only, so the cells no longer take a parameter for it), and on the drawn stages it also gives the RF model to the upper-gate diode whose gate is on gate2.
 
-The chain-level transients (chain, startup, sleep, power, turnon, power_blocks) run the stages quasi-static. Each stage cell takes a parameter `rf` (1 by default), which sets `rfmode` on its carrier devices, and the `chain` level passes `rf=0`. With the RF model ngspice stopped those transients at turn-offs or crawled at ss_cold, whatever the integration (failure note "RF model stopped the chain's transients at turn-off", three recorded attempts). The quasi-static stages give a little more gain than the RF model, so the decode rows are judged with 1.1 to 1.2 dB more gain ahead of the detector than the gain row measures (`make gain-models`, `build/signoff/gain_models`):
+With the kit's RF model ngspice stopped the chain-level transients at turn-offs or crawled at ss_cold, whatever the integration (failure note "RF model stopped the chain's transients at turn-off"). Each RF stage therefore has a quasi-static twin, CELL_qs: the same drawing, which the stage's layout script writes under the twin's name, and the schematic that `make layout` writes from the stage's own with every `rfmode=1` set to 0. The twins are listed, checked and extracted like every other cell. The AC benches (rfgain, stability, gain_models and the model's noise deck) instantiate the stages, and the chain-level transients (chain, startup, sleep, power, turnon, power_blocks) instantiate the twins through `chain`.
 
-| Corner | RF model (dB) | quasi-static (dB) | difference (dB) |
+The two models do not give the same gain, and the sign of the difference turned over once the stages were drawn. On the schematics, whose devices carry all their fingers in one instance, the quasi-static model gave 1.06 to 1.29 dB more than the RF model. On the extracted stages, where every finger is a device of its own with the layout's junctions and `pre_layout=0`, it gives about 4 dB less, in every section (`make gain-models`, `build/signoff/gain_models`, and the same bench in `build/signoff/x_rf`):
+
+| Corner | RF model (dB) | quasi-static twins (dB) | difference (dB) |
 |---|---|---|---|
-| tt | 53.53 | 54.77 | 1.24 |
-| ss_hot | 53.83 | 54.90 | 1.06 |
-| ss_cold | 58.58 | 59.76 | 1.18 |
-| ff_hot | 47.45 | 48.68 | 1.23 |
+| tt | 53.72 | 49.62 | -4.10 |
+| ss_hot | 53.72 | 49.31 | -4.41 |
+| ss_cold | 58.72 | 54.39 | -4.33 |
+| ff_hot | 47.54 | 43.61 | -3.93 |
 
-Before the stages were re-sized for the RF model, the same difference was about 16 dB ("Narrow fingers cost the gain stages 16 dB under the RF model").
+The kit selects a different model card for each `rfmode`, and we have not traced which of their parameters makes the difference on single fingers. The decode, start-up, sleep and power rows are therefore judged with about 4 dB less gain ahead of the detector than the gain row measures, so the twins do not flatter them. `make gain-models` runs in `make test`, and its deck fails when the two gains are within 0.5 dB of each other, because that would mean that the simulated netlists carry one model for both.
 
-| Cell | Ports | Parameter |
-|---|---|---|
-| input_stage | vdd vss in out en enb vbp dis vhold1 | rf |
-| gain_stage | vdd vss in out en enb vbgain dis vhold | rf |
-| gain_stage_out | vdd vss in out en enb vbgain dis vhold | rf |
-| bias_tree | vdd vss iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 | |
+| Cell | Ports |
+|---|---|
+| input_stage | vdd vss in out en enb vbp dis vhold1 gate fb |
+| gain_stage | vdd vss in out en enb vbgain dis vhold |
+| gain_stage_out | vdd vss in out en enb vbgain dis vhold |
+| bias_tree | vdd vss iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 |
+
+The input stage's feedback resistor ends on its own pin, fb, beside the inverter's gate node, gate, and every level above joins the two (the chain level on `gin`, with 0.1 fF of estimated join). The stability bench opens the loop there and measures the loop gain of the drawn stage by double injection, with the source network in front and the rest of the extracted chain behind it. The overlap capacitance of the inverter and the coupling across the cell stay closed in that measurement, so the bench also prints how far the closed stage's gain peaks above its in-band value between 10 MHz and 10 GHz (`input_peaking_db`). A unit test reads every netlist that instantiates the stage and fails if one leaves gate and fb apart, except the stability bench.
 
 ## Sizes
 
