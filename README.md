@@ -13,13 +13,13 @@ essa-wake is the analog front end of a bit-level duty-cycled on-off-keyed wake-u
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, plus the `core` and `chain` levels |
-| `layout/` | `core.py`, the KLayout script that draws the detector-plus-comparator core |
+| `layout/` | one KLayout script per block (`input_stage.py`, `gain_stage.py`, `gain_stage_out.py`, `core.py`, `bias_tree.py`), the rows and wiring they share (`rows.py`) and the floorplan (`floorplan.py`) |
 | `rtl/` | `wake_seq`, the sequencer with its start-frame correlator, and its d_cosim wrapper |
 | `model/` | the numpy and scipy model of the detector step, offset, noise, error rate and yield, with its command bench |
 | `flow/` | the script around the stock OpenROAD flow that routes the sequencer |
 | `xschem/` | the cells' symbols and the chain's top schematic |
 | `benches/` | ngspice testbenches and the post script that reads their tables |
-| `signoff/` | the two sign-off configurations, the locked limits, the pending list and the crossings configuration |
+| `signoff/` | the four sign-off configurations (`wake`, `core`, `rf`, `tree`), the locked limits, the pending list and the crossings configuration |
 | `doc/` | design notes, the design review and the notes on design failures |
 | `tests/` | the sequencer's benches, tests of the measurement and model code, and the planted faults |
 
@@ -57,14 +57,14 @@ Most of CI's time is the chain bench (about 10 minutes a corner, the four corner
 
 ## Use
 
-`make test` is what CI runs: it builds the sequencer and the core's layout from source, runs the project's own tests, netlists the xschem top level and compares it with `spice/chain.spice` in Netgen, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make demo` runs the whole chain at typical with the sequencer in d_cosim and prints the decoded bits. `make layout` draws the core into `build/layout/core.gds` and its picture into `doc/core_layout.png`.
+`make test` is what CI runs: it builds the sequencer and every block's layout from source, runs the project's own tests, netlists the xschem top level and compares it with `spice/chain.spice` in Netgen, compares the RF stages with their quasi-static twins (`make gain-models`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `make demo` runs the whole chain at typical with the sequencer in d_cosim and prints the decoded bits. `make layout` draws every block into `build/layout/` (with the RF stages' twins and their schematics in `build/spice/`) and its picture into `doc/`, and `make floorplan` places the drawn blocks and prints the routes between them.
 
 Longer runs are make targets, run outside CI and recorded in `doc/`:
 
 | Target | What it runs |
 |---|---|
-| `make gain-models` | rfgain at every corner with the RF stages on the kit's RF model and on the quasi-static model of the chain-level transients |
-| `make prelayout` | rfgain on the pre-layout chain (20% more gate capacitance on every RF device, the coupling MIMs' bottom plates) beside the plain chain, at the corners and the crossings |
+| `make gain-models` | the RF gain at every corner with the RF stages on the kit's RF model beside their quasi-static twins, which the chain-level transients run; part of `make test` |
+| `make prelayout` | rfgain on the pre-layout chain (20% more gate capacitance on every RF device, the coupling MIMs' bottom plates) beside the plain chain, on the schematics, at the corners and the crossings |
 | `make offset-inuse` | the offset bench and the steady trip point on the same five seeds at ss_hot |
 | `make offset-ffhot` | the offset bench for ten samples at ff_hot |
 | `make crossings` | rfgain, stability, window and sleep at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`) |
