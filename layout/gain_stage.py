@@ -1,5 +1,5 @@
 # Current-reused gain stage drawn from IHP's SG13_dev PCells
-from rows import box, layout, pcell, picture, pin, resistor, split_mos, stack, tap_ring, wire, write
+from rows import Pen, box, layout, pcell, picture, pin, resistor, split_mos, stack, tap_ring, wire, write
 
 OUTPUT = "build/layout/gain_stage.gds"
 PICTURE = "doc/gain_stage_layout.png"
@@ -46,25 +46,8 @@ VHOLD_X, DIS_X, EN_X, ENB_X, VDD_X, RAIL_X = (115.4 + i for i in range(6))
 stage = layout.create_cell("gain_stage")
 tap_ring(stage, 0, 0, WIDTH, HEIGHT)
 
-
-def plate_tap(x, y, lower="Metal2"):
-    stack(stage, x, y, lower, "TopMetal1")
-
-
-def tm1(x1, y1, x2, y2):
-    box(stage, "TopMetal1", x1, y1, x2, y2)
-
-
-def m5(x1, y1, x2, y2):
-    box(stage, "Metal5", x1, y1, x2, y2)
-
-
-def m2(*points):
-    wire(stage, "Metal2", points, LINE)
-
-
-def m3(*points):
-    wire(stage, "Metal3", points, LINE)
+pen = Pen(stage, LINE)
+plate_tap, tm1, m5, m2, m3 = pen.plate_tap, pen.tm1, pen.m5, pen.m2, pen.m3
 
 
 # Bypass MIMs with their bottom plates on vss. The RF band runs between the source

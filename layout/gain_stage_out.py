@@ -1,5 +1,5 @@
 # Output gain stage with its output coupling and plate clamp, drawn from IHP's SG13_dev PCells
-from rows import box, layout, pcell, picture, pin, resistor, split_mos, stack, tap_ring, wire, write
+from rows import Pen, box, layout, pcell, picture, pin, resistor, split_mos, stack, tap_ring, wire, write
 
 OUTPUT = "build/layout/gain_stage_out.gds"
 PICTURE = "doc/gain_stage_out_layout.png"
@@ -57,25 +57,8 @@ def grid(value):
     """Rounds to the 5 nm drawing grid."""
     return round(value * 200) / 200
 
-
-def plate_tap(x, y, lower="Metal2"):
-    stack(stage, x, y, lower, "TopMetal1")
-
-
-def tm1(x1, y1, x2, y2):
-    box(stage, "TopMetal1", x1, y1, x2, y2)
-
-
-def m5(x1, y1, x2, y2):
-    box(stage, "Metal5", x1, y1, x2, y2)
-
-
-def m2(*points):
-    wire(stage, "Metal2", points, LINE)
-
-
-def m3(*points):
-    wire(stage, "Metal3", points, LINE)
+pen = Pen(stage, LINE)
+plate_tap, tm1, m5, m2, m3 = pen.plate_tap, pen.tm1, pen.m5, pen.m2, pen.m3
 
 
 def mim(size, x, y):

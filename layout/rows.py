@@ -434,3 +434,26 @@ def resistor(cell, size, x, y, rotation=0):
         cut(cell, "Via1", c.x, c.y, 0.19, ("Metal1", (0.05, 0.05)), ("Metal2", (0.05, 0.05)))
         ends.append((c.x, c.y))
     return ends
+
+
+class Pen:
+    """Short names for drawing one block by hand: plates and straps by metal, wires of one width."""
+
+    def __init__(self, cell, line):
+        self.cell, self.line = cell, line
+
+    def plate_tap(self, x, y, lower="Metal2"):
+        stack(self.cell, x, y, lower, "TopMetal1")
+
+    def tm1(self, x1, y1, x2, y2):
+        box(self.cell, "TopMetal1", x1, y1, x2, y2)
+
+    def m5(self, x1, y1, x2, y2):
+        box(self.cell, "Metal5", x1, y1, x2, y2)
+
+    def m2(self, *points):
+        wire(self.cell, "Metal2", points, self.line)
+
+    def m3(self, *points):
+        wire(self.cell, "Metal3", points, self.line)
+

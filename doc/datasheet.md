@@ -117,16 +117,16 @@ Average power with a 6 us window per 1 ms is the supply voltage times the sleep 
 
 | Block | Sleep current (uA) | Window charge (pC) |
 |---|---|---|
-| bias_tree | 3.860 | 0.0 |
-| input_stage | 0.005 | 878 |
-| gain_stage, first | 0.001 | 619 |
-| gain_stage, second | 0.001 | 617 |
-| gain_stage_out | 0.002 | 1809 |
-| core (detector, replica, preamp, latch) | 0.001 | 109 |
-| switch drivers | 0.002 | 2 |
-| total | 3.871 | 4035 |
+| bias_tree | 3.886 | 0.0 |
+| input_stage | 0.005 | 887 |
+| gain_stage, first | 0.001 | 626 |
+| gain_stage, second | 0.001 | 623 |
+| gain_stage_out | 0.002 | 1828 |
+| core (detector, replica, preamp, latch) | 0.001 | 111 |
+| switch drivers | 0.002 | 3 |
+| total | 3.897 | 4077 |
 
-That is 4.65 uW in sleep and 4.84 uW for the windows, 9.49 uW in all at 1.2 V and 27 C (`make power-blocks`, `build/signoff/power_blocks`). The per-block totals equal the power bench's figures. The tree's 3.86 uA excludes the 1 uA reference itself. Its legs run at the unit current where they feed gated mirrors (the tails' line and the gain leg, 1 uA each) and at a half or less where they only hold a voltage: the copy line 0.47 uA, the input stage's header line 0.5 uA, the hold lines 0.3 and 0.2 uA, the cascode and park lines 0.23 and 0.15 uA.
+That is 4.68 uW in sleep and 4.89 uW for the windows, 9.57 uW in all at 1.2 V and 27 C, with every block extracted and the kit's drivers as schematics (`make power-blocks`, `build/signoff/power_blocks`, on commit b62c640). The per-block totals equal the power bench's figures. The tree's 3.86 uA excludes the 1 uA reference itself. Its legs run at the unit current where they feed gated mirrors (the tails' line and the gain leg, 1 uA each) and at a half or less where they only hold a voltage: the copy line 0.47 uA, the input stage's header line 0.5 uA, the hold lines 0.3 and 0.2 uA, the cascode and park lines 0.23 and 0.15 uA.
 
 ## Sequencer timing
 
