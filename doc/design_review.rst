@@ -191,12 +191,12 @@ Before the rest of the chain is drawn and the identification mode is added, the 
      - The drawn-chain gain budget counted only wiring, while the sign-off command simulates drawn RF transistors finger by finger with up to 20% more gate capacitance.
      - serious
      - ``rfgain`` takes ``prelayout=1``: 20% more gate capacitance on every RF device of the stages and each coupling MIM's bottom-plate parasitic on its gate side (7.14 aF/um² and 27.5 aF/um, 148 to 177 fF in all), beside the floorplan's route loads that the chain level already carries. The stages were re-sized until that chain kept the plan's margins; each section's gain plain and pre-layout is the budget per node in "RF gain chain", Figures.
-     - ``make prelayout`` (``build/signoff/prelayout``, ``build/signoff/prelayout_crossings``): 49.66 / 49.63 / 54.37 / 43.93 dB at tt / ss_hot / ss_cold / ff_hot against 53.53 / 53.83 / 58.58 / 47.45 dB plain, and 41.22 dB worst at the crossings (ff_hot_low). The extracted chain comes with the layout (``rf_drawn`` in ``signoff/pending``).
+     - ``make prelayout`` (``build/signoff/prelayout``, ``build/signoff/prelayout_crossings``): 49.66 / 49.63 / 54.37 / 43.93 dB at tt / ss_hot / ss_cold / ff_hot against 53.53 / 53.83 / 58.58 / 47.45 dB plain, and 41.22 dB worst at the crossings (ff_hot_low). Extracted, with every block drawn: 53.72 / 53.72 / 58.72 / 47.54 dB at the locked corners (``build/signoff/x_rf``) and 44.78 dB worst at the crossings (ff_hot_low, ``make crossings``), against the targets of 42 and 40.5 dB. Every section keeps more gain than its pre-layout budget ("Layout", Node capacitance and gain): the wiring costs about 1 dB in the input stage and 2.0 to 2.3 dB in the gain stages, and signoff's finger-by-finger RF devices give back about as much.
    * - 28
      - A drawn stage cannot be both on the RF model and quasi-static, and the quasi-static stages of the chain-level transients gave about 16 dB more gain than the RF model of the gain row.
      - serious
-     - The mirror devices went from 0.15 um to 2 um fingers, copying a 1 um leg finger by width with degeneration, and the upper devices to 13 and 18 um fingers, so the two models now differ by 1.1 to 1.2 dB. The chain-level transients were tried on the RF model in three recorded attempts and stopped at turn-offs or crawled at ss_cold (failure note "RF model stopped the chain's transients at turn-off"), so they keep the quasi-static stages, and the README and the datasheet print the difference beside every decode figure. A drawn stage's transient netlist will take the same choice.
-     - ``make gain-models`` (``build/signoff/gain_models``): 1.24 / 1.06 / 1.18 / 1.23 dB more gain on the quasi-static model at tt / ss_hot / ss_cold / ff_hot. At ss_hot the chain's preamp step at 5.5 us is 290.3 mV at a gate amplitude of 112.7 mV (``make turnon``), and the window bench driven to that amplitude gives 286.0 mV (``--at gate_mv=112.7 --out build/signoff/window_chain_level``); the chain delivers 51.0 dB at -60 dBm and 53.5 dB at -80 dBm ("RF gain chain", "The gain the decode rows see").
+     - The mirror devices went from 0.15 um to 2 um fingers, copying a 1 um leg finger by width with degeneration, and the upper devices to 13 and 18 um fingers, so the two models now differ by 1.1 to 1.2 dB. The chain-level transients were tried on the RF model in three recorded attempts and stopped at turn-offs or crawled at ss_cold (failure note "RF model stopped the chain's transients at turn-off"), so they keep the quasi-static stages, and the README and the datasheet print the difference beside every decode figure. The drawn stages take the same choice through their quasi-static twins (rows 36 and 37).
+     - On the schematics, ``make gain-models`` gave 1.24 / 1.06 / 1.18 / 1.23 dB more gain on the quasi-static model at tt / ss_hot / ss_cold / ff_hot. On the drawn stages the twins give 4.10 / 4.41 / 4.33 / 3.93 dB less (``build/signoff/x_rf``, row 36). At ss_hot, before the stages were drawn, the chain's preamp step at 5.5 us is 290.3 mV at a gate amplitude of 112.7 mV (``make turnon``), and the window bench driven to that amplitude gives 286.0 mV (``--at gate_mv=112.7 --out build/signoff/window_chain_level``); the chain delivers 51.0 dB at -60 dBm and 53.5 dB at -80 dBm ("RF gain chain", "The gain the decode rows see").
    * - 29
      - A transmitter clock 2% off loses the start frame in about one start phase in eight.
      - moderate

@@ -33,7 +33,7 @@ The input stage is a shunt-feedback inverter behind the off-chip series inductor
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 090e55f (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every bench that includes the core simulates its extracted netlist (capacitance only). The RF stages, the tree and the switch drivers are schematics with the kit's devices. The RF stages take the kit's RF model in the AC benches and the quasi-static model in the chain-level transients, which gives those transients 1.06 to 1.24 dB more small-signal gain ahead of the detector than the gain row (`make gain-models`: 1.24, 1.06, 1.18 and 1.23 dB at tt, ss_hot, ss_cold and ff_hot).
+Every figure below comes from the CI run of commit CI_COMMIT (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every block is drawn, and every bench simulates the extracted blocks (capacitance only), with the kit's switch drivers extracted from the kit's own drawing and estimated loads on the nets between blocks from the floorplan ("Layout"). The RF stages take the kit's RF model in the AC benches. The chain-level transients run their quasi-static twins, the same drawing on the quasi-static model, which give 3.9 to 4.4 dB less gain ahead of the detector than the gain row (`make gain-models`), so the decode figures are not flattered by them.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,13 @@ Every figure below comes from the CI run of commit 090e55f (`.ci/run` on a clean
 
 The start-up row is met at every corner after a full sleep, and after a sleep of 40 cycles or more (`make startup-gaps`, "RF gain chain", Start-up). The sensitivity row is judged at ss_hot and ss_cold only; the model prints −85.9 dBm at tt and −78.8 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3. The identification mode and its rows are not built yet.
 
-On silicon the match's shunt, a PMOS inversion capacitor from RFIN to VDD, returns its RF current through VDD, so VDD needs decoupling to VSS next to RFIN, and RFIN sees a thin gate oxide, so the pad needs its ESD protection.
+On silicon the match's shunt, a PMOS inversion capacitor from RFIN to VDD, returns its RF current through VDD, so VDD needs decoupling to VSS next to RFIN, and RFIN sees a thin gate oxide, so the pad needs its ESD protection. The RFIN pad and its protection are outside the IP and load the match, so the series coil must be chosen with them: with 150 fF on RFIN the coil of 52 nH gives a return loss of only −4.1 dB at tt, and 40 to 43 nH bring it back to −12.3 dB or better at tt and ss_hot with the gain within 0.5 dB of its figure without the pad (scratch copies of the extracted rfgain decks).
+
+## Layout
+
+The blocks in floorplan order (`make floorplan`): RFIN at the left edge, the input stage, the two gain stages and the output stage along the bottom, the core at the right and the mirror tree above the gain stages. The area of the drawn blocks is 0.27 mm² (input stage 0.013, gain stages 0.031 each, output stage 0.061, core 0.114, tree 0.023 mm²), in an outline of 0.90 by 0.64 mm with the routes between blocks not drawn.
+
+![The drawn blocks in floorplan order](floorplan.png)
 
 ## Typical curves
 
