@@ -216,7 +216,7 @@ Before the rest of the chain is drawn and the identification mode is added, the 
      - Start-up after short sleeps was not covered, and ``make startup-gaps`` exited 1.
      - moderate
      - ``make startup-gaps`` runs the start-up bench after 1, 2, 3, 5, 10 and 20 us of sleep at the four corners, and the datasheet gives the shortest sleep after which the start-up figure holds at every corner as the smallest SLEEP_LEN.
-     - ``make startup-gaps`` (``build/signoff/startup_gaps``, ``startup_gaps_mid`` and ``startup_gaps_long``): settle_us 2.20 to 3.44 us after 1 to 10 us of sleep, 2.46 us at ss_hot after 20 us, at most 1.99 us (ss_hot) after 30 us and at most 1.75 us after 40 us; the datasheet's pin table gives SLEEP_LEN at least 40 for the start-up figure.
+     - ``make startup-gaps`` (``build/signoff/startup_gaps``, ``startup_gaps_mid`` and ``startup_gaps_long``): settle_us 2.20 to 3.44 us after 1 to 10 us of sleep, 2.46 us at ss_hot after 20 us, at most 1.99 us (ss_hot) after 30 us and at most 1.75 us after 40 us; the datasheet's pin table gives SLEEP_LEN at least 40 for the start-up figure. On the drawn chain (``make startup-gaps`` on commit b62c640): at most 1.94 us (ff_hot) after 20 us and 1.60 us after 30 us, so the datasheet now gives SLEEP_LEN of at least 30.
    * - 33
      - The model leaves out the rectified RF noise near sensitivity.
      - moderate
@@ -266,7 +266,7 @@ Drawing the input stage, the gain stages and the tree changed the plan in four p
      - The start-up bench runs the twins, which carry less gate charge than the RF model, so kicks and bias-tee time constants may be judged too light.
      - minor
      - The start-up bench was run once at every corner with the stages on the RF model in place of the twins (scratch copies of the decks). See the failure note "RF model stopped the chain's transients at turn-off".
-     - RESULT_RF_STARTUP
+     - With the stages on the RF model the start-up deck at tt did not finish in 30 minutes, where the twins' run takes 5.3 CPU minutes, and at ss_hot it ran through in 11 minutes but took steps too short for its table to record, so the post script refused a time column that does not increase (scratch copies of the ``make startup-gaps`` decks with a full sleep). The start-up row stays on the twins: 1.29 / 1.52 / 1.41 / 1.57 us after 500 us of sleep at tt / ss_hot / ss_cold / ff_hot (``make startup-gaps``).
    * - 40
      - ``signoff/rf.toml`` would judge the gain with the core's schematic as the last stage's load, about 2 dB above the same row in ``signoff/wake.toml``.
      - moderate

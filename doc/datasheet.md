@@ -27,7 +27,7 @@ The input stage is a shunt-feedback inverter behind the off-chip series inductor
 | RST_N | in | asynchronous reset, active low |
 | REARM | in | release of the hold after a match |
 | WINDOW_LEN[3:0] | in | window length in clock cycles, 6 nominal, at least 2 |
-| SLEEP_LEN[9:0] | in | sleep length in clock cycles, 994 nominal, at least 1; at least 40 for the start-up figure below |
+| SLEEP_LEN[9:0] | in | sleep length in clock cycles, 994 nominal, at least 1; at least 30 for the start-up figure below |
 | WAKE | out | start frame matched; the chain stays on while it is high |
 | BIT_OUT, BIT_VALID | out | each decision and its one-cycle valid pulse, for test |
 
@@ -58,7 +58,7 @@ Every figure below comes from the CI run of commit CI_COMMIT (`.ci/run` on a cle
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | | 297.1 | | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | | 0.196 | | ns | OpenROAD flow |
 
-The start-up row is met at every corner after a full sleep, and after a sleep of 40 cycles or more (`make startup-gaps`, "RF gain chain", Start-up). The sensitivity row is judged at ss_hot and ss_cold only; the model prints −85.9 dBm at tt and −78.8 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3. The identification mode and its rows are not built yet.
+The start-up row is met at every corner after a full sleep, and after a sleep of 30 cycles or more (`make startup-gaps`, "RF gain chain", Start-up). The sensitivity row is judged at ss_hot and ss_cold only; the model prints −85.9 dBm at tt and −78.8 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3. The identification mode and its rows are not built yet.
 
 On silicon the match's shunt, a PMOS inversion capacitor from RFIN to VDD, returns its RF current through VDD, so VDD needs decoupling to VSS next to RFIN, and RFIN sees a thin gate oxide, so the pad needs its ESD protection. The RFIN pad and its protection are outside the IP and load the match, so the series coil must be chosen with them: with 150 fF on RFIN the coil of 52 nH gives a return loss of only −4.1 dB at tt, and 40 to 43 nH bring it back to −12.3 dB or better at tt and ss_hot with the gain within 0.5 dB of its figure without the pad (scratch copies of the extracted rfgain decks).
 

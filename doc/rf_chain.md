@@ -161,16 +161,16 @@ The start-up bench after a full sleep, with the stages quasi-static as in every 
 
 The gated group's slowest node is the input stage's rail, and the stage outputs settle within 0.7 us. At ss_hot the figure is VBDET's own return to 0.3 mV after the detector pair's turn-on, and at ff_hot the detector outputs' approach to 1 mV.
 
-After a shorter sleep the previous window's turn-off has not died away, and the RF gate and VBDET are the last to come within 0.3 mV. The start-up bench after 1 to 500 us of sleep instead of 994 (`make startup-gaps` in three parts, `build/signoff/startup_gaps` for 1 to 20 us, `startup_gaps_mid` for 30 and 40 us, `startup_gaps_long` for 50 to 500 us), settle_us in us:
+After a shorter sleep the previous window's turn-off has not died away, and the RF gate and VBDET are the last to come within 0.3 mV. The start-up bench on the drawn chain after 1 to 500 us of sleep instead of 994 (`make startup-gaps`, `build/signoff/startup_gaps`, on commit b62c640 with the kit's drivers as schematics), settle_us in us:
 
-| Sleep (us) | 1 | 2 | 3 | 5 | 10 | 20 | 30 | 40 | 50 | 100 | 500 | 994 |
+| Sleep (us) | 1 | 2 | 3 | 5 | 10 | 20 | 30 | 40 | 50 | 100 | 200 | 500 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.20 | 2.75 | 2.90 | 2.90 | 2.56 | 1.84 | 1.41 | 1.27 | 1.21 | 1.21 | 1.21 | 1.21 |
-| ss_hot | 2.31 | 3.13 | 3.38 | 3.44 | 3.14 | 2.46 | 1.99 | 1.75 | 1.65 | 1.57 | 1.58 | 1.57 |
-| ss_cold | 1.58 | 2.19 | 2.35 | 2.33 | 2.02 | 1.47 | 1.29 | 1.29 | 1.29 | 1.29 | 1.30 | 1.29 |
-| ff_hot | 2.35 | 2.96 | 3.12 | 3.14 | 2.84 | 2.18 | 1.79 | 1.68 | 1.66 | 1.67 | 1.66 | 1.66 |
+| tt | 2.31 | 2.87 | 3.03 | 2.98 | 2.45 | 1.21 | 1.23 | 1.25 | 1.27 | 1.28 | 1.29 | 1.29 |
+| ss_hot | 2.30 | 3.14 | 3.38 | 3.39 | 2.84 | 1.35 | 1.41 | 1.47 | 1.49 | 1.51 | 1.51 | 1.52 |
+| ss_cold | 1.49 | 2.09 | 2.22 | 2.10 | 1.40 | 1.31 | 1.35 | 1.37 | 1.38 | 1.39 | 1.39 | 1.41 |
+| ff_hot | 2.56 | 3.17 | 3.36 | 3.38 | 2.96 | 1.94 | 1.60 | 1.58 | 1.57 | 1.57 | 1.56 | 1.57 |
 
-The figure holds at every corner from 30 us of sleep, at ss_hot by 8 ns, and with 0.25 us of margin from 40 us, so the datasheet gives 40 cycles as the smallest SLEEP_LEN for which it holds. The decode rows' windows follow 1 us gaps and decide every bit at every corner nevertheless.
+The figure holds at every corner from 20 us of sleep, at ff_hot by 60 ns, and with 0.4 us of margin from 30 us, so the datasheet gives 30 cycles as the smallest SLEEP_LEN for which it holds. The make target exits 1, because the rows' check misses at the short sleeps, which is what the sweep is for. The decode rows' windows follow 1 us gaps and decide every bit at every corner nevertheless.
 
 ## Sleep current
 

@@ -13,3 +13,6 @@ A reltol of 1e-5 with gear let every perturbed sleep run through, but it would t
 Cause: the RF card's compiled model, in this ngspice. In the stops the internal states of the non-quasi-static model (the spline and implicit-equation nodes that ngspice saves with the device) of the output stage's lower device and the second stage's upper device swing first, within a few picoseconds of the step falling at a turn-off or gate-rise edge. A copy of the model files with the RF card's non-quasi-static switch, gate, bulk and junction resistances and its extra charge width set to the quasi-static card's values still stopped 4 of 20 perturbed sleep runs, while the quasi-static card stopped none. With only the upper devices quasi-static no perturbed sleep run stopped, and with only the lower devices quasi-static 4 of 20 did. The charge tolerance points at the same states: under the default 1e-14 C their truncation error holds the step far below the circuit's own time constants at ss_cold, and 5e-14 C lifts it.
 
 Fix: the chain level instantiates the RF stages with `rf=0` again, so every chain-level transient runs them quasi-static, and the AC benches keep the RF model. The stages take `rf` as a parameter, `rfgain` passes its own `rf` to them, and `make gain-models` prints the gain with both models. The quasi-static stages give 1.24, 1.06, 1.18 and 1.23 dB more gain than the RF model at tt, ss_hot, ss_cold and ff_hot (54.77 against 53.53, 54.90 against 53.83, 59.76 against 58.58 and 48.68 against 47.45 dB, `make gain-models`, `build/signoff/gain_models`), and the README and the datasheet print that difference beside every decode figure. The detector's RF transistor, inside the drawn core, keeps the RF model everywhere.
+
+Once the stages were drawn, their extracted netlists were tried once more in the start-up bench, with the stages on the RF model in place of their quasi-static twins (scratch copies of the `make startup-gaps` decks with a full sleep). At tt the run did not finish in 30 minutes, where the twins' run takes 5.3 CPU minutes, and at ss_hot it ran through in 11 minutes but with steps too short for its table to record, so the post script refused a time column that does not increase. The chain-level transients therefore run the twins ("RF gain chain", RF model and the transients).
+
