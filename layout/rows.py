@@ -2,11 +2,20 @@
 # A block script lists its devices row by row; this module draws each row in a cell of
 # its own and joins the rows' pins through Metal3 tracks in the channel below each row and
 # Metal4 spines on the left. Placement, row order and net names stay in the block's script.
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 PDK_PYTHON = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [PDK_PYTHON, PDK_PYTHON + "/pycell4klayout-api/source/python"]
+
+# The kit's PCell library writes its preprocessed modules into the temp folder and deletes
+# them after import, so two layout runs at once removed each other's files. Each run takes
+# a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import klayout.lay as lay  # noqa: E402
