@@ -16,12 +16,12 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - The RF transistor's 0.6 pF is 290 ohm at 915 MHz; a 100 uA current-reused last stage cannot give +4 dB into it, so the slow corners would fall near 41 dB.
      - serious
      - The third stage is its own cell, ``gain_stage_out``, at about 280 uA, with 280 mirror fingers and an 80 um upper device.
-     - ``rfgain`` in CI at every corner, printing each stage's and section's gain: gain_min_db 53.53 / 53.83 / 58.58 / 47.45 (tt / ss_hot / ss_cold / ff_hot) in the CI run of commit 090e55f, after the stages were re-sized for the RF model (43.7 / 41.5 / 45.5 / 41.0 before). ``power`` at tt in CI, first build: 10.42 uW.
+     - ``rfgain`` in CI at every corner, printing each stage's and section's gain: gain_min_db 53.72 / 53.72 / 58.72 / 47.54 (tt / ss_hot / ss_cold / ff_hot) with every block drawn, in the CI run of commit b3bd113 (53.53 / 53.83 / 58.58 / 47.45 with the stages as schematics in the CI run of commit 090e55f, 43.7 / 41.5 / 45.5 / 41.0 before the stages were re-sized for the RF model). ``power`` at tt in CI, first build: 10.42 uW.
    * - 2
      - With the series switch in the tail alone, the diode loads stay on VDD and the discharge switches draw current through them for the whole sleep, about 0.4 mA at ff_hot.
      - serious
      - PMOS switches on enb sit in series with the detector's diode loads and the preamp's loads, and the discharge switches pull to vpark (detector) or vss (preamp) with no path from VDD.
-     - ``sleep`` at every corner in CI: 3.87 / 3.81 / 3.67 / 4.44 uA in the CI run of commit 090e55f.
+     - ``sleep`` at every corner in CI: 3.90 / 3.84 / 3.70 / 4.46 uA with every block drawn, in the CI run of commit b3bd113 (3.87 / 3.81 / 3.67 / 4.44 uA with the stages and the tree as schematics, commit 090e55f).
    * - 3
      - A trip search with the carrier would cost about 200 CPU minutes for the 40 offset samples.
      - serious
@@ -271,17 +271,17 @@ Drawing the input stage, the gain stages and the tree changed the plan in four p
      - ``signoff/rf.toml`` would judge the gain with the core's schematic as the last stage's load, about 2 dB above the same row in ``signoff/wake.toml``.
      - moderate
      - ``signoff/rf.toml`` lists the core and the tree with their layouts, so its gain is read on the extracted detector gate.
-     - CI: RESULT_RF_TOML
+     - CI run of commit b3bd113: ``signoff/rf.toml`` gives 53.72 / 53.72 / 58.72 / 47.54 dB at tt / ss_hot / ss_cold / ff_hot, equal to ``signoff/wake.toml`` to the last digit, as both now simulate the same extracted blocks.
    * - 41
      - With the gain stage drawn, the planted sleep fault patched only the schematic, so LVS would fail and the sleep bench would simulate the unpatched drawing.
      - moderate
      - The patch now changes the stage's drawing with its schematic (the switch's gate line lands on EN), so LVS matches and the sleep bench sees the fault.
-     - A patched clone gave 28.4 uA at tt against the 6 uA row (``signoff sim signoff/wake.toml sleep --corner tt`` in a scratch clone). CI: RESULT_SLEEP_FAULT
+     - A patched clone gave 28.4 uA at tt against the 6 uA row (``signoff sim signoff/wake.toml sleep --corner tt`` in a scratch clone). The CI run of commit 5071c26 reported the fault uncaught, because the fault's entry did not rebuild the layouts and the twins' schematics after the patch, so both configurations still simulated the clean drawing. The entry now runs ``make layout``. In the CI run of commit a62323b that build failed, because two faults' builds at once broke the kit's PCell library (failure note "Two layout runs at once broke the kit's PCell library"), and the CI run of commit b3bd113 caught the fault.
    * - 42
      - The plan gives no CPU time for the new configurations and the extracted chain.
      - moderate
      - The drawn blocks' DRC, LVS and extraction take seconds. The new configurations run one AC pair and one sleep bench a corner.
-     - CI: RESULT_CI_TIME
+     - CI run of commit b3bd113: 30 min 12 s of wall time and about 224 CPU minutes, against 19 min 44 s and 143 CPU minutes before the blocks were drawn. The chain bench takes 24 to 27 minutes a corner, because every drawn finger is a device of its own, and it is the critical path. The README says where the rest goes.
    * - 43
      - The specification puts the gain row and the return loss on the schematic, and no configuration judges them there any more.
      - minor
@@ -291,7 +291,7 @@ Drawing the input stage, the gain stages and the tree changed the plan in four p
      - The wire estimates are capacitors to vss only, so the switch drives' edges never reach VBDET and the mirror lines that run beside them.
      - serious
      - The plan's routing puts the bias lines and the switch drives in channels of their own with a vss track between them. The chain level carries the coupling that is left, 0.005 fF per um of parallel run from the floorplan: 2.1 fF from each of EN, ENB and DIS onto vbdet and vbn and 1.3 fF onto vbgain. No run at twice that coupling was made.
-     - ``startup`` at every corner in CI: RESULT_STARTUP
+     - ``startup`` at every corner in the CI run of commit b3bd113: 1.28 / 1.51 / 1.41 / 1.57 us at tt / ss_hot / ss_cold / ff_hot, with the couplings in. The RF gate comes within 0.3 mV of VBDET in 0.60 to 1.05 us (``gate_us``), and is not the slowest group at any corner.
    * - 45
      - RFIN's pad and route are left out, and they detune the match.
      - moderate

@@ -25,22 +25,23 @@ essa-wake is the analog front end of a bit-level duty-cycled on-off-keyed wake-u
 
 ## Results
 
-Figures from the CI run of commit 090e55f (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), which took 19 min 44 s of wall time (143 CPU minutes) on 8 cores with nothing beside it. CI ended with SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core's window row at every corner, and the planted layout fault caught) and SIGNOFF OPEN for `signoff/wake.toml`, whose only failures are the identification mode's rows, which stand in `signoff/pending` because that mode is not built yet. The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
+Figures from the CI run of commit b3bd113 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-22), which took 30 min 12 s of wall time (about 224 CPU minutes) on 8 cores, with a `make turnon` at the lowest priority beside it; the run before it (commit a62323b, whose two fault builds failed in 4 s) took 30 min 51 s with nothing beside it. CI ended with SIGNOFF PASS for `signoff/core.toml` (the core and the tree drawn, the window row at every corner, the planted layout fault caught), for `signoff/rf.toml` (the three RF stages drawn, the extracted gain, stability and return-loss rows at every corner, the planted layout fault caught) and for `signoff/tree.toml` (the tree drawn, the sleep-current row at every corner), and SIGNOFF OPEN for `signoff/wake.toml`, whose only failures are the identification mode's rows, which stand in `signoff/pending` because that mode is not built yet. Every block is drawn, DRC-clean and LVS-matched, so every row below is judged on extracted blocks ("extracted"), with estimated loads on the nets between blocks from the floorplan (`make floorplan`, "Layout"). The worst of the corners tt, ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C):
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| RF voltage gain to the detector input, 902 to 928 MHz | at least 40 dB | 47.45 dB | ff_hot | RF stages with the kit's RF model, extracted core | met |
-| Return loss (stretch) | at most -10 dB | -14.37 dB | ss_hot | same | met, gates nothing |
-| Loop phase margin, input stage | at least 45 deg | 91.15 deg | ss_cold | same | met |
-| Start-up after a full sleep | at most 2 us | 1.663 us | ff_hot | whole chain, quasi-static RF stages, extracted core | met |
-| 0,1,0 at -60 dBm decoded, typical | 3 bits | 3 | tt | same; the quasi-static stages give 1.24 dB more small-signal gain than the RF model at tt | met |
-| 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all corners | same; 1.06 to 1.24 dB more small-signal gain than the RF model | met |
-| Window, the core configuration | at most 6 us | 1.5 us | all corners | extracted core | met |
-| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.128 | ss_hot | extracted core | met |
-| Sleep current, reference excluded | at most 6 uA | 4.440 uA | ff_hot | whole chain, quasi-static RF stages, extracted core | met |
-| Average power, 6 us per 1 ms | at most 12 uW | 9.49 uW | tt | same | met |
-| Model against the core, detector step at -60 dBm | at most 15% | 8.24% | ff_hot | model and extracted core | met |
-| Sensitivity at a 1e-3 bit error rate (stretch) | at most -66 dBm | -85.24 dBm | ss_hot | model, noise from .noise | met, gates nothing |
+| RF voltage gain to the detector input, 902 to 928 MHz | at least 40 dB | 47.54 dB | ff_hot | extracted, RF stages on the kit's RF model | met |
+| RF gain with the RF stages drawn (`signoff/rf.toml`) | at least 40 dB | 47.54 dB | ff_hot | extracted | met |
+| Return loss (stretch), both configurations | at most -10 dB | -16.55 dB | ss_hot | extracted | met, gates nothing |
+| Loop phase margin, input stage, both configurations | at least 45 deg | 90.83 deg | ss_cold | extracted | met |
+| Start-up after a full sleep | at most 2 us | 1.567 us | ff_hot | extracted, the RF stages' quasi-static twins | met |
+| 0,1,0 at -60 dBm decoded, typical | 3 bits | 3 | tt | same; the twins give 4.10 dB less gain than the RF model at tt | met |
+| 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all corners | same; 3.93 to 4.41 dB less gain than the RF model | met |
+| Window, the core configuration | at most 6 us | 1.5 us | all corners | extracted core and tree | met |
+| Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.127 | ss_hot | extracted core and tree | met |
+| Sleep current, reference excluded, both configurations | at most 6 uA | 4.461 uA | ff_hot | extracted, the twins | met |
+| Average power, 6 us per 1 ms | at most 12 uW | 9.57 uW | tt | same | met |
+| Model against the core, detector step at -60 dBm | at most 15% | 8.14% | ff_hot | model and extracted core | met |
+| Sensitivity at a 1e-3 bit error rate (stretch) | at most -66 dBm | -84.62 dBm | ss_hot | model, noise from .noise on the extracted chain | met, gates nothing |
 | Identification mode, samples wrong, typical and every corner; samples checked | 0; 0; at least 8 | not built | | | pending |
 | Identification-mode sensitivity at 200 kbps (stretch) | at most -66 dBm | not built | | | pending |
 | Sequencer bench, failed checks | 0 | 0 | | cocotb on Icarus | met |
@@ -49,11 +50,11 @@ Figures from the CI run of commit 090e55f (`.ci/run` on a clean clone with an em
 | Setup slack, slow and fast corners, 5% derate | at least 0 ns | 297.1 ns | | same | met |
 | Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.196 ns | | same | met |
 
-Every bench that includes the core simulates its extracted netlist (capacitance only, from Magic through signoff). signoff labels the chain configuration's rows "schematic", because the tree, the RF stages and the kit buffers around the core are not drawn. The RF stages take the kit's RF model (`rfmode=1`) in the AC benches and the quasi-static model inside the chain-level transients, whose decode, start-up, sleep and power rows therefore run with 1.06 to 1.24 dB more small-signal gain ahead of the detector than the gain row measures (`make gain-models`). With the RF model those transients stopped with 'timestep too small' at turn-offs or crawled at ss_cold in three recorded attempts (failure note "RF model stopped the chain's transients at turn-off"). At -60 dBm the output stage compresses, so the chain delivers 112.7 mV to the RF gate at ss_hot, 51.0 dB over 316 uV ("RF gain chain", "The gain the decode rows see"). The three planted faults of this configuration were caught in the same run: the gain stage's series switch on the wrong phase (sleep current), the detector's source-hold capacitor left out (model against the core) and the correlator comparing seven bits (sequencer bench).
+The RF stages carry the kit's RF model (`rfmode=1`) on every carrier device, and the AC benches run them so. With that model ngspice stopped the chain-level transients at turn-offs or crawled, in three recorded attempts on the schematics and once more on the drawn stages (failure note "RF model stopped the chain's transients at turn-off"), so the chain-level transients run each stage's quasi-static twin: the same drawing with `rfmode=0`. On the extracted stages the twins give 3.93 to 4.41 dB less gain than the RF model at every corner (`make gain-models`, which `make test` runs and which fails if the two agree within 0.5 dB), so the decode, start-up, sleep and power rows are judged with less gain ahead of the detector than the gain row measures. The five planted faults were caught in the same run: the gain stage's series switch on the wrong phase, in its drawing and its schematic (sleep current), the detector's source-hold capacitor left out (model against the core), the correlator comparing seven bits (sequencer bench), the replica gate's vias left out of the core's drawing (LVS of `signoff/core.toml`) and the input stage's DC block left off its gate strap (LVS of `signoff/rf.toml`).
 
-The RF stages were re-sized for the RF model: the mirror devices moved from 0.15 um to 2 um fingers, copying a 1 um leg finger by width, and the upper devices to wide fingers, which took the gain from 42.2 to 47.5 dB at its worst corner. On a pre-layout chain with 20% more gate capacitance on every RF device and the coupling MIMs' bottom plates the gain is at least 43.9 dB at the locked corners and 41.2 dB at the crossings (`make prelayout`). The mirror tree's holding legs run at a half or a quarter of the unit current, which took the sleep current from 5.27 to 3.87 uA at tt and from 5.71 to 4.44 uA at ff_hot, and the match's shunt is a PMOS inversion capacitor whose oxide corner detunes it less than a MIM's area corner. The window row is judged once, by the core configuration, whose bench now drives the core from the output stage's present source. Start-up holds after 40 or more cycles of sleep (`make startup-gaps`). `doc/rf_chain.md` has the chain's figures, and the datasheet is `doc/datasheet.md`.
+Drawing the rest of the chain cost no gain overall. Every section keeps more gain than its pre-layout budget: the wiring costs about 1 dB in the input stage and 2.0 to 2.3 dB in the gain stages, and signoff simulates the drawn RF transistors finger by finger with less gate resistance, which gives about as much back. The extracted chain gives 53.72 / 53.72 / 58.72 / 47.54 dB at tt / ss_hot / ss_cold / ff_hot against 53.53 / 53.83 / 58.58 / 47.45 dB with the stages as schematics (CI of commit 090e55f), and at least 44.78 dB at the crossings (`make crossings`), against design targets of 42 and 40.5 dB. The drawn tree draws about 25 nA more than its schematic. Start-up holds after 30 or more cycles of sleep (`make startup-gaps`). `doc/layout.md` has the floorplan, the node capacitances and each section's gain, `doc/rf_chain.md` the chain's figures, and the datasheet is `doc/datasheet.md`.
 
-Most of CI's time is the chain bench (about 10 minutes a corner, the four corners side by side), the 40 offset samples at ss_hot (about 65 CPU minutes) and the core configuration's four window runs (about 7 minutes each).
+Most of CI's time is the chain bench, the critical path: 24 to 27 minutes a corner on the drawn chain, the four corners side by side, about twice the schematic chain's time, because signoff simulates every drawn finger as a device of its own (the input stage alone has 283, 150 of them the header's fingers and 90 the shunt's). The 40 offset samples at ss_hot take about 65 CPU minutes, the core configuration's four window runs about 11 minutes each and the start-up bench about 10 minutes a corner, all beside the chain runs.
 
 ## Use
 

@@ -128,14 +128,14 @@ The in-use trip points sit about 0.2 mV above the steady ones, against a sigma o
 
 ## Results
 
-Window, the CI run of commit 090e55f (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21) (`window` bench of `signoff/core.toml`, with the output stage's present source; the same figures came from `signoff sim signoff/core.toml window --corner tt,ss_hot,ss_cold,ff_hot --out build/signoff/f_window`):
+Window, the CI run of commit b3bd113 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-22) (`window` bench of `signoff/core.toml`, with the output stage's present source and the drawn tree; the CI run of commit 090e55f, with the tree as a schematic, gave the same windows and preamp steps within 0.1 mV):
 
 | Corner | window_us | gate_mv | preamp_step_mv at 5.5 us | 5.5 us decisions (carrier, quiet) |
 |---|---|---|---|---|
-| tt | 1.5 | 31.39 | 42.5 | 1, 0 |
-| ss_hot | 1.5 | 31.37 | 32.5 | 1, 0 |
-| ss_cold | 1.5 | 31.39 | 50.4 | 1, 0 |
-| ff_hot | 1.5 | 31.34 | 30.2 | 1, 0 |
+| tt | 1.5 | 31.40 | 42.5 | 1, 0 |
+| ss_hot | 1.5 | 31.36 | 32.4 | 1, 0 |
+| ss_cold | 1.5 | 31.40 | 50.5 | 1, 0 |
+| ff_hot | 1.5 | 31.35 | 30.2 | 1, 0 |
 
 With the earlier source, which sagged 0.45 V in sleep and stepped back at gate rise, the CI run of commit fab7d14 gave 2.5 us at every corner with the same core. The gate amplitude is read from the transient's peaks at 12 points a carrier period, which reads up to 3% under the 31.6 mV that the .ac sets.
 

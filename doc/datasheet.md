@@ -33,24 +33,24 @@ The input stage is a shunt-feedback inverter behind the off-chip series inductor
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit CI_COMMIT (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every block is drawn, and every bench simulates the extracted blocks (capacitance only), with the kit's switch drivers extracted from the kit's own drawing and estimated loads on the nets between blocks from the floorplan ("Layout"). The RF stages take the kit's RF model in the AC benches. The chain-level transients run their quasi-static twins, the same drawing on the quasi-static model, which give 3.9 to 4.4 dB less gain ahead of the detector than the gain row (`make gain-models`), so the decode figures are not flattered by them.
+Every figure below comes from the CI run of commit b3bd113 (`.ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-21), unless the row names another run. Min and max are over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner in parentheses; typ is tt. Every block is drawn, and every bench simulates the extracted blocks (capacitance only), with the kit's switch drivers extracted from the kit's own drawing and estimated loads on the nets between blocks from the floorplan ("Layout"). The RF stages take the kit's RF model in the AC benches. The chain-level transients run their quasi-static twins, the same drawing on the quasi-static model, which give 3.9 to 4.4 dB less gain ahead of the detector than the gain row (`make gain-models`), so the decode figures are not flattered by them.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| RF voltage gain to the detector gate, worst over 902 to 928 MHz, re 316 uV | at least 40 | 47.45 (ff_hot) | 53.53 | 58.58 (ss_cold) | dB | schematic with the RF model, extracted core |
-| Input return loss, worst in band (stretch) | at most −10 | −20.39 (ff_hot) | −16.62 | −14.37 (ss_hot) | dB | same |
-| Loop phase margin, input stage | at least 45 | 91.1 (ss_cold) | 92.5 | 93.0 (ff_hot) | deg | same |
-| Start-up after a full sleep, mirror tree on | at most 2 | 1.21 (tt) | 1.21 | 1.66 (ff_hot) | us | whole chain, quasi-static RF stages, extracted core |
-| 0,1,0 at −60 dBm decoded by the whole chain with the sequencer (1.06 to 1.24 dB more gain than the RF model) | 3 | 3 | 3 | 3 | bits | same |
-| Window, gate rise to a correct decision, 31.6 mV at the RF gate | at most 6 | 1.5 | 1.5 | 1.5 | us | extracted core, core configuration |
-| Offset sigma over the −60 dBm step, 40 samples at ss_hot | at most 0.1666 | | 0.128 | | | extracted core |
-| Offset sigma and mean at the detector input, same samples | | | 0.61, +0.47 | | mV | extracted core |
-| Detector step at −60 dBm, same samples | | 4.68 | | 4.92 | mV | extracted core |
-| Sleep current, reference excluded | at most 6 | 3.67 (ss_cold) | 3.87 | 4.44 (ff_hot) | uA | whole chain, quasi-static RF stages, extracted core |
-| Supply current in the window | | 650 (ss_cold) | 705 | 786 (ff_hot) | uA | rfgain bench's operating point |
-| Average power, 6 us window per 1 ms, 1.2 V, 27 C | at most 12 | | 9.49 | | uW | whole chain, extracted core |
-| Model against the core, detector step at −60 dBm | at most 15 | 7.38 (ss_hot) | 8.15 | 8.24 (ff_hot) | % | model and extracted core |
-| Sensitivity at a 1e-3 bit error rate, zero offset (stretch, ss_hot and ss_cold) | at most −66 | −90.8 (ss_cold) | −85.9 | −85.2 (ss_hot) | dBm | model, noise estimated from .noise |
+| RF voltage gain to the detector gate, worst over 902 to 928 MHz, re 316 uV | at least 40 | 47.54 (ff_hot) | 53.72 | 58.72 (ss_cold) | dB | extracted, RF model |
+| Input return loss, worst in band (stretch) | at most −10 | −21.37 (tt) | −21.37 | −16.55 (ss_hot) | dB | same |
+| Loop phase margin, input stage | at least 45 | 90.8 (ss_cold) | 92.3 | 92.8 (ff_hot) | deg | same |
+| Start-up after a full sleep, mirror tree on | at most 2 | 1.28 (tt) | 1.28 | 1.57 (ff_hot) | us | extracted, quasi-static twins |
+| 0,1,0 at −60 dBm decoded by the whole chain with the sequencer (3.9 to 4.4 dB less gain than the RF model) | 3 | 3 | 3 | 3 | bits | same |
+| Window, gate rise to a correct decision, 31.6 mV at the RF gate | at most 6 | 1.5 | 1.5 | 1.5 | us | extracted core and tree, core configuration |
+| Offset sigma over the −60 dBm step, 40 samples at ss_hot | at most 0.1666 | | 0.127 | | | extracted core and tree |
+| Offset sigma and mean at the detector input, same samples | | | 0.61, +0.32 | | mV | same |
+| Detector step at −60 dBm, same samples | | 4.58 | | 4.94 | mV | same |
+| Sleep current, reference excluded | at most 6 | 3.70 (ss_cold) | 3.90 | 4.46 (ff_hot) | uA | extracted, quasi-static twins |
+| Supply current in the window | | 659 (ss_cold) | 711 | 791 (ff_hot) | uA | rfgain bench's operating point |
+| Average power, 6 us window per 1 ms, 1.2 V, 27 C | at most 12 | | 9.57 | | uW | extracted, quasi-static twins |
+| Model against the core, detector step at −60 dBm | at most 15 | 7.08 (ss_hot) | 8.11 | 8.14 (ff_hot) | % | model and extracted core |
+| Sensitivity at a 1e-3 bit error rate, zero offset (stretch, ss_hot and ss_cold) | at most −66 | −90.6 (ss_cold) | −85.6 | −84.6 (ss_hot) | dBm | model, noise estimated from .noise |
 | Yield at −66 dBm (Monte Carlo over the offset) | | 1.00 | 1.00 | 1.00 | | model |
 | Sequencer bench, failed checks | 0 | | 0 | | | cocotb on Icarus |
 | Sequencer outputs unknown after reset | 0 | | 0 | | | Icarus |
@@ -58,7 +58,7 @@ Every figure below comes from the CI run of commit CI_COMMIT (`.ci/run` on a cle
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | | 297.1 | | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | | 0.196 | | ns | OpenROAD flow |
 
-The start-up row is met at every corner after a full sleep, and after a sleep of 30 cycles or more (`make startup-gaps`, "RF gain chain", Start-up). The sensitivity row is judged at ss_hot and ss_cold only; the model prints −85.9 dBm at tt and −78.8 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3. The identification mode and its rows are not built yet.
+The start-up row is met at every corner after a full sleep, and after a sleep of 30 cycles or more (`make startup-gaps`, "RF gain chain", Start-up). The sensitivity row is judged at ss_hot and ss_cold only; the model prints −85.6 dBm at tt and −78.4 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3. The identification mode and its rows are not built yet.
 
 On silicon the match's shunt, a PMOS inversion capacitor from RFIN to VDD, returns its RF current through VDD, so VDD needs decoupling to VSS next to RFIN, and RFIN sees a thin gate oxide, so the pad needs its ESD protection. The RFIN pad and its protection are outside the IP and load the match, so the series coil must be chosen with them: with 150 fF on RFIN the coil of 52 nH gives a return loss of only −4.1 dB at tt, and 40 to 43 nH bring it back to −12.3 dB or better at tt and ss_hot with the gain within 0.5 dB of its figure without the pad (scratch copies of the extracted rfgain decks).
 
@@ -74,11 +74,11 @@ The plots are drawn by `doc/plots.py` (`make datasheet-plots`) from the tables o
 
 ![RF gain over the band](datasheet_gain.png)
 
-RF voltage gain from the 50 ohm source to the detector's RF gate, referred to 316 uV peak, at each corner (rfgain bench, the CI run of commit 090e55f).
+RF voltage gain from the 50 ohm source to the detector's RF gate, referred to 316 uV peak, at each corner, on the extracted chain (rfgain bench, the CI run of commit b3bd113).
 
 ![Detector step against carrier amplitude](datasheet_step.png)
 
-Detector step at the detector input against the carrier amplitude at the RF gate, where 31.6 mV stands for −60 dBm at the window row's level. The points are the extracted core (`make step-levels`, `build/signoff/step_level`, trapezoidal carrier runs extrapolated to their settled value as in the offset bench, the core driven from the output stage's present source), the lines the model with the slope factor that the model bench took from the core at the same corner (model bench, the CI run of commit 090e55f). The model reads 6 to 12% above the core over the range, because its ideal subthreshold law leaves out the pair's approach to moderate inversion and the RF model's loss.
+Detector step at the detector input against the carrier amplitude at the RF gate, where 31.6 mV stands for −60 dBm at the window row's level. The points are the extracted core (`make step-levels`, `build/signoff/step_level`, trapezoidal carrier runs extrapolated to their settled value as in the offset bench, the core driven from the output stage's present source), the lines the model with the slope factor that the model bench took from the core at the same corner (model bench, the CI run of commit b3bd113). The points and the table below come from runs with the tree still a schematic (`make step-levels` and the model bench of the CI run of commit 090e55f), whose VBDET sat 15 to 18 mV lower; the slope factor moved from 1.608 to 1.616 at tt between the two. The model reads 6 to 12% above the core over the range, because its ideal subthreshold law leaves out the pair's approach to moderate inversion and the RF model's loss.
 
 | Amplitude at the RF gate (mV) | Level (dBm) | Core, tt (mV) | Model, tt (mV) | Core, ss_hot (mV) | Model, ss_hot (mV) |
 |---|---|---|---|---|---|
@@ -90,11 +90,11 @@ Detector step at the detector input against the carrier amplitude at the RF gate
 
 ![Offset of the 40 samples](datasheet_offset.png)
 
-Offset over the −60 dBm step of the 40 fixed-seed samples at ss_hot on the extracted core (offset bench, the CI run of commit 090e55f).
+Offset over the −60 dBm step of the 40 fixed-seed samples at ss_hot on the extracted core and tree (offset bench, the CI run of commit b3bd113).
 
 ![Bit error rate against input level](datasheet_ber.png)
 
-Bit error rate of the model at zero offset with the threshold at half the step, against the input level through the chain's gain at each corner. The noise is an estimate from .noise of the RF chain and of the detector and preamp, because ngspice's devices are silent in transient. The dotted line is the −66 dBm sensitivity aim, the dashed line the 1e-3 rate (model bench, the CI run of commit 090e55f).
+Bit error rate of the model at zero offset with the threshold at half the step, against the input level through the chain's gain at each corner. The noise is an estimate from .noise of the RF chain and of the detector and preamp, because ngspice's devices are silent in transient. The dotted line is the −66 dBm sensitivity aim, the dashed line the 1e-3 rate (model bench, the CI run of commit b3bd113).
 
 ## Turn-on
 

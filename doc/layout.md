@@ -82,7 +82,7 @@ Each section's gain at 902 MHz, in dB: the schematic and the pre-layout chain of
 | ss_cold | 12.6, 11.9, 12.59 | 2.8, 2.1, 2.81 | 10.1, 9.7, 10.08 | 3.1, 2.5, 3.00 | 8.0, 7.1, 7.90 | 3.7, 3.3, 3.87 | 5.0, 4.2, 4.42 | 58.58, 54.37, 58.72 |
 | ff_hot | 10.7, 10.0, 10.76 | 1.3, 0.8, 1.25 | 8.1, 7.8, 8.11 | 1.4, 0.9, 1.32 | 6.4, 5.7, 6.40 | 2.1, 1.8, 2.24 | 2.8, 2.2, 2.29 | 47.45, 43.93, 47.54 |
 
-Every section keeps more gain than its pre-layout budget, and the extracted chain gives about the schematic's gain. The wiring costs about 0.95 dB in the input stage and 2.0 to 2.3 dB in the two gain-stage cells, mostly on "out upper" (drain2 and the output plate) and on the upper sections' outputs. That is paid back because signoff simulates every drawn RF transistor finger by finger, with less gate resistance than the schematic's multi-finger devices. With the wiring removed from copies of the tt deck, the extracted input stage gave 1.1 dB more than its schematic.
+Every section keeps more gain than its pre-layout budget, and the extracted chain gives about the schematic's gain. Counted as loss against the schematic, with the input stage as a schematic and the core's schematic behind (`signoff sim signoff/rf.toml rfgain` with and without `--schematic`, the gain stages' own runs), two sections lose a little more than the budget set for them. "Stage 1 upper" loses 0.41 / 0.46 / 0.48 / 0.39 dB against a budget of 0.4 / 0.5 / 0.4 / 0.3 dB at tt / ss_hot / ss_cold / ff_hot: its output runs 34 um on Metal5 to the cell's right edge (about 3 fF), a length set by the two 56.6 um bypass columns, and M2's PCell metal adds 2.7 fF to mid. Moving the right-edge lines under the right column shortened the run by 7 um (0.45 fF), and a shorter one would need the bypass MIMs reshaped. "Out upper" loses 0.78 / 0.82 / 0.84 / 0.74 dB against 0.7 / 0.7 / 0.8 / 0.6 dB, on drain2: M2's strips to mid (about 5 fF) and the 10.9 fF that Magic gives the output MIM's top plate, neither of which the drawing can remove. Both overruns are under 0.15 dB, and the whole chain keeps its margin, so the circuit was not changed for them. The wiring costs about 0.95 dB in the input stage and 2.0 to 2.3 dB in the two gain-stage cells, mostly on "out upper" (drain2 and the output plate) and on the upper sections' outputs. That is paid back because signoff simulates every drawn RF transistor finger by finger, with less gate resistance than the schematic's multi-finger devices. With the wiring removed from copies of the tt deck, the extracted input stage gave 1.1 dB more than its schematic.
 
 ## Mirror tree
 

@@ -95,6 +95,8 @@ After the RF stages were re-sized for the RF model and the core benches took the
 
 The chain's noise at the RF gate grows with its gain, so the sensitivity gains less than the 10 to 13 dB of gain. The table above it is the earlier run.
 
+With every block drawn, the CI run of commit b3bd113 gave model steps of 5.77 / 5.06 / 6.35 / 5.04 mV against core steps of 5.34 / 4.72 / 5.88 / 4.66 mV at tt / ss_hot / ss_cold / ff_hot, a step_error_pct of 8.11 / 7.08 / 8.12 / 8.14, and sensitivities of -85.6 / -84.6 / -90.6 / -78.4 dBm. The model's chain decks now simulate the extracted RF stages and tree as well as the core.
+
 In the earlier run the model read 6 to 7% above the core at every corner, and in the later one 7 to 8%, inside the specification's 15%. At ss_hot the difference splits into three parts. The exact quasi-static average of the same DC curve over a carrier cycle gives 5.00 mV, 2% below the Bessel form with one n. The core with the quasi-static device model (`rfmode=0`) gives 5.04 mV and with the kit's RF model 4.82 mV, so the non-quasi-static channel of the 5 um device takes about 4%. And 25 points a cycle read the core about 2% low. The last two figures come from scratch runs of `step.sp` with `rfmode` changed in a copy of the extracted netlist, which are not part of the bench.
 
 The pair deck copies the RF transistor's instance lines from the netlist it is given, because the drawn device is two 15 um fingers and the kit's model gives it 0.92 uA at the bias where one 30 um device carries 1.47 uA (ss_hot). A hand-written device would have put the model at the wrong current density.

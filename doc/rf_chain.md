@@ -150,16 +150,16 @@ The three stages move together, because most of the spread comes from the shared
 
 ## Start-up
 
-The start-up bench after a full sleep, with the stages quasi-static as in every chain-level transient (`signoff sim signoff/wake.toml sleep startup power --corner tt,ss_hot,ss_cold,ff_hot -j 4 --out build/signoff/f_tr`):
+The start-up bench after a full sleep on the drawn chain, with the stages' quasi-static twins as in every chain-level transient (the CI run of commit b3bd113):
 
 | Corner | settle_us | gated_us | gate_us | output_us |
 |---|---|---|---|---|
-| tt | 1.21 | 1.21 | 1.19 | 0.97 |
-| ss_hot | 1.57 | 1.35 | 1.57 | 1.27 |
-| ss_cold | 1.29 | 1.29 | 1.11 | 1.19 |
-| ff_hot | 1.66 | 1.22 | 1.58 | 1.66 |
+| tt | 1.28 | 1.24 | 0.60 | 1.28 |
+| ss_hot | 1.51 | 1.39 | 0.67 | 1.51 |
+| ss_cold | 1.41 | 1.33 | 0.69 | 1.41 |
+| ff_hot | 1.57 | 1.27 | 1.05 | 1.57 |
 
-The gated group's slowest node is the input stage's rail, and the stage outputs settle within 0.7 us. At ss_hot the figure is VBDET's own return to 0.3 mV after the detector pair's turn-on, and at ff_hot the detector outputs' approach to 1 mV.
+The slowest group at every corner is now the detector outputs' approach to 1 mV, and the gated group (the stages' rails, coupling plates and lower drains) follows within 0.3 us. The RF gate comes within 0.3 mV of VBDET well before either.
 
 After a shorter sleep the previous window's turn-off has not died away, and the RF gate and VBDET are the last to come within 0.3 mV. The start-up bench on the drawn chain after 1 to 500 us of sleep instead of 994 (`make startup-gaps`, `build/signoff/startup_gaps`, on commit b62c640 with the kit's drivers as schematics), settle_us in us:
 
