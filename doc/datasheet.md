@@ -102,16 +102,16 @@ The mirror tree stays on through sleep, so each window starts with every bias li
 
 | Corner | Tree | Start-up criterion (us) | Correct decisions from (us) | Amplitude at the RF gate (mV) | Preamp output at 5.5 us, carrier (mV) | Preamp output at 5.5 us, no carrier (mV) | Settled, no carrier (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | on | 1.21 | 1.5 | 121.4 | +325.0 | −23.8 | −22.3 |
-| tt | gated | 12 or more | never | 0.2 | +0.01 | −0.04 | −8.9 |
-| ss_hot | on | 1.57 | 1.5 | 112.7 | +269.7 | −20.6 | −19.4 |
-| ss_hot | gated | 12 or more | never | 0.4 | −0.5 | −0.5 | −1.1 |
-| ss_cold | on | 1.29 | 1.5 | 144.3 | +393.2 | −25.5 | −23.9 |
-| ss_cold | gated | 12 or more | never | 0.9 | −0.2 | −0.2 | −1.1 |
+| tt | on | 1.28 | not finished | | | | |
+| tt | gated | 12 or more | never | 0.3 | −0.33 | −0.37 | −3.3 |
+| ss_hot | on | 1.51 | 1.5 | 72.9 | +123.7 | −20.6 | −19.4 |
+| ss_hot | gated | 11.9 | never | 0.8 | −0.40 | −0.43 | −0.1 |
+| ss_cold | on | 1.41 | not finished | | | | |
+| ss_cold | gated | 12 or more | never | 1.0 | −0.09 | −0.10 | −0.3 |
 
-The figures come from `make turnon` (`build/signoff/turnon`). The chain runs its RF stages quasi-static, with 1.1 to 1.2 dB more small-signal gain than the RF model of the gain row ("RF gain chain", "RF model and the transients"), and at −60 dBm the carrier reaches the RF gate at 3.6 to 4.6 times the window row's 31.6 mV. The turn-on bench runs at a relative tolerance of 3e-4; every run ran through. "12 or more" means that the run, which ends 12 us after the gate rise, never met the criterion.
+The figures come from `signoff sim signoff/wake.toml startup turnon --corner tt,ss_hot,ss_cold --at gated=0,1 -j 8 --out build/signoff/turnon` (the `make turnon` runs at eight at a time) on the drawn chain, at the lowest priority beside a CI run for its first half hour. The turn-on runs with the tree on at tt and ss_cold did not finish within signoff's 30 minutes a run, so those rows have only the start-up figure; on the drawn chain such a run takes more than 25 CPU minutes, and the bench now allows 60. The chain runs the RF stages' quasi-static twins, with about 4 dB less gain than the RF model of the gain row ("RF gain chain", "RF model and the transients"), so at ss_hot −60 dBm reaches the RF gate at 72.9 mV, 2.3 times the window row's 31.6 mV (112.7 mV with the schematic stages, `make turnon` of the earlier design). The turn-on bench runs at a relative tolerance of 3e-4. "12 or more" means that the run, which ends 12 us after the gate rise, never met the criterion.
 
-With the tree on, every strobe from 1.5 us decides right at all three corners, and the preamp's output without carrier is within 1.5 mV of its settled value by 5.5 us. With the tree gated, the stages have no bias within the window, the carrier hardly reaches the RF gate, the preamp's outputs are within 0.1 mV of each other at 5.5 us, and every strobe in both runs decides a 1, so no window decides.
+With the tree on, every strobe from 1.5 us decides right at ss_hot, and the preamp's output without carrier is within 1.3 mV of its settled value by 5.5 us. With the tree gated, the stages have no bias within the window, the carrier hardly reaches the RF gate, the preamp's outputs are within 0.1 mV of each other at 5.5 us, and every strobe in both runs decides a 1, so no window decides.
 
 ![Turn-on with the tree on and gated](datasheet_turnon.png)
 
