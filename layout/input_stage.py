@@ -1,7 +1,7 @@
 # Input stage: shunt-feedback inverter behind the RFIN DC block
 import klayout.db as db
 
-from rows import box, cut, layout, pcell, picture, shapes_of, split_row, tap_ring, via, write
+from rows import box, cut, layout, pcell, picture, pin, shapes_of, split_row, stack, tap_ring, write
 
 OUTPUT = "build/layout/input_stage.gds"
 PICTURE = "doc/input_stage_layout.png"
@@ -70,16 +70,6 @@ SWITCH_RAIL = (101.5, 66.0)
 EN_X, ENB_X, DIS_X, VDD_X, VHOLD_X = 105.9, 106.8, 107.7, 108.6, 109.5
 EN_PIN_X, VSS_PIN_X = 45.2, 40.0
 GATE_PIN_X = 73.02
-PIN_LAYERS = {"Metal3": (30, 2, 30, 25), "Metal4": (50, 2, 50, 25)}
-
-
-def stack(cell, x, y, lower, upper):
-    if upper == "TopMetal1":
-        if lower != "Metal5":
-            via(cell, x, y, lower, "Metal5")
-        cut(cell, "TopVia1", x, y, 0.42, ("Metal5", (0.1, 0.1)), ("TopMetal1", (0.61, 0.61)))
-    else:
-        via(cell, x, y, lower, upper)
 
 
 def via1(cell, x, y):
@@ -97,28 +87,14 @@ def vias_along(cell, bar, y, pitch=1.0):
         x += pitch
 
 
-def pin(cell, net, layer, x1, y1, x2, y2):
-    box(cell, layer, x1, y1, x2, y2)
-    pin_layer, pin_type, text_layer, text_type = PIN_LAYERS[layer]
-    cell.shapes(layout.layer(pin_layer, pin_type)).insert(db.DBox(x1, y1, x2, y2))
-    cell.shapes(layout.layer(text_layer, text_type)).insert(db.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
-
-
-def place(cell, name, params, x, y, rotation=0):
-    device = layout.create_cell(name, "SG13_dev", {k: v if isinstance(v, str) else "%gu" % v
-                                                   for k, v in params.items()})
-    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(rotation, False, x, y)))
-    return device
-
-
 def capacitor(cell, size, corner):
-    place(cell, "cmim", {"w": size[0], "l": size[1]}, *corner)
+    pcell(cell, "cmim", {"w": size[0], "l": size[1]}, *corner)
 
 
 def resistor(cell, size, at, rotation=0):
     """An rppd placed at `at`; returns its two ends, left first, each with a Via1."""
     w, l, bends = size
-    device = place(cell, "rppd", {"w": w, "l": l, "b": str(bends)}, *at, rotation)
+    device = pcell(cell, "rppd", {"w": w, "l": l, "b": str(bends)}, *at, rotation)
     turn = db.DTrans(rotation, False, *at)
     ends = sorted((turn * s.center() for s in shapes_of(device, "Metal1")), key=lambda p: p.x)
     for end in ends:
@@ -163,7 +139,7 @@ box(top, "TopMetal1", DC_BLOCK_AT[0] + 18.0, 100.0, SPLIT_AT[0] + 1.5, 106.0)
 # in
 box(top, "Metal5", 0.0, 100.0, DC_BLOCK_AT[0], 102.0)
 stack(top, 0.8, 101.0, "Metal4", "Metal5")
-pin(top, "in", "Metal4", 0.0, 100.6, 1.6, 101.4)
+pin(top, "Metal4", "in", 0.0, 100.6, 1.6, 101.4)
 
 # Matching shunt under the DC block, gates dropped straight from its bottom plate
 x, y = SHUNT_AT
@@ -222,7 +198,7 @@ for strap_x in (nmos_bars["d"].left + 0.15, nmos_bars["d"].right - 0.35):
 box(top, "Metal3", pmos_right, OUT_Y - 0.25, WIDTH, OUT_Y + 0.25)
 vias_along(top, nmos_bars["d"], nmos_out)
 vias_along(top, pmos_bars["d"], OUT_Y)
-pin(top, "out", "Metal3", WIDTH - 1.6, OUT_Y - 0.25, WIDTH, OUT_Y + 0.25)
+pin(top, "Metal3", "out", WIDTH - 1.6, OUT_Y - 0.25, WIDTH, OUT_Y + 0.25)
 
 # nsource
 box(top, "Metal2", nmos_bars["s"].right - 0.2, nmos_bars["s"].bottom, footer_bars["d"].left + 0.2, nmos_bars["s"].top)
@@ -272,10 +248,10 @@ stack(top, out_end.x, OUT_Y, "Metal3", "Metal4")
 # gate and fb pins, 0.24 um apart on the top edge
 box(top, "TopMetal1", GATE_PIN_X - 0.82, split_top - 4.0, GATE_PIN_X + 0.82, split_top + 1.52)
 stack(top, GATE_PIN_X, split_top + 0.91, "Metal4", "TopMetal1")
-pin(top, "gate", "Metal4", GATE_PIN_X - 0.2, split_top + 0.7, GATE_PIN_X + 0.2, HEIGHT)
+pin(top, "Metal4", "gate", GATE_PIN_X - 0.2, split_top + 0.7, GATE_PIN_X + 0.2, HEIGHT)
 fb_pin_x = GATE_PIN_X + 0.64
 box(top, "Metal4", fb_pin_x - 0.2, fb_end.y - 0.2, fb_end.x, fb_end.y + 0.2)
-pin(top, "fb", "Metal4", fb_pin_x - 0.2, fb_end.y - 0.2, fb_pin_x + 0.2, HEIGHT)
+pin(top, "Metal4", "fb", fb_pin_x - 0.2, fb_end.y - 0.2, fb_pin_x + 0.2, HEIGHT)
 
 # Sleep hold, drains facing the out line
 hold_n = switch(top, "hold_n", "nmos", HOLD, HOLD_N_X, HOLD_Y, mirror=True)
@@ -362,7 +338,7 @@ for plate_x in (60.0, 90.0):
 # Bias filter
 vbp_end, vbpf_end = resistor(top, BIAS_FILTER, BIAS_FILTER_AT)
 stack(top, vbp_end.x, vbp_end.y, "Metal2", "Metal4")
-pin(top, "vbp", "Metal4", vbp_end.x - 0.2, 0.0, vbp_end.x + 0.2, vbp_end.y)
+pin(top, "Metal4", "vbp", vbp_end.x - 0.2, 0.0, vbp_end.x + 0.2, vbp_end.y)
 stack(top, vbpf_end.x, vbpf_end.y, "Metal2", "Metal3")
 box(top, "Metal3", vbpf_end.x - 0.2, vbpf_end.y, vbpf_end.x + 0.2, VBPF_Y + 0.2)
 box(top, "Metal3", vbpf_end.x - 0.2, VBPF_Y - 0.2, VBPF_X + 0.2, VBPF_Y + 0.2)
@@ -388,13 +364,13 @@ stack(top, VDD_X, VDD_Y, "Metal3", "Metal4")
 box(top, "Metal4", EN_PIN_X - 0.2, 0.0, EN_PIN_X + 0.2, EN_Y + 0.2)
 box(top, "Metal4", divider["g"].x - 0.2, EN_Y - 0.2, EN_X + 0.2, EN_Y + 0.2)
 box(top, "Metal4", EN_X - 0.2, EN_Y - 0.2, EN_X + 0.2, hold_p["g"].y + 0.2)
-pin(top, "en", "Metal4", EN_PIN_X - 0.2, 0.0, EN_PIN_X + 0.2, 1.0)
+pin(top, "Metal4", "en", EN_PIN_X - 0.2, 0.0, EN_PIN_X + 0.2, 1.0)
 stack(top, VSS_PIN_X, 0.5, "Metal1", "Metal4")
-pin(top, "vss", "Metal4", VSS_PIN_X - 0.2, 0.0, VSS_PIN_X + 0.2, 0.7)
+pin(top, "Metal4", "vss", VSS_PIN_X - 0.2, 0.0, VSS_PIN_X + 0.2, 0.7)
 for net, x, reach in [("enb", ENB_X, switch_bars["g"].center().y), ("dis", DIS_X, DIS_Y),
                       ("vdd", VDD_X, HOLD_Y + 1.8), ("vhold1", VHOLD_X, s_p.y)]:
     box(top, "Metal4", x - 0.2, 0.0, x + 0.2, reach + 0.2)
-    pin(top, net, "Metal4", x - 0.2, 0.0, x + 0.2, 1.0)
+    pin(top, "Metal4", net, x - 0.2, 0.0, x + 0.2, 1.0)
 
 write(top, OUTPUT, twin=True)
 picture(OUTPUT, PICTURE, 400, 416)

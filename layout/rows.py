@@ -39,7 +39,7 @@ LAYERS = {
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
-    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
     "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
