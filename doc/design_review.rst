@@ -66,7 +66,7 @@ The architecture ("essa-wake architecture") was reviewed against the specificati
      - Quasi-static models at 915 MHz.
      - moderate
      - Every device that carries the carrier has ``rfmode=1`` in the cells, and the extracted core keeps it on both units of each RF transistor. The ``chain`` level instantiates the RF stages with ``rf=0`` (quasi-static), because the RF model stopped three of thirteen chain-level transients at a turn-off ("RF model stopped the chain's transients at turn-off"). The AC benches keep it.
-     - ``rfgain`` and ``stability`` in CI, with the RF model. The extracted netlist's RF transistors carry ``rfmode=1`` (``build/signoff/coord_window_tt/spec/window/tt/cells.spice``). The decode rows run with quasi-static RF stages, which now give 1.06 to 1.24 dB more small-signal gain than the RF model (``make gain-models``; about 16 dB before the stages' re-size, row 28).
+     - ``rfgain`` and ``stability`` in CI, with the RF model. The extracted netlist's RF transistors carry ``rfmode=1`` (``build/signoff/coord_window_tt/spec/window/tt/cells.spice``). The decode rows run with the stages' quasi-static twins, which give 3.93 to 4.41 dB less small-signal gain than the RF model (``make gain-models``, row 28).
    * - 12
      - Series drain switches that close onto discharged low-pass nodes bring the kick back through reverse conduction.
      - serious
@@ -196,7 +196,7 @@ Before the rest of the chain is drawn and the identification mode is added, the 
      - A drawn stage cannot be both on the RF model and quasi-static, and the quasi-static stages of the chain-level transients gave about 16 dB more gain than the RF model of the gain row.
      - serious
      - The mirror devices went from 0.15 um to 2 um fingers, copying a 1 um leg finger by width with degeneration, and the upper devices to 13 and 18 um fingers, so the two models now differ by 1.1 to 1.2 dB. The chain-level transients were tried on the RF model in three recorded attempts and stopped at turn-offs or crawled at ss_cold (failure note "RF model stopped the chain's transients at turn-off"), so they keep the quasi-static stages, and the README and the datasheet print the difference beside every decode figure. The drawn stages take the same choice through their quasi-static twins (rows 36 and 37).
-     - On the schematics, ``make gain-models`` gave 1.24 / 1.06 / 1.18 / 1.23 dB more gain on the quasi-static model at tt / ss_hot / ss_cold / ff_hot. On the drawn stages the twins give 4.10 / 4.41 / 4.33 / 3.93 dB less (``build/signoff/x_rf``, row 36). At ss_hot, before the stages were drawn, the chain's preamp step at 5.5 us is 290.3 mV at a gate amplitude of 112.7 mV (``make turnon``), and the window bench driven to that amplitude gives 286.0 mV (``--at gate_mv=112.7 --out build/signoff/window_chain_level``); the chain delivers 51.0 dB at -60 dBm and 53.5 dB at -80 dBm ("RF gain chain", "The gain the decode rows see").
+     - On the schematics, ``make gain-models`` gave 1.24 / 1.06 / 1.18 / 1.23 dB more gain on the quasi-static model at tt / ss_hot / ss_cold / ff_hot. On the drawn stages the twins give 4.10 / 4.41 / 4.33 / 3.93 dB less (``build/signoff/x_rf``, row 36). At ss_hot, before the stages were drawn, the chain's preamp step at 5.5 us was 290.3 mV at a gate amplitude of 112.7 mV (``make turnon``), and the window bench driven to that amplitude gave 286.0 mV (``--at gate_mv=112.7 --out build/signoff/window_chain_level``). On the drawn chain at ss_hot the gate sees 72.9 mV and the preamp step is 144.3 mV, about 4.5 times the window row's (``make turnon``, "RF gain chain", "The gain the decode rows see").
    * - 29
      - A transmitter clock 2% off loses the start frame in about one start phase in eight.
      - moderate
@@ -226,7 +226,7 @@ Before the rest of the chain is drawn and the identification mode is added, the 
 Sixth round, the whole chain drawn
 ----------------------------------
 
-Drawing the input stage, the gain stages and the tree changed the plan in four places: the input stage's loop is closed outside the cell on two pins, each RF stage has a quasi-static twin for the chain-level transients, the configurations list every drawn block, and the chain level carries wire loads from the floorplan. One fresh reviewer read the specification and the changed plan and tried to break the four changes with worked cases. Rows 34 to 46 follow its findings in its numbering.
+Drawing the input stage, the gain stages and the tree changed the plan in four places: the input stage's loop is closed outside the cell on two pins, each RF stage has a quasi-static twin for the chain-level transients, the configurations list every drawn block, and the chain level carries wire loads from the floorplan. One fresh reviewer read the specification and the changed plan and tried to break the four changes with worked cases. Rows 34 to 46 follow its findings in its numbering; row 47 was found later.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,8 @@ Drawing the input stage, the gain stages and the tree changed the plan in four p
      - minor
      - ``make floorplan`` places the drawn blocks and measures every route between their pin labels, each block's RF input at the height of the previous output. rf1 to rf3 are 12 um and rf4 55 um, to the core's rf pin on its spine. No test holds the pins' alignment.
      - ``make floorplan``: the route table in "Layout".
+   * - 47
+     - The sleep-current and power rows leave out the sequencer, which d_cosim runs without supply current.
+     - moderate
+     - The datasheet and README name the rows' scope as the analog chain.
+     - None: no run measures the sequencer's current.

@@ -9,7 +9,8 @@ XBIAS vdd vss iref vbp vbn vbdet vbgain vpark vcas vhold vhold1 bias_tree
 * The chain-level transients run the stages' quasi-static twins (the same drawing, rfmode=0),
 * because with the kit's RF model ngspice stopped them with 'timestep too small' at turn-offs
 * or crawled at ss_cold whatever the integration. The AC benches run the stages themselves,
-* and the twins give a little more gain (make gain-models). gin closes the input stage's loop.
+* and the twins give 3.9 to 4.4 dB less gain than the RF model (make gain-models), so the
+* transients are judged with less gain than the gain row. gin closes the input stage's loop.
 XIN vdd vss rfin rf1 en enb vbp dis vhold1 gin fb_open input_stage_qs
 XG1 vdd vss rf1 rf2 en enb vbgain dis vhold gain_stage_qs
 XG2 vdd vss rf2 rf3 en enb vbgain dis vhold gain_stage_qs

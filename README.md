@@ -38,8 +38,8 @@ Figures from the CI run of commit b3bd113 (`.ci/run` on a clean clone with an em
 | 0,1,0 at -60 dBm decoded, every corner | 3 bits | 3 | all corners | same; 3.93 to 4.41 dB less gain than the RF model | met |
 | Window, the core configuration | at most 6 us | 1.5 us | all corners | extracted core and tree | met |
 | Offset sigma over the detector step, 40 samples at ss_hot | at most 0.1666 | 0.127 | ss_hot | extracted core and tree | met |
-| Sleep current, reference excluded, both configurations | at most 6 uA | 4.461 uA | ff_hot | extracted, the twins | met |
-| Average power, 6 us per 1 ms | at most 12 uW | 9.57 uW | tt | same | met |
+| Sleep current, reference excluded, analog chain, both configurations | at most 6 uA | 4.461 uA | ff_hot | extracted, the twins | met |
+| Average power of the analog chain, 6 us per 1 ms | at most 12 uW | 9.57 uW | tt | same | met |
 | Model against the core, detector step at -60 dBm | at most 15% | 8.14% | ff_hot | model and extracted core | met |
 | Sensitivity at a 1e-3 bit error rate (stretch) | at most -66 dBm | -84.62 dBm | ss_hot | model, noise from .noise on the extracted chain | met, gates nothing |
 | Identification mode, samples wrong, typical and every corner; samples checked | 0; 0; at least 8 | not built | | | pending |

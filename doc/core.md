@@ -139,7 +139,7 @@ Window, the CI run of commit b3bd113 (`.ci/run` on a clean clone with an empty H
 
 With the earlier source, which sagged 0.45 V in sleep and stepped back at gate rise, the CI run of commit fab7d14 gave 2.5 us at every corner with the same core. The gate amplitude is read from the transient's peaks at 12 points a carrier period, which reads up to 3% under the 31.6 mV that the .ac sets.
 
-Offset at ss_hot, 40 fixed-seed samples on the extracted core, same run: sigma of offset_per_step 0.128 against 0.1666, mean +0.098. The offset in mV has a sigma of 0.61 mV and a mean of +0.47 mV, the step ranges from 4.68 to 4.92 mV, and the preamp gain from 3.05 to 3.31. The tree's devices are part of the offset bench and were changed with the leaner tree, which draws every core device's mismatch afresh, so these are not the samples of earlier runs (0.156 in the CI run of commit fab7d14).
+Offset at ss_hot, 40 fixed-seed samples on the extracted core and tree, same run: sigma of offset_per_step 0.127 against 0.1666. The offset in mV has a sigma of 0.61 mV and a mean of +0.32 mV, and the step ranges from 4.58 to 4.94 mV. These are not the samples of earlier runs: the tree's devices are part of the offset bench, and the leaner tree and then its drawing changed them (0.128 with a mean of +0.47 mV with the tree as a schematic, in the CI run of commit 090e55f; 0.156 in the CI run of commit fab7d14).
 
 At ff_hot, where the preamp's gain is lowest, `make offset-ffhot` (10 samples on the extracted core, `build/signoff/offset_ffhot`) gave a sigma of offset_per_step of 0.134 (0.64 mV), with the step at 4.67 to 4.78 mV and the preamp gain at 3.07 to 3.18, so the latch's larger share there does not show. The earlier run of that target gave 0.133. On the final core, `make offset-inuse` (five samples at ss_hot on the extracted core, `build/signoff/offset_inuse`, run on commit 6e1d562, whose core and tree are those of the CI run named in the README) gave:
 

@@ -46,9 +46,9 @@ Every figure below comes from the CI run of commit b3bd113 (`.ci/run` on a clean
 | Offset sigma over the −60 dBm step, 40 samples at ss_hot | at most 0.1666 | | 0.127 | | | extracted core and tree |
 | Offset sigma and mean at the detector input, same samples | | | 0.61, +0.32 | | mV | same |
 | Detector step at −60 dBm, same samples | | 4.58 | | 4.94 | mV | same |
-| Sleep current, reference excluded | at most 6 | 3.70 (ss_cold) | 3.90 | 4.46 (ff_hot) | uA | extracted, quasi-static twins |
+| Sleep current, reference excluded, analog chain | at most 6 | 3.70 (ss_cold) | 3.90 | 4.46 (ff_hot) | uA | extracted, quasi-static twins |
 | Supply current in the window | | 659 (ss_cold) | 711 | 791 (ff_hot) | uA | rfgain bench's operating point |
-| Average power, 6 us window per 1 ms, 1.2 V, 27 C | at most 12 | | 9.57 | | uW | extracted, quasi-static twins |
+| Average power of the analog chain, 6 us window per 1 ms, 1.2 V, 27 C | at most 12 | | 9.57 | | uW | extracted, quasi-static twins |
 | Model against the core, detector step at −60 dBm | at most 15 | 7.08 (ss_hot) | 8.11 | 8.14 (ff_hot) | % | model and extracted core |
 | Sensitivity at a 1e-3 bit error rate, zero offset (stretch, ss_hot and ss_cold) | at most −66 | −90.6 (ss_cold) | −85.6 | −84.6 (ss_hot) | dBm | model, noise estimated from .noise |
 | Yield at −66 dBm (Monte Carlo over the offset) | | 1.00 | 1.00 | 1.00 | | model |
@@ -57,6 +57,8 @@ Every figure below comes from the CI run of commit b3bd113 (`.ci/run` on a clean
 | Route violations after detailed routing | 0 | | 0 | | | OpenROAD flow |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | | 297.1 | | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | | 0.196 | | ns | OpenROAD flow |
+
+The sleep current and average power count the analog chain, its mirror tree and the switch drivers. The sequencer's own supply current, clocked at 1 MHz through every sleep on the same VDD, is not included: every bench runs the sequencer in d_cosim, which draws no supply current, and no run of this project has measured it. The sleep current row leaves it 1.54 uA at ff_hot (6 less 4.46 uA); a sequencer that draws more takes the IP's sleep current over 6 uA.
 
 The start-up row is met at every corner after a full sleep, and after a sleep of 30 cycles or more (`make startup-gaps`, "RF gain chain", Start-up). The sensitivity row is judged at ss_hot and ss_cold only; the model prints −85.6 dBm at tt and −78.4 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3. The identification mode and its rows are not built yet.
 

@@ -129,9 +129,9 @@ The gain leg copies into the stages within about 1% over the locked corners: 100
 
 ## The gain the decode rows see
 
-The decode rows run the whole chain with the quasi-static stages, which give 1.1 to 1.2 dB more small-signal gain than the RF model of the gain row. At -60 dBm the chain is no longer small-signal. The turn-on bench (`make turnon`, `build/signoff/turnon`, tree on) reads the carrier's amplitude at the detector's RF gate 5.3 us after the gate rise: 121.4 mV at tt, 112.7 mV at ss_hot and 144.3 mV at ss_cold, which is 51.7, 51.0 and 53.2 dB over 316 uV, 3.1 to 6.5 dB under the small-signal gain of the same model. Scratch copies of the ss_hot deck at lower levels (not kept) read 45.7 mV at -70 dBm and 15.0 mV at -80 dBm, 53.2 and 53.5 dB. So at low levels the transient chain delivers about the RF model's small-signal gain, 1.4 dB under the quasi-static .ac. The turn-on bench's gear integration at reltol 3e-4 damps the carrier a little, and it reads the peaks at its own time points, but the two were not separated. At -60 dBm the output stage compresses by about 2.5 dB more.
+The decode rows run the whole chain with the stages' quasi-static twins, which give 3.93 to 4.41 dB less small-signal gain than the RF model of the gain row ("RF model and the transients"). At -60 dBm the chain is no longer small-signal. The turn-on bench on the drawn chain (`make turnon`, `build/signoff/turnon`, tree on; datasheet, "Turn-on") reads the carrier's amplitude at the detector's RF gate 5.3 us after the gate rise: 72.9 mV at ss_hot, which is 47.3 dB over 316 uV, 2.1 dB under the twins' small-signal gain of 49.31 dB and 6.5 dB under the gain row's 53.72 dB. The tree-on runs at tt and ss_cold did not finish within signoff's time limit a run, so they give no amplitude, and no run at lower levels was made on the drawn chain.
 
-The core sees the same amplitude in the chain as on its own. At ss_hot the chain's preamp output 5 ns before the 5.5 us strobe is +269.7 mV with the carrier and -20.6 mV without, a step of 290.3 mV. The window bench driven to the same gate amplitude (`signoff sim signoff/core.toml window --corner ss_hot --at gate_mv=112.7 --out build/signoff/window_chain_level`, which reached 113.2 mV) gives a preamp step of 286.0 mV at its 5.5 us strobe, 1.5% less. At the window row's 31.6 mV the same bench gives 32.5 mV, so at -60 dBm the chain decides with about nine times the preamp step that the window row is judged on.
+In the same run the chain's preamp output 5 ns before the 5.5 us strobe is +123.7 mV with the carrier and -20.6 mV without, a step of 144.3 mV. The window row is judged at 31.6 mV on the RF gate, where the window bench gives a preamp step of 32.4 mV at ss_hot ("Detector and comparator core", Results, the CI run of commit b3bd113). So at -60 dBm the drawn chain decides at ss_hot with 2.3 times the window row's gate amplitude and about 4.5 times its preamp step. The window bench was not run at the chain's 72.9 mV, so whether the core alone gives the chain's step at that amplitude was not checked on the drawn chain.
 
 ## Mismatch
 
