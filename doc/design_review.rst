@@ -306,4 +306,4 @@ Drawing the input stage, the gain stages and the tree changed the plan in four p
      - The sleep-current and power rows leave out the sequencer, which d_cosim runs without supply current.
      - moderate
      - The datasheet and README name the rows' scope as the analog chain.
-     - None: no run measures the sequencer's current.
+     - None in CI; with the routed sequencer the sleep current exceeds 6 uA at ff_hot.
