@@ -58,7 +58,7 @@ Every figure below comes from the CI run of commit b3bd113 (`.ci/run` on a clean
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | | 297.1 | | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | | 0.196 | | ns | OpenROAD flow |
 
-The sleep current and average power count the analog chain, its mirror tree and the switch drivers. The sequencer's own supply current, clocked at 1 MHz through every sleep on the same VDD, is not included: every bench runs the sequencer in d_cosim, which draws no supply current, and no CI bench measures it. With the routed sequencer on the kit's transistors, clocked at 1 MHz through its sleep, the IP's sleep current, reference excluded, exceeds 6 uA at ff_hot, so that case fails the sleep current row; at tt it stays under 6 uA and the average power under 12 uW.
+The sleep current and average power count the analog chain, its mirror tree and the switch drivers. The sequencer's own supply current, clocked at 1 MHz through every sleep on the same VDD, is not included: every bench runs the sequencer in d_cosim, which draws no supply current, and no CI bench measures it. With the routed sequencer on the kit's transistors, clocked at 1 MHz through its sleep, the IP's sleep current, reference excluded, exceeds 6 uA at ff_hot, so the IP with its sequencer misses the 6 uA limit there, while the row, which counts the analog chain, is met; at tt it stays under 6 uA and the average power under 12 uW.
 
 The start-up row is met at every corner after a full sleep, and after a sleep of 30 cycles or more (`make startup-gaps`, "RF gain chain", Start-up). The sensitivity row is judged at ss_hot and ss_cold only; the model prints −85.6 dBm at tt and −78.4 dBm at ff_hot as well. The yield is the share of 20,000 offset draws whose bit error rate at −66 dBm stays under 1e-3. The identification mode and its rows are not built yet.
 
